@@ -1,0 +1,56 @@
+# latent-column: build, benches and tests.
+#
+#   make column   the main job: the whole column at typical, both modes, sequencer in d_cosim;
+#                 prints every read (charge, signal, valid) and the misread counts
+#   make check    the tests: build everything, unit tests, sequencer cases, then `signoff run`
+#                 whole on each configuration in signoff/ and the pending list
+#
+# Other targets: build (gm/ID tables, sequencer, recorded timing), test (unit and RTL tests alone),
+# signoff, sim BENCH=name [CORNER=tt], crossings, clean.
+
+PYTHON  ?= python3
+CORNER  ?= tt
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+BENCH_TIMING := both:9 short:3 settle:7:x10 long:11
+
+.PHONY: all build gmid benchtiming test unit check signoff column sim crossings clean
+
+all: build
+
+include rtl/rtl.mk
+
+build: gmid rtl benchtiming
+
+gmid: build/gmid/.done
+build/gmid/.done: scripts/gmid.py
+	$(PYTHON) scripts/gmid.py --out build/gmid
+	touch $@
+
+benchtiming: build/timing/.done
+build/timing/.done: rtl/sequencer.sv tb/sequencer_timing_tb.sv scripts/timing.py scripts/benchtiming.py
+	$(PYTHON) scripts/benchtiming.py --out build/timing $(BENCH_TIMING)
+	touch $@
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+test: build unit rtl-test timing-test rtl-synth
+
+signoff: build
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+check: test signoff
+	@echo "== signoff/pending (open items, each with its reason)"
+	@cat signoff/pending
+
+column: build
+	signoff sim signoff/column.toml column --corner $(CORNER)
+	@grep '^# read' build/signoff/column.sim.column/spec/column/$(CORNER)/run.log || true
+
+sim: build
+	signoff sim signoff/column.toml $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

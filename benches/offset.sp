@@ -1,0 +1,31 @@
+offset: residual offset of the column, output-referred, no trim, both modes
+* The column (benches/lib/colbench.sp) driven by the sequencer's recorded edges
+* (build/timing/short.sp: three fast reads, then three slow ones) with no charge. The figure is
+* out_s - out_r of the third read of each mode (the first two settle), at the end of P4; signoff
+* runs it over 30 fixed mismatch seeds and judges the sigma. The post is
+* benches/post/figures.py offset.
+.include cells/core.sp
+.include cells/column.sp
+.include benches/lib/sensor.sp
+.include benches/lib/bias.sp
+.include benches/lib/digital.sp
+.include benches/lib/colbench.sp
+.include build/timing/short.sp
+
+Vdd vdd 0 {vdd}
+Vdd18 vdd18 0 {vdd18}
+Vdd18d vdd18d 0 {vdd18}
+Xt rst_a clamp_a csen_a rsel_a bias_en_a shs_a shr_a mode_a sample_s sample_r 0 seqpwl
+Xd rst_a clamp_a csen_a rsel_a bias_en_a shs_a shr_a mode_a
++ rst_i clamp_i csen_i rsel_i bias_en_i shs_i shr_i mode_i vdd18d 0 lines18
+Xb vdd vdd18 0 rst_i clamp_i csen_i rsel_i bias_en_i shs_i shr_i mode_i out_s out_r pd0 colbench
+.tran 20p {tb_end}
+.save v(out_s) v(out_r) v(sample_s) v(sample_r)
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata offset.txt v(out_s) v(out_r) v(sample_s) v(sample_r)
+.endc
+.end

@@ -1,0 +1,138 @@
+#!/usr/bin/env python3
+"""Figures of the column's benches, from the wrdata files their decks leave in the run folder.
+
+    figures.py column    [--dir D] --expect fast=N,slow=M
+    figures.py linearity [--dir D] [--skip K]
+    figures.py offset    [--dir D]
+    figures.py settling  [--dir D] [--skip K]
+    figures.py noise     [--dir D]
+
+Each prints `name = number` lines for signoff and exits 1 with a message on any input it cannot
+judge (a missing or garbled file, no read, charge in a held phase).
+"""
+import argparse
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure as m  # noqa: E402
+
+MODES = ("fast", "slow")
+
+
+def emit(name, value, fmt="%.6g"):
+    print(f"{name} = {fmt % value}")
+
+
+def reads_by_mode(d, stem, skip=0, stretch=1):
+    """The reads of one record, by mode, each mode's first `skip` reads dropped (they settle)."""
+    cols = m.load_wrdata(os.path.join(d, stem + ".txt"), need=("time", "out_s", "out_r"))
+    reads = m.find_reads(cols, stretch=stretch)
+    odd = [r for r in reads if r["mode"] is None]
+    if odd:
+        raise m.MeasureError(f"{stem}: read at {odd[0]['t_s']*1e9:.1f} ns has neither fast nor "
+                             "slow timing")
+    out = {}
+    for mode in MODES:
+        mine = [r for r in reads if r["mode"] == mode][skip:]
+        if not mine:
+            raise m.MeasureError(f"{stem}: no {mode} read after the first {skip}")
+        out[mode] = mine
+    return out
+
+
+def column(a):
+    expect = {}
+    for part in a.expect.split(","):
+        k, _, v = part.partition("=")
+        if k not in MODES or not v.isdigit():
+            raise m.MeasureError(f"--expect: cannot read {part!r}")
+        expect[k] = int(v)
+    cols = m.load_wrdata(os.path.join(a.dir, "column.txt"), need=("time", "out_s", "out_r"))
+    reads = m.find_reads(cols)
+    for mode in MODES:
+        bad, slope, errs = m.misreads(reads, mode, expect.get(mode, 0))
+        emit(f"misreads_{mode}", bad, "%d")
+        emit(f"reads_{mode}", sum(1 for r in reads if r["valid"] and r["mode"] == mode), "%d")
+        if errs:
+            emit(f"slope_{mode}_uv_per_e", slope * 1e6)
+            emit(f"worst_{mode}_e", max(abs(e) for _, e in errs))
+    for r in reads:
+        print(f"# read {r['t_s']*1e9:9.2f} ns {r['mode'] or '?':4s} valid={int(r['valid'])} "
+              f"q={r['charge_e']:7.1f} e- signal={r['signal']*1e3:9.4f} mV")
+
+
+def linearity(a):
+    by = reads_by_mode(a.dir, "linearity", a.skip)
+    for mode in MODES:
+        reads = by[mode]
+        if len(reads) < 3:
+            raise m.MeasureError(f"linearity: {len(reads)} {mode} reads after the skip")
+        cvf, inl = m.linearity([r["charge_e"] for r in reads], [r["signal"] for r in reads])
+        emit(f"cvf_{mode}_uv_per_e", cvf * 1e6)
+        emit(f"inl_{mode}_pct", inl)
+
+
+def offset(a):
+    by = reads_by_mode(a.dir, "offset", a.skip)
+    for mode in MODES:
+        last = by[mode][-1]
+        if abs(last["charge_e"]) > 1.0:
+            raise m.MeasureError(f"offset: the last {mode} read holds {last['charge_e']:.1f} e-")
+        emit(f"offset_{mode}_mv", last["signal"] * 1e3)
+
+
+def settling(a):
+    run = reads_by_mode(a.dir, "settling", a.skip)
+    ref = reads_by_mode(a.dir, "settling_x10", a.skip, stretch=10)
+    for mode in MODES:
+        mine, theirs = run[mode], ref[mode]
+        if len(mine) != len(theirs):
+            raise m.MeasureError(f"settling: {len(mine)} {mode} reads against {len(theirs)} "
+                                 "stretched")
+        worst = 0.0
+        for x, y in zip(mine, theirs):
+            if abs(x["charge_e"] - y["charge_e"]) > 1.0:
+                raise m.MeasureError(f"settling: {mode} charges differ between the two runs")
+            worst = max(worst, abs(x["s"] - y["s"]), abs(x["r"] - y["r"]))
+        emit(f"error_{mode}_mv", worst * 1e3)
+
+
+def noise(a):
+    need = ("cvf", "c_clamp", "g_clamp", "c_hs", "c_hr", "g_hold", "dt")
+    temp = os.environ.get("SIGNOFF_TEMP")
+    try:
+        temp = float(temp)
+    except (TypeError, ValueError):
+        raise m.MeasureError(f"noise: SIGNOFF_TEMP is not a temperature: {temp!r}")
+    for mode in MODES:
+        spec = m.load_wrdata(os.path.join(a.dir, f"noise_{mode}.txt"),
+                             need=("frequency", "onoise_spectrum"))
+        p = m.load_params(os.path.join(a.dir, f"noise_{mode}_par.txt"), need=need)
+        v2 = m.integrate_spectrum(spec["frequency"], spec["onoise_spectrum"], p["dt"])
+        total, parts = m.enc(v2, p["cvf"], temp, p["c_clamp"], p["g_clamp"], p["c_hs"],
+                             p["c_hr"], p["g_hold"])
+        emit(f"enc_{mode}_e", total)
+        for k, v in parts.items():
+            emit(f"enc_{mode}_{k}_e", v)
+        emit(f"c_clamp_{mode}_ff", p["c_clamp"] * 1e15)
+        emit(f"c_hold_{mode}_ff", p["c_hs"] * 1e15)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("what", choices=["column", "linearity", "offset", "settling", "noise"])
+    ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    ap.add_argument("--expect", default="fast=0,slow=0")
+    ap.add_argument("--skip", type=int, default=1)
+    a = ap.parse_args(argv)
+    try:
+        globals()[a.what](a)
+    except m.MeasureError as e:
+        print(f"figures {a.what}: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

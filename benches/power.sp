@@ -1,0 +1,33 @@
+power: average power of one column from vdd and vdd18, both modes, over ten read cycles
+* The column (benches/lib/colbench.sp) driven by the sequencer's recorded edges
+* (build/timing/long.sp: eleven fast reads, then eleven slow ones) with no charge. The kit buffers
+* that stand for the chip's logic draw from their own supply (vdd18d) and are not counted; the
+* column's vdd and vdd18 pins are, over reads 1..10 of each mode (read 0 settles). The bias
+* DAC's vclamp divider is the bench's and draws from vdd: it is counted too (a share of the
+* chip's DAC for one column would be less).
+.include cells/core.sp
+.include cells/column.sp
+.include benches/lib/sensor.sp
+.include benches/lib/bias.sp
+.include benches/lib/digital.sp
+.include benches/lib/colbench.sp
+.include build/timing/long.sp
+
+Vdd vdd 0 {vdd}
+Vdd18 vdd18 0 {vdd18}
+Vdd18d vdd18d 0 {vdd18}
+Xt rst_a clamp_a csen_a rsel_a bias_en_a shs_a shr_a mode_a sample_s sample_r 0 seqpwl
+Xd rst_a clamp_a csen_a rsel_a bias_en_a shs_a shr_a mode_a
++ rst_i clamp_i csen_i rsel_i bias_en_i shs_i shr_i mode_i vdd18d 0 lines18
+Xb vdd vdd18 0 rst_i clamp_i csen_i rsel_i bias_en_i shs_i shr_i mode_i out_s out_r pd0 colbench
+.tran 20p {tb_end}
+.save v(vdd) v(vdd18) i(Vdd) i(Vdd18)
+.meas tran e_fast INTEG par('-(v(vdd)*i(Vdd)+v(vdd18)*i(Vdd18))') FROM={tb_fast0+tb_rf} TO={tb_fast0+11*tb_rf}
+.meas tran e_slow INTEG par('-(v(vdd)*i(Vdd)+v(vdd18)*i(Vdd18))') FROM={tb_slow0+tb_rs} TO={tb_slow0+11*tb_rs}
+.meas tran fast_mw PARAM='e_fast/(10*tb_rf)*1e3'
+.meas tran slow_mw PARAM='e_slow/(10*tb_rs)*1e3'
+.control
+set num_threads=1
+run
+.endc
+.end

@@ -1,0 +1,75 @@
+* colbias: column bias (first cut, schematic)
+*
+* ibias (10 uA from the bias DAC, flowing into the pin) sets nbias on the diode Mn0. From nbias:
+*  - the column sink: legs A (15 uA) and B (25 uA, fast mode only, cut by modeb) whose gates never
+*    move. Their drains (node sd) are steered to col by bias_en, or by bias_enb to dump followers
+*    from vdd that hold sd near the column level, so the sink current flows all the time and its
+*    gate sees little switching charge; col is left floating (held, not discharged) while
+*    bias_en is low (F7).
+*  - vbp: the fixed diode unit (pfet W/L 4/2) on its own unswitched branch, 10 uA fast, 3.9 uA slow,
+*    decoupled to vdd by a PMOS gate capacitor and a MIM capacitor (F7).
+*  - vrst: a replica of the pixel's Mcs + Men at the pixel's current density (half widths at
+*    10 uA = pixel at 20 uA), fed by a PMOS mirror, with a poly resistor that offsets vrst by the
+*    reset pedestal, so pd settles after reset where Mcs carries 20 uA at every corner (F2, F3).
+* mode high = slow (modeb low). Sizes in um (scale 1e-6); diffusion length 0.29 um. gm/ID figures
+* from the kit tables build/gmid/*_CORNER.csv (Vds = 1 V).
+* colbias bench, schematic, tt / ss_cold / ff_hot: sink 39.9 / 39.9 / 39.9 uA fast, 15.0 uA slow;
+* vrst 1.032 / 1.125 / 0.945 V; worst sink current error at a sampling or read instant 0.052 /
+* 0.077 / 0.014 %; supply current 35.8 uA fast, 26.5 uA slow (tt).
+.subckt colbias col ibias bias_en bias_enb mode modeb vbp vrst vdd vss
+
+* ---- reference: unit is nfet W/L 2/4 at 2.5 uA (gm/ID 6.0, gm/gds 430, tt table, L=4); the long
+* channel gives the legs their output resistance and keeps the unit out of weak inversion
+XMn0   ibias ibias vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362
+* nbias decoupling, about 2 pF NMOS gate capacitor (W/L 40/20): with the ibias line's 1 pF it holds
+* nbias against the small drain steps of the sink legs (F7).
+XCnb   vss   ibias vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725
+
+* ---- column sink: 16 units = 40 uA (fast), 6 units = 15 uA (slow)
+* leg A: 6 units (W 12) always on
+XMkA   sd    ibias vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0242 nrs=0.0242
+* leg B: 10 units (W 20), cut in slow mode by its series switch (gate modeb; static inside a frame)
+XMkB   sdb   ibias vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
+XMmB   sd    modeb sdb   vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+* steering pair: XMon (W/L 4/0.5, about 1 kOhm on, 40 mV drop at 40 uA) connects the sink to col;
+* while bias_en is low the sink current flows instead from vdd through the dump followers (gate
+* bias_enb), which hold sd near the column level, so the sink's drain and gate barely move (F7).
+XMon   col   bias_en  sd  vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+* dump A, W/L 0.42/1.7: vdd - Vgs(15 uA, body effect) near the slow-mode column level (about 1.05 V tt)
+XMoff  vdd   bias_enb sd  vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+* dump B, W/L 0.42/1.4, fast mode only (series switch below it, gate modeb, W/L 2/0.5): A+B hold sd
+* near the fast-mode column level (about 0.97 V tt) at 40 uA
+XMoffB vdd   bias_enb ydb vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XMmD   ydb   modeb    sd  vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+
+* ---- vbp branch (unswitched): 3.9 uA always (W 3.12 = 1.56 units) plus 6.1 uA in fast mode (W 4.88).
+* An outbuf-like unit reads 9.55 uA fast, 3.68 uA slow (colbias bench, tt; 2.0 V drain against the
+* diode's 1.5 V): a few % under the nominal 10 and 3.9 uA, the same for all 18 units.
+XMv1   vbp   ibias vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=3.12 l=4 ad=0.9048 as=0.9048 pd=6.82 ps=6.82 nrd=0.0929 nrs=0.0929
+XMv2   v2    ibias vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=4.88 l=4 ad=1.415 as=1.415 pd=10.34 ps=10.34 nrd=0.0594 nrs=0.0594
+XMv2s  vbp   modeb v2    vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+* the fixed bias unit shared with outbuf's 9+9 current sources (gm/ID 3.5 fast, 5.9 slow, tt table, L=2)
+XMpb   vbp   vbp   vdd   vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+* vbp decoupling to vdd, about 5 pF: a PMOS gate capacitor (W/L 40/20, about 2 pF, inverted with
+* vdd - vbp about 1.4 V) under a cap_mim_m3_1 of 40 um x 40 um (about 3.2 pF). With 1 pF (PMOS 20/20
+* alone) the 100 mV output steps moved the outbuf source current by 0.32% (colbias bench, slow, tt).
+XCvb   vdd   vbp   vdd   vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725
+XCvbm  vbp   vdd   sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+
+* ---- vrst replica: 10 uA through a PMOS mirror (units W/L 4/4 for a long-channel match)
+XMr    pr    ibias vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362
+XMpr0  pr    pr    vdd   vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+XMpr1  rg    pr    vdd   vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+* replica of Mcs (W/L 1/0.5 = half of 2/0.5) and of Men (W/L 3/0.5 = half of 6/0.5, gate at vdd as csen):
+* at 10 uA its gate rg sits where the pixel's Mcs carries 20 uA.
+* Reset pedestal: with the half-size dummy, pd ends 30..42 mV ABOVE vrst when rst falls (pixel
+* bench), so vrst is taken 10 uA x Rped below the replica's gate: vrst = V(rg) - 10 uA x Rped.
+* Rped l=1 (about 1.75 kOhm, 17.5 mV) covers the pedestal less the replica's higher Vds (about 1 V
+* against 0.5 V for the pixel's Mcs); set at tt: pixel CS current 19.2 / 17.5 / 21.1 uA at
+* tt / ss_cold / ff_hot (pixel bench).
+XRped  rg    vrst  vss   sky130_fd_pr__res_high_po w=0.35 l=1
+XMcsr  vrst  rg    rs    vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XMenr  rs    vdd   vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967
+* vrst decoupling, about 0.25 pF NMOS gate capacitor: the reset of one pd (about 10 fF) moves it < 2 mV
+XCvr   vss   vrst  vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
+.ends colbias

@@ -1,0 +1,22 @@
+* core: the drawn slice of latent-column (architecture plan, section 1).
+* Pixels 0..3 on the column bus, the column bias and the double-sampling stage. Only pixel 0 is
+* read; rows 1..3 have their row lines tied to vss inside and load col as idle pixels do.
+* A level: decks .include it; its leaf cells come from cells/ through the configuration.
+.subckt core pd0 pd1 pd2 pd3 col rst rstb clamp csen rsel ibias bias_en bias_enb mode modeb
++ shs shsb shr shrb hs hr vbp vrst vclamp vdd vss
+Xpix0 pd0 col rst rstb clamp csen rsel vrst vclamp vdd vss pixel
+Xpix1 pd1 col vss vss vss vss vss vrst vclamp vdd vss pixel
+Xpix2 pd2 col vss vss vss vss vss vrst vclamp vdd vss pixel
+Xpix3 pd3 col vss vss vss vss vss vrst vclamp vdd vss pixel
+Xbias col ibias bias_en bias_enb mode modeb vbp vrst vdd vss colbias
+Xds col shs shsb shr shrb hs hr vss dsstage
+* wire estimate: col across four 25 um pixel pitches and down to the bias and sampling stage,
+* about 150 um of metal 2 at ~0.12 fF/um with its neighbours
+Cw_col col vss 18f
+* wire estimate: vrst and vclamp run along the four pixels (~120 um each)
+Cw_vrst vrst vss 14f
+Cw_vclamp vclamp vss 14f
+* wire estimate: hs and hr from the capacitors to the block's edge (~40 um each)
+Cw_hs hs vss 5f
+Cw_hr hr vss 5f
+.ends core

@@ -1,0 +1,286 @@
+"""Tests of the benches' own measurements (benches/post): signals with known answers, both orders
+wherever a worst is picked, and missing or garbled input, which must fail."""
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches", "post"))
+import measure as m  # noqa: E402
+
+NS = 1e-9
+CVF = 40e-6  # V/e- used by the synthetic reads
+
+
+def synth_reads(charges, phase_ns=10.0, cvf=CVF, errors_e=None, valid=None, stray_at=None,
+                offset=0.0):
+    """A transient like the column's, on a 0.25 ns grid: an idle read slot, then one read every 5
+    phases; sample_s rises at the end of P2, sample_r at the end of P4 (start of the next slot),
+    each one 5 ns clock long; out_s holds the read's signal from the end of P1; out_r holds the
+    reference; the charge of read k is a 2 ns pulse in P4 of the slot before it."""
+    n = len(charges)
+    errors_e = errors_e or [0.0] * n
+    valid = valid if valid is not None else [1] * n
+    tick = 0.25 * NS
+    T = int(round(phase_ns / 0.25))          # ticks a phase
+    clk, pulse = 20, 8                       # 5 ns, 2 ns
+    sig = [1.2 + offset + cvf * (q + e) for q, e in zip(charges, errors_e)]
+    cols = {k: [] for k in ("time", "sample_s", "sample_r", "out_s", "out_r", "valid", "i_q")}
+    for i in range((n + 2) * 5 * T + 1):
+        k, p = i // (5 * T) - 1, i % (5 * T)
+        t = i * tick
+        cols["time"].append(t)
+        cols["sample_s"].append(1.8 if 0 <= k < n and 3 * T <= p < 3 * T + clk else 0.0)
+        cols["sample_r"].append(1.8 if 1 <= k <= n and p < clk else 0.0)
+        cur = k if p >= 2 * T else k - 1
+        cols["out_s"].append(sig[cur] if 0 <= cur < n else 1.2)
+        cols["out_r"].append(1.2)
+        cols["valid"].append(1.8 * valid[k] if 0 <= k < n else 0.0)
+        iq = 0.0
+        p0 = 4 * T + T // 4
+        if 0 <= k + 1 < n and p0 <= p < p0 + pulse:
+            iq = charges[k + 1] * m.Q_E / (pulse * tick)
+        if stray_at is not None and abs(t - stray_at) < 1 * NS:
+            iq += 500 * m.Q_E / (2 * NS)
+        cols["i_q"].append(iq)
+    return cols
+
+
+def test_crossings_known_times_and_edges():
+    t = [0, 1, 2, 3, 4]
+    v = [0, 1, 0, 1, 0]
+    assert m.crossings(t, v, 0.5, "rise") == pytest.approx([0.5, 2.5])
+    assert m.crossings(t, v, 0.5, "fall") == pytest.approx([1.5, 3.5])
+    with pytest.raises(m.MeasureError):
+        m.crossings(t, v, 0.5, "up")
+
+
+def test_fit_line_slope_and_factor_two():
+    x = [0, 500, 2000, 1000]
+    y = [0.1 + 40e-6 * xi for xi in x]
+    a, b, res = m.fit_line(x, y)
+    assert b == pytest.approx(40e-6, rel=1e-9)
+    assert a == pytest.approx(0.1)
+    assert max(abs(r) for r in res) < 1e-12
+    with pytest.raises(m.MeasureError):
+        m.fit_line([1, 1], [0, 1])
+
+
+def test_linearity_known_inl_both_signs():
+    q = [1000, 0, 2000, 250, 1500, 500]
+    bow = [0, 0, 0, 0, 0, 0]
+    bow[2] = 0.8e-3  # 0.8 mV at 2000 e- on a 40 uV/e- line (80 mV full scale)
+    cvf, inl = m.linearity(q, [40e-6 * a + b for a, b in zip(q, bow)])
+    assert cvf == pytest.approx(40e-6, rel=0.01)
+    # leverage of x=2000 in this set is 0.593: residual 0.326 mV on a 80.6 mV fitted span
+    assert inl == pytest.approx(0.40396, rel=1e-3)
+    cvf2, inl2 = m.linearity(q, [40e-6 * a - b for a, b in zip(q, bow)])
+    assert inl2 == pytest.approx(0.41013, rel=1e-3)  # the same bump downwards: smaller span
+
+
+def test_find_reads_signal_charge_and_mode():
+    q = [0, 500, 2000, 0, 1000, 2000, 250]
+    cols = synth_reads(q)
+    reads = m.find_reads(cols)
+    assert [r["mode"] for r in reads] == ["fast"] * len(q)
+    assert [round(r["charge_e"]) for r in reads] == q
+    for r, qq in zip(reads, q):
+        assert r["signal"] == pytest.approx(CVF * qq, abs=1e-9)
+
+
+def test_find_reads_slow_mode_and_unknown_timing():
+    reads = m.find_reads(synth_reads([0, 2000], phase_ns=25.0))
+    assert {r["mode"] for r in reads} == {"slow"}
+    reads = m.find_reads(synth_reads([0, 2000], phase_ns=15.0))
+    assert {r["mode"] for r in reads} == {None}
+
+
+def test_charge_in_a_held_phase_fails():
+    # 500 e- at the end of P2 of the second read (it would land in a held sample)
+    with pytest.raises(m.MeasureError):
+        m.find_reads(synth_reads([0, 2000, 0], stray_at=((1 + 1) * 5 + 2.5) * 10 * NS))
+
+
+def test_misreads_counts_each_bad_read_in_both_orders():
+    q = [0, 500, 2000, 0, 1000, 2000, 250]
+    for where in (1, 5):
+        err = [0.0] * len(q)
+        err[where] = 90.0  # one read 90 e- off: about 75 e- off the refitted line
+        reads = m.find_reads(synth_reads(q, errors_e=err))
+        bad, slope, errs = m.misreads(reads, "fast", expect=len(q))
+        assert bad == 1, (where, errs)
+        assert slope == pytest.approx(CVF, rel=0.05)
+    reads = m.find_reads(synth_reads(q))
+    assert m.misreads(reads, "fast", expect=len(q))[0] == 0
+    assert m.misreads(reads, "slow", expect=0)[0] == 0
+
+
+def test_misreads_counts_missing_and_invalid_reads():
+    q = [0, 500, 2000, 0, 1000, 2000, 250]
+    valid = [1, 1, 1, 0, 1, 1, 1]
+    reads = m.find_reads(synth_reads(q, valid=valid))
+    assert m.misreads(reads, "fast", expect=len(q))[0] == 1
+    assert m.misreads(reads, "fast", expect=len(q) + 2)[0] == 3
+
+
+def test_misreads_slope_sign_error_fails_all():
+    q = [0, 500, 2000, 0, 1000]
+    reads = m.find_reads(synth_reads(q, cvf=-CVF))
+    assert m.misreads(reads, "fast", expect=len(q))[0] == len(q)
+
+
+def write_wrdata(path, cols):
+    names = list(cols)
+    with open(path, "w") as f:
+        f.write(" ".join(names) + "\n")
+        for i in range(len(cols[names[0]])):
+            f.write(" ".join("%.9e" % cols[n][i] for n in names) + "\n")
+
+
+def run_figures(args, d):
+    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post", "figures.py")]
+                          + args + ["--dir", str(d)], capture_output=True, text=True)
+
+
+def figures_of(out):
+    vals = {}
+    for ln in out.split("\n"):
+        if " = " in ln and not ln.startswith("#"):
+            k, v = ln.split(" = ")
+            vals[k] = float(v)
+    return vals
+
+
+def test_cli_column_known_answer(tmp_path):
+    q = [0, 500, 2000, 0, 1000, 2000, 250]
+    cols = synth_reads(q)
+    write_wrdata(tmp_path / "column.txt", cols)
+    r = run_figures(["column", "--expect", "fast=7,slow=0"], tmp_path)
+    assert r.returncode == 0, r.stderr
+    f = figures_of(r.stdout)
+    assert f["misreads_fast"] == 0 and f["misreads_slow"] == 0
+    assert f["slope_fast_uv_per_e"] == pytest.approx(40.0, rel=0.01)
+
+
+def test_cli_missing_and_garbled_input_fail(tmp_path):
+    r = run_figures(["column", "--expect", "fast=7"], tmp_path)
+    assert r.returncode == 1 and "missing" in r.stderr
+    (tmp_path / "column.txt").write_text("time out_s\n0 1.0\n1e-9 abc\n2e-9 1.0\n")
+    r = run_figures(["column", "--expect", "fast=7"], tmp_path)
+    assert r.returncode == 1 and "not a number" in r.stderr
+    (tmp_path / "column.txt").write_text("time out_s out_r\n0 1.0 1.0\n1e-9 1.0\n")
+    assert run_figures(["column"], tmp_path).returncode == 1
+    r = run_figures(["column", "--expect", "fast=x"], tmp_path)
+    assert r.returncode == 1
+
+
+def concat(first, second):
+    """Two records one after the other, as one transient."""
+    out = {k: list(v) for k, v in first.items()}
+    t0 = first["time"][-1] + 1e-12
+    for k, v in second.items():
+        out[k] += [t0 + x for x in v] if k == "time" else list(v)
+    return out
+
+
+def both(charges, stretch=1, **kw):
+    return concat(synth_reads(charges, phase_ns=10.0 * stretch, **kw),
+                  synth_reads(charges, phase_ns=25.0 * stretch, **kw))
+
+
+def test_cli_settling_worst_in_both_orders(tmp_path):
+    q = [0, 2000, 0, 2000, 0]
+    for where in (1, 4):
+        err = [0.0] * len(q)
+        err[where] = 15.0  # 15 e- at 40 uV/e-: 0.6 mV
+        write_wrdata(tmp_path / "settling.txt", both(q, errors_e=err))
+        write_wrdata(tmp_path / "settling_x10.txt", both(q, stretch=10))
+        r = run_figures(["settling", "--skip", "1"], tmp_path)
+        assert r.returncode == 0, r.stderr
+        f = figures_of(r.stdout)
+        assert f["error_fast_mv"] == pytest.approx(0.6, rel=0.02)
+        assert f["error_slow_mv"] == pytest.approx(0.6, rel=0.02)
+    # a reference that is not stretched is not a reference
+    write_wrdata(tmp_path / "settling_x10.txt", both(q))
+    assert run_figures(["settling"], tmp_path).returncode == 1
+
+
+def test_cli_linearity_and_offset(tmp_path):
+    q = [0, 1000, 0, 2000, 250, 1500, 500]
+    write_wrdata(tmp_path / "linearity.txt", both(q))
+    write_wrdata(tmp_path / "offset.txt", both([0, 0], offset=-0.3e-3))
+    r = run_figures(["linearity"], tmp_path)
+    assert r.returncode == 0, r.stderr
+    f = figures_of(r.stdout)
+    assert f["cvf_fast_uv_per_e"] == pytest.approx(40.0, rel=0.01)
+    assert f["cvf_slow_uv_per_e"] == pytest.approx(40.0, rel=0.01)
+    assert f["inl_slow_pct"] < 0.1
+    r = run_figures(["offset"], tmp_path)
+    f = figures_of(r.stdout)
+    assert f["offset_fast_mv"] == pytest.approx(-0.3, abs=0.01)
+    # a record with fast reads alone must fail: the slow figure has no read
+    write_wrdata(tmp_path / "offset.txt", synth_reads([0, 0], offset=-0.3e-3))
+    assert run_figures(["offset"], tmp_path).returncode == 1
+    # a read of unknown phase length must fail
+    write_wrdata(tmp_path / "linearity.txt", concat(synth_reads(q), synth_reads(q, phase_ns=15.0)))
+    assert run_figures(["linearity"], tmp_path).returncode == 1
+
+
+def test_cds_weight_known_points():
+    dt = 20e-9
+    assert m.cds_weight(1 / (2 * dt), dt) == pytest.approx(4.0)
+    assert m.cds_weight(1 / dt, dt) == pytest.approx(0.0, abs=1e-12)
+    assert m.cds_weight(1e3, dt) < 1e-6  # slow drifts cancel
+
+
+def test_white_noise_is_doubled_by_cds():
+    dt, d, fmax = 20e-9, 10e-9, 5e9  # 10 nV/rtHz white up to 5 GHz
+    f = [1e3 * 10 ** (k / 20) for k in range(0, 20 * 7)]
+    f = [x for x in f if x <= fmax] + [fmax]
+    v2 = m.integrate_spectrum(f, [d] * len(f), dt)
+    assert v2 == pytest.approx(2 * d * d * fmax, rel=0.02)
+    v2_half = m.integrate_spectrum(f, [d / 2] * len(f), dt)
+    assert v2_half == pytest.approx(v2 / 4, rel=1e-6)
+
+
+def test_enc_known_parts():
+    # clamp node 10 fF at 27 C: kT/C = 0.643 mV rms, twice in power; 40 uV/e-: 22.7 e-
+    total, parts = m.enc(0.0, 40e-6, 27.0, 10e-15, 1.0, 1e-12, 1e-12, 0.0)
+    assert parts["clamp"] == pytest.approx(22.74, rel=0.01)
+    assert parts["hold"] == 0.0 and parts["chain"] == 0.0
+    assert total == pytest.approx(parts["clamp"])
+    total2, _ = m.enc(0.0, 80e-6, 27.0, 10e-15, 1.0, 1e-12, 1e-12, 0.0)
+    assert total2 == pytest.approx(total / 2)
+    # two 1 pF holds through a gain of 0.9: 0.9 * sqrt(2 kT/1p) = 81.5 uV: 2.04 e-
+    _, parts = m.enc(0.0, 40e-6, 27.0, 10e-15, 0.0, 1e-12, 1e-12, 0.9)
+    assert parts["hold"] == pytest.approx(2.04, rel=0.01)
+    with pytest.raises(m.MeasureError):
+        m.enc(1e-9, -40e-6, 27.0, 10e-15, 1.0, 1e-12, 1e-12, 0.9)
+    with pytest.raises(m.MeasureError):
+        m.enc(1e-9, 40e-6, 27.0, 0.0, 1.0, 1e-12, 1e-12, 0.9)
+
+
+def test_cli_noise_known_answer_and_bad_input(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    r = run_figures(["noise"], tmp_path)
+    assert r.returncode == 1 and "missing" in r.stderr
+    f = [1e3 * 10 ** (k / 20) for k in range(0, 121)]  # 1 kHz .. 1 GHz
+    for mode, dt in (("fast", 20e-9), ("slow", 50e-9)):
+        write_wrdata(tmp_path / f"noise_{mode}.txt",
+                     {"frequency": f, "onoise_spectrum": [20e-9] * len(f)})
+        (tmp_path / f"noise_{mode}_par.txt").write_text(
+            f"pd 1.0\ncvf 4e-05\nc_clamp 1e-14\ng_clamp 1.0\nc_hs 1e-12\nc_hr 1e-12\n"
+            f"g_hold 0.9\ndt {dt}\n")
+    r = run_figures(["noise"], tmp_path)
+    assert r.returncode == 0, r.stderr
+    out = figures_of(r.stdout)
+    # chain: 20 nV/rtHz white to 1 GHz, doubled: 0.894 mV rms: 22.4 e-; clamp 22.7; hold 2.05
+    assert out["enc_fast_chain_e"] == pytest.approx(22.36, rel=0.02)
+    assert out["enc_fast_clamp_e"] == pytest.approx(22.74, rel=0.01)
+    assert out["enc_fast_e"] == pytest.approx((22.36**2 + 22.74**2 + 2.05**2) ** 0.5, rel=0.02)
+    (tmp_path / "noise_slow_par.txt").write_text("cvf 4e-05\nc_clamp\n")
+    assert run_figures(["noise"], tmp_path).returncode == 1
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    assert run_figures(["noise"], tmp_path).returncode == 1

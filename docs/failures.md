@@ -1,0 +1,153 @@
+
+## pixel: Miller capacitance of Mcs swamped pd (pixel bench, tt, 2026-12-22)
+- What failed: with Mcs W/L 4/0.5 and Mld 0.42/2, pd measured 17.9 fF (target 9.5) and col 23.8 uV/e- (schematic).
+- Cause: the gate-drain overlap of Mcs times (1 + CS gain) dominates pd; a wider Mcs buys gm but loses more in Cpd.
+- Fix: a CS-stage .ac sweep (tt, ss_cold, ff_hot) of gain/Cpd over Mcs width gave the optimum at W/L 2/0.5 with Mld 0.42/3: pd 11.8 fF, gain 3.8, col 37.6 uV/e- at tt (pixel bench, schematic). Gain stays under the plan's 4..6 (3.6 at ss_cold): listed as open.
+
+## colbias: sink dump node had no current source (pixel bench, tt, 2026-12-22)
+- What failed: between reads the steered sink drain (sd) fell to 0 V and col dropped about 0.4 V at every bias_en rise.
+- Cause: the dump device was a diode-connected NMOS to vss; a current sink needs a node fed from vdd.
+- Fix: dump followers from vdd (gate bias_enb), sized so sd sits near the column level (0.42/1.7, plus 0.42/1.4 in fast mode).
+
+## colbias: vrst offset of the wrong sign (pixel bench, tt, 2026-12-22)
+- What failed: CS current 17.4 uA instead of 20 uA with the pedestal resistor above the replica.
+- Cause: with the half-size dummy the reset pedestal is negative (pd ends 23..41 mV ABOVE vrst when rst falls), and the replica runs at a higher Vds than the pixel's Mcs.
+- Fix: vrst taken 10 uA x Rped BELOW the replica gate; Rped (res_high_po 0.35/1) covers the pedestal less the Vds difference: 19.2 uA tt, 17.5 ss_cold, 21.1 ff_hot (pixel bench, schematic).
+
+## colbias: fast-mode dump switch lost a threshold (netlist reading, 2026-12-22)
+- What failed: the modeb series switch sat between vdd and the dump follower, so the follower's drain could only reach vdd - Vth.
+- Cause: an NMOS pass device at the vdd end of a source follower.
+- Fix: switch moved below the follower (between ydb and sd).
+
+## colbias bench: transient stopped with "timestep too small" (colbias bench, tt, 2026-12-22)
+- What failed: ngspice aborted at 120 ns, at an output step of the bench's outbuf model.
+- Cause: trapezoidal integration with a free time step at that edge; a 100 kOhm shunt or gear or a 100 ps step cap each cleared it.
+- Fix: tran with a 100 ps maximum step; no circuit change.
+
+## colbias bench: sink error read the start-up, not the bias disturbance (colbias bench, tt, 2026-12-22)
+- What failed: sink current error 1.86% in fast mode, shrinking read by read.
+- Cause: the first read starts from the DC point (col floating near 0 V); the nbias recovery from that first step lasts several reads.
+- Fix: errors now taken at reads 19 and 20 of each mode: sink 0.065% fast, 0.011% slow (schematic).
+
+## dsstage + outbuf (double sampling and output followers)
+
+### Cr cannot follow a changing reference level within one phase
+- What failed: with the whole col level stepped 0 -> +150 mV -> 0 (S and R alike), out_r of the
+  read after the step differed by 6.1 mV from the same input two reads earlier (held_error_r).
+- Cause: shr is high for only 1T (10 ns fast). Closing shr dumps Cr's old charge (1 pF x 150 mV)
+  onto col, and only the 40 uA column sink discharges it before the pixel follower takes over
+  again: hr is still 14 mV off when shr opens.
+- Fix: none in the cells. In the column, R is the clamp level and stays the same from read to read,
+  so the bench now steps the S sample only (R constant). A changing R (start-up, mode change)
+  needs more than one read to settle, and the first frame is already marked invalid.
+- Run: benches/dsstage.sp (first version), tt, 2026-12-22, schematic.
+
+### "R pedestal" of -0.38 mV was not a pedestal
+- What failed: the R hold step read 4x the S one (-0.38 against -0.09 mV, tt fast).
+- Cause: turning on the R switch kicks col up by about 3.5 mV (overlap and channel charge), and
+  col needs about 10 ns to recover. out_r was still settling when shr opened, and the figure
+  measured that settling, not the hold step. The hold node itself ends within 0.01 mV of col.
+- Fix: the bench now measures the pedestal as the held node minus the steady col
+  (pedestal_r_mv 0.009 mV) and reports the turn-on kick's residue as track_lag_r_mv (0.19 to
+  0.30 mV at the three corners, fast mode).
+- Run: benches/dsstage.sp, tt, 2026-12-22, schematic.
+
+### Thick-oxide NMOS switch does not pass col = 1.8 V at vdd = 3.0 V
+- What failed: at ss_cold, X2's hold node was 44 mV short of col = 1.8 V 39 ns after a 100 mV
+  step (sw_err_1v8_mv = -44.3); it passes 1.5 V (-0.16 mV) and 1.2 V (-0.03 mV).
+- Cause: Vth of nfet_g5v0d10v5 under body effect (about 1.35 V at Vsb 1.6 V, ss, -20 C)
+  leaves no overdrive with the gate at 3.0 V.
+- Fix: not needed for the column's own range (col 0.6 to about 1.3 V at ss_cold, where H6 also
+  ends). If col must reach 1.8 V: native nfet_05v0_nvt switches and dummies (Vth 0.19 to 0.44 V
+  at ss, -20 C); dsstage has no vdd port, so a CMOS gate is not an option.
+- Run: benches/dsstage.sp, ss_cold, 2026-12-22, schematic.
+
+### Output offset of outbuf over its share (finding F6)
+- What failed: out_s - out_r with equal inputs, 40 fixed seeds of outbuf alone (DC run, scratch
+  deck with signoff's tt mismatch header): sigma 0.80 mV fast, 0.96 mV slow, against the plan's
+  0.54 + 0.2 mV shares and the 0.8 mV limit for the whole column.
+- Cause: the followers (W L = 1000 um2 each) give 0.645 mV (the kit's draws give more than the
+  12 mV um Vth term alone). The 9 source units per follower are W L = 8 um2 each (4.2 mV Vth
+  sigma), and their current error reaches the output as sigma_I/gm: 0.47 mV fast and
+  0.71 mV slow (the units have gm/ID 3.5 and 6.0, the followers 18 and 19).
+- Fix (proposed, interface with colbias): units W/L 8/4 (same W/L and Vdsat, 4x area) in the
+  colbias diode and all 18 outbuf units. The same 40 seeds then give 0.69 mV fast and 0.74 mV
+  slow. The larger follower pair is the next note (offset attempt 1).
+- Run: scratch 40-seed DC run of cells/outbuf.sp, tt, 2026-12-22, schematic; benches/dsstage.sp
+  --samples 5 gave 0.30 / 0.37 mV (5 seeds: too few to judge).
+
+### dsstage + outbuf: larger follower pair against Cs (offset attempt 1)
+- What failed: followers of 2 x W/L 1000/1 each (WL 2000 um2) with Cs = Cr = 1.5 pF cut the
+  outbuf offset to 0.58 mV fast / 0.73 mV slow (40 seeds, DC), but in benches/dsstage.sp the read
+  tau rose to 3.6 ns tt and 3.9 ns ff_hot fast (T/3 = 3.3 ns) and 8.4..9.3 ns slow (8.3 ns),
+  settle_fast_mv reached 0.53 mV at ff_hot, and the S tracking lag grew to 2..5 mV.
+- Cause: Cgg doubles (2.5 pF), so alpha stays near 0.6 only with a larger Cs, which the column's
+  follower must then charge within the tracking window; gm/ID is already near its weak-inversion
+  ceiling (18..20), so gm does not grow with W.
+- Fix: kept WL 1000 um2 per follower with Cs = Cr = 0.99 pF. The offset's way out is the
+  source-unit area (previous note): units W/L 8/4 with WL 2000 um2 followers gave 0.48 / 0.53 mV,
+  units 8/4 alone 0.69 / 0.74 mV (40 seeds, DC, outbuf alone).
+- Run: scratch copies of benches/dsstage.sp at tt, ss_cold, ff_hot and a 40-seed DC run of
+  outbuf, 2026-12-22, schematic. (A single W = 2000 instance is beyond the kit's largest
+  pfet_g5v0d10v5 bin, wmax 1010 um: two instances in parallel.)
+
+### dsstage bench: settling figure took the next read's disturbance as "final"
+- What failed: settle_fast_mv read 0.31..0.37 mV, all of it from out_r of the read with signal.
+- Cause: that read's R hold ends after the next read has swung out_s back by 150 mV, which moves
+  vbp (next note) and out_r with it; the "final" value was not the settled value of that read.
+- Fix: out_r of that read is now compared with out_r of an earlier read with the same input, at
+  the same instant; settle_fast_mv 0.08 mV, settle_slow_mv 0.10..0.14 mV at the three corners.
+- Run: benches/dsstage.sp, tt / ss_cold / ff_hot, 2026-12-22, schematic.
+
+### outbuf: output swings move vbp (finding F7), open
+- What failed: a 170 mV step of out_s moves vbp by 0.78..0.87 mV (vbp_kick_fast_mv, three
+  corners), recovering with about 37 ns; out_r moves about 0.3 mV with it. Against F7's 0.1% of
+  the source current this is 0.23..0.3% (gm/ID of the units 3.5).
+- Cause: the 9 source units' gate-drain overlap couples out_s into vbp; vbp's impedance is that of
+  one diode unit (about 28 kOhm at 10 uA) with the bench's 1 pF line.
+- Fix: not yet made. Most of the shift is common to out_s and out_r; what differs between the S
+  read (3T) and the R read (5T) is about 0.1 mV for a 150 mV signal. Decoupling vbp with about
+  5 pF (in colbias, or a MIM over the followers in outbuf) brings the kick under 0.2 mV.
+- Run: benches/dsstage.sp, tt / ss_cold / ff_hot, 2026-12-22, schematic.
+
+### dsstage + outbuf: Cs tracking lag over the F10 target, open
+- What failed: track_lag_mv (hs at hold against the settled col, read after a 170 mV step down)
+  -0.45 mV tt, -0.08 ss_cold, -0.79 ff_hot (fast); -0.16..-0.31 slow; 1.04 mV at the ss, 60 C,
+  3.0 V crossing. F10 asks < 0.05 mV. held_error_mv 0.21..0.71 fast (0.96 at ff, 3.0 V).
+- Cause: mostly col itself. Closing shs dumps Cs's old charge (1 pF x 170 mV) on the bus. Only
+  the 40 uA sink can discharge it (4 ns), and col then undershoots its final level by about
+  0.3 mV at the end of the 20 ns window. hs follows col within 0.16 mV.
+- Fix: not in these cells (a smaller Cs raises alpha; previous note). The pixel follower and the
+  sink set it; the column bench's misreads on the 2000 -> 0 step are the figure that judges it.
+- Run: benches/dsstage.sp (bench follower W/L 10/0.5 and 1:1 sink), tt / ss_cold / ff_hot and
+  crossings, 2026-12-22, schematic.
+
+## sequencer: timing bench started no read (reset never applied)
+- What failed: tb/sequencer_timing_tb.sv printed no edge and never saw a read start; the
+  sequencer's state flops stayed unknown.
+- Cause: rst_n started low and rose before the first rising clock edge. The flops reset
+  asynchronously on a falling rst_n edge, which never came at t = 0, or on a clock edge while
+  rst_n is low, which also never came. (Earlier, a clock `always #(half)` read half before the
+  plusargs set it and spun at time 0.)
+- Fix: the bench holds rst_n low over two rising clock edges, and starts its clock only once the
+  half-period is set. benches/lib/digital.sp states the same rule for seqdrive.
+- Run: vvp build/rtl/sequencer_timing_tb.vvp +mode=0 +reads=2 (Icarus 13), 2026-12-22.
+
+## digital drive: ngspice stopped at a clock edge with the sequencer in d_cosim
+- What failed: a deck with seqdrive (benches/lib/digital.sp, Icarus in d_cosim, fast mode)
+  stopped at 57.5 ns with "Timestep too small ... trouble with node vss#branch"; the point moved
+  with the clock's phase, and the same deck in slow mode ran to the end.
+- Cause: not found. It did not depend on the d_cosim delay (10 ps, 100 ps, none), on
+  .options method=gear or minbreak, or on the sample_s output; a bridge output with no load gave
+  the same stop.
+- Fix: the transient gets a maximum step: `tran 10p 400n 0 100p` (and 50p) ran to 400 ns with all
+  edges in place (rsel to shs fall 20.03 ns, to rst rise 22.50 ns, to clamp fall 27.53 ns). The
+  marker outputs now leave through kit buffers like the lines.
+- Run: scratch deck of seqdrive with a 200 MHz clock, tt models, ngspice 45, 2026-12-22.
+
+## lvlshift bench: rest current measure found no vector
+- What failed: `meas tran ihi avg par('-i(vddls)-i(vd18ls)')` in the .control block: "no such
+  vector", which voided the run.
+- Cause: par() expressions work in .meas lines of the netlist, not in the control language.
+- Fix: `let itot = -i(vddls) - i(vd18ls)`, then `meas tran ihi avg itot ...`.
+- Run: signoff sim signoff/column.toml lvlshift --corner tt, 2026-12-22.
