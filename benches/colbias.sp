@@ -2,8 +2,9 @@
 *
 * Loads: col carries one pixel (its follower is the column's source; 0 e-, sensor on pd), an
 * estimate of 50 fF of bus wire and the sampling stage estimate of the pixel bench (two nfet
-* switches W/L 4/0.5 into 1 pF cap_mim_m3_1 each, 0.3 pF cap_mim_m3_1 for the follower gates).
-* vbp carries 9 + 9 PMOS source units as outbuf's (pfet W/L 4/2, separate instances) feeding two
+* switches W/L 4/0.5 into 1.02 pF cap_mim_m3_1 each, about 0.3 pF cap_mim_m3_1 for the follower
+* gates).
+* vbp carries 9 + 9 PMOS source units as outbuf's (pfet W/L 8/4, separate instances) feeding two
 * PMOS followers (pfet W/L 40/1, a bench model of outbuf) into 1 pF, whose gates step 100 mV at
 * the sampling edges, and one more unit, the probe, with its drain held at 2.0 V: its current
 * shows what vbp does to outbuf.
@@ -15,8 +16,8 @@
 * Errors: at the S sample (shs falls), R sample (shr falls) and the read instants sample_s and
 * sample_r of reads 19 and 20 of each mode, against the quiet value of the same mode (fast: the
 * operating point at t = 0, before any edge; slow: just before the first slow read). Printed: the
-* worst of the eight instants. vbp_err_pct is the error of vbp itself in % of vbp (the plan's
-* wording); ibp_err_pct is the stricter one, the probe unit's current in % of its quiet current;
+* worst of the eight instants. vbp_err_pct is the error of vbp itself in % of vbp (the architecture
+* plan, section 4: vbp within 0.1%); ibp_err_pct is the stricter one, the probe unit's current in % of its quiet current;
 * sink_err_pct is the sink probe's current in % of its quiet current.
 
 .include benches/lib/sensor.sp
@@ -42,25 +43,25 @@ XCgs hs 0 sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 XCgr hr 0 sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 
 * ---- vbp load: 9 + 9 outbuf-like source units and the probe unit
-XUs1 os vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-XUs2 os vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-XUs3 os vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-XUs4 os vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-XUs5 os vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-XUs6 os vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-XUs7 os vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-XUs8 os vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-XUs9 os vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-XUr1 or vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-XUr2 or vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-XUr3 or vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-XUr4 or vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-XUr5 or vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-XUr6 or vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-XUr7 or vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-XUr8 or vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-XUr9 or vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-XUp vp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+XUs1 os vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
+XUs2 os vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
+XUs3 os vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
+XUs4 os vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
+XUs5 os vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
+XUs6 os vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
+XUs7 os vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
+XUs8 os vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
+XUs9 os vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
+XUr1 or vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
+XUr2 or vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
+XUr3 or vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
+XUr4 or vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
+XUr5 or vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
+XUr6 or vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
+XUr7 or vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
+XUr8 or vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
+XUr9 or vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
+XUp vp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
 Vvp vp 0 DC 2.0
 * the two output followers, as outbuf's (pfet in its own n-well tied to its source), into 1 pF;
 * their gates step by 100 mV at the sampling edges (hs at shs falling, hr at shr falling, both modes),
@@ -116,6 +117,7 @@ Rmodeb modeb_s modeb 2k
 .save v(vbp) v(vrst) v(ibias) v(col) i(vvp) i(vkp) i(vmcol) i(vmcb) v(xcb.sd)
 .control
 set num_threads=1
+* 100 ps maximum step: with a free step the run stopped (timestep too small) at an output edge
 tran 20p 5600n 0 100p
 * quiet values
 meas tran ip_qf find i(vvp) at=0

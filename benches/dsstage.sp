@@ -94,11 +94,11 @@ isk vdd_b nsk {isnk}
 cbus col 0 0.3p
 
 * ---- vbp: bench diode unit fed by the bias current with its 1 pF line ----
-xdb vbp vbp vdd_b vdd_b sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xdb vbp vbp vdd_b vdd_b sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
 ibp vbp 0 {ib}
 cbp vbp 0 1p
-* twin unit at 100 nA x W/L = 200 nA: its |Vgs| stands for |Vth| in the Vdsat estimate
-xdt vbt vbt vdd_b vdd_b sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+* twin unit at 100 nA x W/L = 200 nA (W/L 8/4 = 2): its |Vgs| stands for |Vth| in the Vdsat estimate
+xdt vbt vbt vdd_b vdd_b sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
 ibt vbt 0 200n
 
 * ---- charge injection for alpha and tau (read r5) ----

@@ -5,13 +5,13 @@ noise: input noise of the column, an estimate from .noise plus kT/C, both modes
 *    recorded edges (build/timing/short.sp) gives the levels of pd0 and the follower gate g_sf
 *    just before shs falls in the third read of each mode (S held, zero charge).
 * 2. A second copy (B) has its control inputs held at that instant's levels (rsel, csen, bias_en,
-*    shs high; rst, clamp, shr low) and pd0 and g_sf pinned at A's levels through 1 GOhm
-*    resistors that make no noise. The bench prints pin_err_<mode>_mv, the worst difference of
+*    shs high; rst, clamp, shr low) and pd0 and g_sf pinned at A's levels through 10 MOhm
+*    resistors that make no noise (1 GOhm let the leakage at pd0 move it by 4 mV). The bench prints pin_err_<mode>_mv, the worst difference of
 *    B's operating point from A's transient at pd0, cs, g_sf, col, hs and out_s: more than 5 mV
 *    means the estimate is not of the circuit that runs.
 * 3. On B: .noise at out_s from an AC current into pd0 (the output spectrum is written for the
 *    post); .ac gives the conversion factor (|v(out_s)| x 2 pi f x q at 1 MHz, where pd0 is
-*    capacitive), the clamp node's capacitance (an AC current into g_sf) and the gain from g_sf to
+*    capacitive: the pin's corner is near 1 kHz), the clamp node's capacitance (an AC current into g_sf) and the gain from g_sf to
 *    out_s (an AC voltage on g_sf's pin at 100 Hz). A third copy (H, the double-sampling stage
 *    and output followers alone, switches open, hs and hr pinned at A's col level) gives the hold
 *    capacitance at hs and hr and the followers' gain.
@@ -48,9 +48,9 @@ Vb_on b_on 0 {vdd18}
 Vb_off b_off 0 0
 Vb_mode b_mode 0 {mode_b*vdd18}
 Xb vdd vdd18 0 b_off b_off b_on b_on b_on b_on b_off b_mode out_s_b out_r_b pd0_b colbench
-Rpin_pd pd0_b n_vpd 1e9 noisy=0
+Rpin_pd pd0_b n_vpd 1e7 noisy=0
 Vpin_pd n_vpd 0 {vpd_pin}
-Rpin_g xb.xcol.xcore.xpix0.g_sf n_vg 1e9 noisy=0
+Rpin_g xb.xcol.xcore.xpix0.g_sf n_vg 1e7 noisy=0
 Vpin_g n_vg 0 {vg_pin} ac 0
 Iinj 0 pd0_b dc 0 ac 1
 Ig 0 xb.xcol.xcore.xpix0.g_sf dc 0 ac 0
@@ -74,13 +74,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-foreach mode fast slow
-  if $mode = fast
+foreach mb 0 1
+  if $mb = 0
+    set mode = fast
     let t_at = t_sf
-    let mb = 0
   else
+    set mode = slow
     let t_at = t_ss
-    let mb = 1
   end
   setplot tran1
   meas tran a_pd find v(pd0) at=$&t_at
@@ -89,33 +89,37 @@ foreach mode fast slow
   meas tran a_col find v(xa.xcol.col) at=$&t_at
   meas tran a_hs find v(xa.xcol.hs) at=$&t_at
   meas tran a_out find v(out_s) at=$&t_at
-  let lv_pd = a_pd
-  let lv_g = a_g
-  let lv_cs = a_cs
-  let lv_col = a_col
-  let lv_hs = a_hs
-  let lv_out = a_out
-  alterparam vpd_pin = $&lv_pd
-  alterparam vg_pin = $&lv_g
-  alterparam vh_pin = $&lv_col
-  alterparam mode_b = $&mb
+  * the transient's levels, kept as variables (vectors stay behind in the transient's plot)
+  set lv_pd = $&a_pd
+  set lv_g = $&a_g
+  set lv_cs = $&a_cs
+  set lv_col = $&a_col
+  set lv_hs = $&a_hs
+  set lv_out = $&a_out
+  alterparam vpd_pin = $lv_pd
+  alterparam vg_pin = $lv_g
+  alterparam vh_pin = $lv_col
+  alterparam mode_b = $mb
   reset
+  * reset forgets the .save list; the op, ac and noise runs below are single points
+  save all
   op
-  if $mode = fast
-    let dt = 20e-9
+  if $mb = 0
+    set dtv = 20e-9
   else
-    let dt = 50e-9
+    set dtv = 50e-9
   end
-  let e1 = abs(v(pd0_b) - lv_pd)
-  let e2 = abs(v(xb.xcol.xcore.xpix0.g_sf) - lv_g)
-  let e3 = abs(v(xb.xcol.xcore.xpix0.cs) - lv_cs)
-  let e4 = abs(v(xb.xcol.col) - lv_col)
-  let e5 = abs(v(xb.xcol.hs) - lv_hs)
-  let e6 = abs(v(out_s_b) - lv_out)
+  let e1 = abs(v(pd0_b) - $lv_pd)
+  let e2 = abs(v(xb.xcol.xcore.xpix0.g_sf) - $lv_g)
+  let e3 = abs(v(xb.xcol.xcore.xpix0.cs) - $lv_cs)
+  let e4 = abs(v(xb.xcol.col) - $lv_col)
+  let e5 = abs(v(xb.xcol.hs) - $lv_hs)
+  let e6 = abs(v(out_s_b) - $lv_out)
   let pin_err = 1e3 * max(max(max(e1, e2), max(e3, e4)), max(e5, e6))
+  echo "# pin errors, {$mode} (V): pd $&e1 g_sf $&e2 cs $&e3 col $&e4 hs $&e5 out_s $&e6"
   echo "pin_err_{$mode}_mv = $&pin_err"
-  echo "lv_{$mode}: pd $&lv_pd g_sf $&lv_g cs $&lv_cs col $&lv_col hs $&lv_hs out_s $&lv_out"
-  echo "pd $&lv_pd" > noise_{$mode}_par.txt
+  echo "# levels at S, {$mode}: pd $lv_pd g_sf $lv_g cs $lv_cs col $lv_col hs $lv_hs out_s $lv_out"
+  echo "pd $lv_pd" > noise_{$mode}_par.txt
   * conversion factor: AC current into pd0
   ac lin 1 1e6 1e6
   let cvf = abs(v(out_s_b)) * 2 * pi * 1e6 * 1.602176634e-19
@@ -146,11 +150,12 @@ foreach mode fast slow
   ac lin 1 100 100
   let g_hold = abs(v(out_s_h))
   echo "g_hold $&g_hold" >> noise_{$mode}_par.txt
-  echo "dt $&dt" >> noise_{$mode}_par.txt
+  echo "dt $dtv" >> noise_{$mode}_par.txt
   alter @Vpin_h[acmag] = 0
   alter @Iinj[acmag] = 1
   noise v(out_s_b) Iinj dec 20 1e3 1e10
-  setplot noise1
+  * the spectrum is the plot before the integrated one that noise leaves current
+  setplot previous
   wrdata noise_{$mode}.txt onoise_spectrum
   setplot tran1
 end

@@ -4,8 +4,8 @@
 * and 2 set the operating point (the DC point leaves pd near 0 V); read 3's S sample sees 0 e-;
 * 2000 e- are collected at 148 ns (after read 3's shr falls), so read 4's S sample sees 2000 e-;
 * 1000 e- at 198 ns are read by read 5 (a midpoint for a first nonlinearity figure).
-* Names below keep the read numbers of the measured reads as 2 (0 e-), 3 (2000 e-), 4 (1000 e-),
-* p1 is the instant before shr rises in read 1 of these (i.e. the set-up read 2).
+* Names below number the measured reads 2 (0 e-, bench read 3), 3 (2000 e-, bench read 4) and
+* 4 (1000 e-, bench read 5); p1 is the instant before shr rises in bench read 2.
 * Instants: S sample = shs falls (T0+20+50k), clamp = clamp falls (T0+27.5+50k), R sample = shr falls
 * (T0+40+50k); each taken 0.1 ns before its edge. Small-signal ratios (pd capacitance, CS gain,
 * coupling, follower gain) compare the 2000 e- S sample with the 0 e- read just before shr rises
@@ -19,9 +19,13 @@
 * CS current = I(vdd pin) - I(col pin) of the active pixel at the clamp instant (design point) and
 * at the 2000 e- S sample.
 * Col load: 15 idle pixels (row lines at vss), an estimate of 50 fF of bus wire, and the sampling
-* stage estimated as two nfet switches (W/L 4/0.5, gates shs and shr) into 1 pF cap_mim_m3_1 each
-* with 0.3 pF cap_mim_m3_1 standing for the output follower's gate.
+* stage estimated as two nfet switches (W/L 4/0.5, gates shs and shr) into a cap_mim_m3_1 of
+* 22.4 um x 22.4 um each (1.02 pF, .ac at tt), with a 12.2 um x 12.2 um one (about 0.3 pF) standing
+* for the output follower's gate.
+* vbp carries colbias's own decoupling only here; outbuf's source units load it in the colbias bench.
 * Control lines: 100 ps edges through 2 kOhm standing for the level shifter's output.
+* inl_mid_*_pct: the 1000 e- read against the line through 0 and 2000 e-, in % of full scale (one
+* point, not the linearity bench's fit).
 
 .include benches/lib/sensor.sp
 .include benches/lib/bias.sp

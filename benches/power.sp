@@ -22,12 +22,19 @@ Xd rst_a clamp_a csen_a rsel_a bias_en_a shs_a shr_a mode_a
 Xb vdd vdd18 0 rst_i clamp_i csen_i rsel_i bias_en_i shs_i shr_i mode_i out_s out_r pd0 colbench
 .tran 20p {tb_end}
 .save v(vdd) v(vdd18) i(Vdd) i(Vdd18)
-.meas tran e_fast INTEG par('-(v(vdd)*i(Vdd)+v(vdd18)*i(Vdd18))') FROM={tb_fast0+tb_rf} TO={tb_fast0+11*tb_rf}
-.meas tran e_slow INTEG par('-(v(vdd)*i(Vdd)+v(vdd18)*i(Vdd18))') FROM={tb_slow0+tb_rs} TO={tb_slow0+11*tb_rs}
-.meas tran fast_mw PARAM='e_fast/(10*tb_rf)*1e3'
-.meas tran slow_mw PARAM='e_slow/(10*tb_rs)*1e3'
 .control
 set num_threads=1
 run
+let p_col = -(v(vdd)*i(Vdd) + v(vdd18)*i(Vdd18))
+let f1 = tb_fast0 + tb_rf
+let f2 = tb_fast0 + 11*tb_rf
+let s1 = tb_slow0 + tb_rs
+let s2 = tb_slow0 + 11*tb_rs
+meas tran e_fast integ p_col from=$&f1 to=$&f2
+meas tran e_slow integ p_col from=$&s1 to=$&s2
+let fast_mw = e_fast / (10*tb_rf) * 1e3
+let slow_mw = e_slow / (10*tb_rs) * 1e3
+echo "fast_mw = $&fast_mw"
+echo "slow_mw = $&slow_mw"
 .endc
 .end

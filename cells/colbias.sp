@@ -6,7 +6,7 @@
 *    from vdd that hold sd near the column level, so the sink current flows all the time and its
 *    gate sees little switching charge; col is left floating (held, not discharged) while
 *    bias_en is low (F7).
-*  - vbp: the fixed diode unit (pfet W/L 4/2) on its own unswitched branch, 10 uA fast, 3.9 uA slow,
+*  - vbp: the fixed diode unit (pfet W/L 8/4) on its own unswitched branch, 10 uA fast, 3.9 uA slow,
 *    decoupled to vdd by a PMOS gate capacitor and a MIM capacitor (F7).
 *  - vrst: a replica of the pixel's Mcs + Men at the pixel's current density (half widths at
 *    10 uA = pixel at 20 uA), fed by a PMOS mirror, with a poly resistor that offsets vrst by the
@@ -14,16 +14,17 @@
 * mode high = slow (modeb low). Sizes in um (scale 1e-6); diffusion length 0.29 um. gm/ID figures
 * from the kit tables build/gmid/*_CORNER.csv (Vds = 1 V).
 * colbias bench, schematic, tt / ss_cold / ff_hot: sink 39.9 / 39.9 / 39.9 uA fast, 15.0 uA slow;
-* vrst 1.032 / 1.125 / 0.945 V; worst sink current error at a sampling or read instant 0.052 /
-* 0.077 / 0.014 %; supply current 35.8 uA fast, 26.5 uA slow (tt).
+* vrst 1.032 / 1.125 / 0.945 V; worst sink current error at a sampling or read instant under
+* 0.1% (figures in the bench's log); supply current 35.8 uA fast, 26.5 uA slow (tt).
 .subckt colbias col ibias bias_en bias_enb mode modeb vbp vrst vdd vss
 
 * ---- reference: unit is nfet W/L 2/4 at 2.5 uA (gm/ID 6.0, gm/gds 430, tt table, L=4); the long
 * channel gives the legs their output resistance and keeps the unit out of weak inversion
 XMn0   ibias ibias vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362
-* nbias decoupling, about 2 pF NMOS gate capacitor (W/L 40/20): with the ibias line's 1 pF it holds
-* nbias against the small drain steps of the sink legs (F7).
-XCnb   vss   ibias vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725
+* nbias decoupling, about 4.5 pF NMOS gate capacitor (W/L 80/20): with the ibias line's 1 pF it holds
+* nbias against the small drain steps of the sink legs (F7). At W=40 the worst sink error was 0.18%
+* at the crossing ff, 60 C, 3.0 V (colbias bench); at W=80 0.12%.
+XCnb   vss   ibias vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=20 ad=23.2 as=23.2 pd=160.6 ps=160.6 nrd=0.00363 nrs=0.00363
 
 * ---- column sink: 16 units = 40 uA (fast), 6 units = 15 uA (slow)
 * leg A: 6 units (W 12) always on
@@ -31,14 +32,16 @@ XMkA   sd    ibias vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.
 * leg B: 10 units (W 20), cut in slow mode by its series switch (gate modeb; static inside a frame)
 XMkB   sdb   ibias vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
 XMmB   sd    modeb sdb   vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-* steering pair: XMon (W/L 4/0.5, about 1 kOhm on, 40 mV drop at 40 uA) connects the sink to col;
+* steering pair: XMon (W/L 4/0.5, 34 mV drop at 40 uA, tt) connects the sink to col;
 * while bias_en is low the sink current flows instead from vdd through the dump followers (gate
 * bias_enb), which hold sd near the column level, so the sink's drain and gate barely move (F7).
 XMon   col   bias_en  sd  vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-* dump A, W/L 0.42/1.7: vdd - Vgs(15 uA, body effect) near the slow-mode column level (about 1.05 V tt)
+* dump A, W/L 0.42/1.7: vdd - Vgs(15 uA, body effect) near the slow-mode column level: sd 1.055 V
+* dumped against 1.09 V while reading (slow, tt)
 XMoff  vdd   bias_enb sd  vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 * dump B, W/L 0.42/1.4, fast mode only (series switch below it, gate modeb, W/L 2/0.5): A+B hold sd
-* near the fast-mode column level (about 0.97 V tt) at 40 uA
+* near the fast-mode column level at 40 uA: sd 0.94 / 0.68 / 1.22 V dumped against 0.97 / 0.72 /
+* 1.22 V while reading at tt / ss_cold / ff_hot (colbias bench)
 XMoffB vdd   bias_enb ydb vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 XMmD   ydb   modeb    sd  vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 
@@ -48,8 +51,9 @@ XMmD   ydb   modeb    sd  vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=
 XMv1   vbp   ibias vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=3.12 l=4 ad=0.9048 as=0.9048 pd=6.82 ps=6.82 nrd=0.0929 nrs=0.0929
 XMv2   v2    ibias vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=4.88 l=4 ad=1.415 as=1.415 pd=10.34 ps=10.34 nrd=0.0594 nrs=0.0594
 XMv2s  vbp   modeb v2    vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-* the fixed bias unit shared with outbuf's 9+9 current sources (gm/ID 3.5 fast, 5.9 slow, tt table, L=2)
-XMpb   vbp   vbp   vdd   vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+* the fixed bias unit shared with outbuf's 9+9 current sources: W/L 8/4, the same W/L as the
+* first cut's 4/2 with four times the area, for the sources' share of the offset (finding F6)
+XMpb   vbp   vbp   vdd   vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
 * vbp decoupling to vdd, about 5 pF: a PMOS gate capacitor (W/L 40/20, about 2 pF, inverted with
 * vdd - vbp about 1.4 V) under a cap_mim_m3_1 of 40 um x 40 um (about 3.2 pF). With 1 pF (PMOS 20/20
 * alone) the 100 mV output steps moved the outbuf source current by 0.32% (colbias bench, slow, tt).

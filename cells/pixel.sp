@@ -28,7 +28,8 @@ XMdum  pd    rstb  pd    vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218
 * cs, W=2 56.7, W=1.5 56.5, W=1 47.2: W=2 is the optimum, pd about 11 fF, gain about 3.9.
 * gm/ID 7.3 at 10 uA/um (tt table, L=0.5; 8.1 ss_cold, 6.9 ff_hot).
 XMcs   cs    pd    sen   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-* Mld W/L 0.42/3: strong inversion (gm/ID about 1.5), so gain = (gm/ID)cs/((gm/ID)ld (1+eta)) about 3.8;
+* Mld W/L 0.42/3: strong inversion, (gm+gmb)/ID 1.65 (cs node 30 kOhm at 20 uA, .ac, tt), so
+* gain = gm(Mcs)/(gm+gmb)(Mld) = 7.3/1.65 less degeneration, about 3.8;
 * L=3 and no longer: cs is 0.34 V at ss_cold 3.0 V, where H3 keeps only 13 mV beyond its 50 mV margin
 XMld   vdd   vdd   cs    vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 * Men W/L 6/0.5, gate csen at vdd: 6..8 mV drop at 20 uA (pixel bench, all corners), about 5% degeneration

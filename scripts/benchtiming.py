@@ -78,8 +78,9 @@ def stitch(vvp, reads, stretch, sfx):
            ".param tb_fast0%s=%.4fn tb_rf%s=%.4fn tb_slow0%s=%.4fn tb_rs%s=%.4fn"
            % (sfx, f_start, sfx, t_rf, sfx, s_start + shift, sfx, t_rs),
            ".param tb_n%s=%d tb_end%s=%.4fn" % (sfx, reads, sfx, s_done + shift + 2 * clk),
-           ".csparam tb_fast0%s=%.4fn tb_slow0%s=%.4fn tb_end%s=%.4fn"
-           % (sfx, f_start, sfx, s_start + shift, sfx, s_done + shift + 2 * clk),
+           ".csparam tb_fast0%s=%.4fn tb_rf%s=%.4fn tb_slow0%s=%.4fn tb_rs%s=%.4fn tb_end%s=%.4fn"
+           % (sfx, f_start, sfx, t_rf, sfx, s_start + shift, sfx, t_rs, sfx,
+              s_done + shift + 2 * clk),
            ".subckt seqpwl%s %s vss" % (sfx, " ".join(
                p + "_i" if p not in ("sample_s", "sample_r") else p for p in PORTS))]
     for p in PORTS:
@@ -89,7 +90,8 @@ def stitch(vvp, reads, stretch, sfx):
             changes = [(f_done + clk, 1), (s_done + shift + clk, 0)]
         else:
             # a marker pulse that starts at the record's end still ends one clock later
-            tail = clk if p.startswith("sample") else 0.0
+            # a line's edge at the record's end is the next read's start: left out
+            tail = clk if p.startswith("sample") else -timing.TOL_NS
             changes = levels(fe[p], 0.0, f_done + tail, 0.0) + \
                 levels(se[p], s_start - clk, s_done + tail, shift)
         out += pwl(p, node, changes)

@@ -151,3 +151,23 @@
 - Cause: par() expressions work in .meas lines of the netlist, not in the control language.
 - Fix: `let itot = -i(vddls) - i(vd18ls)`, then `meas tran ihi avg itot ...`.
 - Run: signoff sim signoff/column.toml lvlshift --corner tt, 2026-12-22.
+
+## pixel bench: H3 read from a pessimistic Vdsat (pixel bench, ss_cold and ff_hot at 3.0 V, 2026-12-22)
+- What failed: with H3 also taken at the clamp instant, H3 read -97 mV at ss_cold and -116 mV at ff_hot with vdd 3.0 V.
+- Cause: Vdsat was estimated as Vgs - Vth(constant current) + 0.1 V, about 0.38 V at ss_cold; the kit model gives 0.17 V for Mcs at the same bias.
+- Fix: H3 and H5 now use the model's vdsat from a probe copy of Mcs and of the sink leg at the transient's terminal voltages: H3 121 mV at ss_cold (schematic). Still open: at ss_cold, Mcs (L 0.5) carries 24% less at its Vds of 0.34 V than at 1 V, so its saturation is soft and the CS gain falls to 3.6.
+
+## pixel: tau(cs) over the F3 target (pixel bench and a cs impedance .ac run, tt, 2026-12-22)
+- What failed: small-signal tau(cs) 0.81 ns with Mcap W/L 5/1 (0.68 ns at W=4, 0.56 ns at W=3); the transient shows a 63% time of 0.48 ns but a tail of about 1.0 ns, and cs still moves 3.6..5.8 mV between the clamp instant and the R sample, against 5 tau in the 2.5 ns from rst falling to clamp falling.
+- Cause: cs carries Mcap in full (about 15 fF with g_sf clamped) over 1/(gm+gmb) of the diode load (30 kOhm); tau(cs) = CS gain x C(cs) / gm(Mcs), so gain, coupling and tau trade directly.
+- Fix: none in this cut: W=5 kept for CVF (W=3 would cost about 12% of it). The residual lets about 4% of pd's reset noise past the clamp (about 2 e- rms of 43). Open.
+
+## pixel bench: zero read taken from the start-up (pixel bench, tt, 2026-12-22)
+- What failed: col CVF read 37.6 uV/e- with the 0 e- reference taken from the second read of the run.
+- Cause: the first reset starts from the DC point (pd near 0 V), so the second read's S - R carried a -9 mV start-up offset into the difference.
+- Fix: two set-up reads before the 0 e- read; col CVF 34.5 uV/e- at tt (schematic).
+
+## colbias: sink error over 0.1% at a supply crossing (colbias bench, ff_hot at vdd 3.0 V, 2026-12-22)
+- What failed: worst sink current error 0.18% in fast mode (0.13% at ss_cold with vdd 3.6 V); 0.05% or less at the three corners.
+- Cause: the dump followers put sd at vdd - Vgs, which follows vdd one to one, while the column level follows vclamp (2/3 of vdd); away from the nominal supply the sink drain steps more at each bias_en edge.
+- Fix: nbias decoupling doubled (NMOS 80/20): 0.12% at ff_hot 3.0 V, 0.084% at ss_cold 3.6 V. Still over at ff_hot 3.0 V: open (a dump level taken from vclamp would need a port).
