@@ -36,7 +36,7 @@ Iq qn 0 pwl(
 + {tb_slow0+6*tb_rs+ps} 0 {tb_slow0+6*tb_rs+ps+0.1e-9} {1500*qe/2e-9} {tb_slow0+6*tb_rs+ps+2e-9} {1500*qe/2e-9} {tb_slow0+6*tb_rs+ps+2.1e-9} 0
 + {tb_slow0+7*tb_rs+ps} 0 {tb_slow0+7*tb_rs+ps+0.1e-9} {500*qe/2e-9} {tb_slow0+7*tb_rs+ps+2e-9} {500*qe/2e-9} {tb_slow0+7*tb_rs+ps+2.1e-9} 0
 + )
-.tran 20p {tb_end}
+.tran 0.1n {tb_end} 0 0.2n
 .save v(out_s) v(out_r) v(sample_s) v(sample_r) i(Vq)
 .control
 set num_threads=1

@@ -5,13 +5,14 @@ noise: input noise of the column, an estimate from .noise plus kT/C, both modes
 *    recorded edges (build/timing/short.sp) gives the levels of pd0 and the follower gate g_sf
 *    just before shs falls in the third read of each mode (S held, zero charge).
 * 2. A second copy (B) has its control inputs held at that instant's levels (rsel, csen, bias_en,
-*    shs high; rst, clamp, shr low) and pd0 and g_sf pinned at A's levels through 10 MOhm
-*    resistors that make no noise (1 GOhm let the leakage at pd0 move it by 4 mV). The bench prints pin_err_<mode>_mv, the worst difference of
+*    shs high; rst, clamp, shr low) and pd0 and g_sf pinned at A's levels through 1 GOhm
+*    resistors that make no noise; the pins' sources are corrected once for the leakage that
+*    flows through them (about 4 mV at pd0 at tt). The bench prints pin_err_<mode>_mv, the worst difference of
 *    B's operating point from A's transient at pd0, cs, g_sf, col, hs and out_s: more than 5 mV
 *    means the estimate is not of the circuit that runs.
 * 3. On B: .noise at out_s from an AC current into pd0 (the output spectrum is written for the
 *    post); .ac gives the conversion factor (|v(out_s)| x 2 pi f x q at 1 MHz, where pd0 is
-*    capacitive: the pin's corner is near 1 kHz), the clamp node's capacitance (an AC current into g_sf) and the gain from g_sf to
+*    capacitive: the pins' corners lie near 10 kHz), the clamp node's capacitance (an AC current into g_sf) and the gain from g_sf to
 *    out_s (an AC voltage on g_sf's pin at 100 Hz). A third copy (H, the double-sampling stage
 *    and output followers alone, switches open, hs and hr pinned at A's col level) gives the hold
 *    capacitance at hs and hr and the followers' gain.
@@ -48,9 +49,9 @@ Vb_on b_on 0 {vdd18}
 Vb_off b_off 0 0
 Vb_mode b_mode 0 {mode_b*vdd18}
 Xb vdd vdd18 0 b_off b_off b_on b_on b_on b_on b_off b_mode out_s_b out_r_b pd0_b colbench
-Rpin_pd pd0_b n_vpd 1e7 noisy=0
+Rpin_pd pd0_b n_vpd 1e9 noisy=0
 Vpin_pd n_vpd 0 {vpd_pin}
-Rpin_g xb.xcol.xcore.xpix0.g_sf n_vg 1e7 noisy=0
+Rpin_g xb.xcol.xcore.xpix0.g_sf n_vg 1e9 noisy=0
 Vpin_g n_vg 0 {vg_pin} ac 0
 Iinj 0 pd0_b dc 0 ac 1
 Ig 0 xb.xcol.xcore.xpix0.g_sf dc 0 ac 0
@@ -66,7 +67,7 @@ Rpin_hr hr_h n_vh 1e9 noisy=0
 Vpin_h n_vh 0 {vh_pin} ac 0
 Ih 0 hs_h dc 0 ac 0
 
-.tran 20p {tb_end}
+.tran 0.1n {tb_end} 0 0.2n
 .save v(pd0) v(xa.xcol.xcore.xpix0.g_sf) v(xa.xcol.xcore.xpix0.cs) v(xa.xcol.col) v(xa.xcol.hs)
 + v(out_s) v(sample_s) v(sample_r)
 .control
@@ -102,6 +103,16 @@ foreach mb 0 1
   alterparam mode_b = $mb
   reset
   * reset forgets the .save list; the op, ac and noise runs below are single points
+  save all
+  op
+  * one correction for the leakage through the pins (a linear error: one step removes it)
+  let c_pd = 2 * $lv_pd - v(pd0_b)
+  let c_g = 2 * $lv_g - v(xb.xcol.xcore.xpix0.g_sf)
+  set lv_pd_c = $&c_pd
+  set lv_g_c = $&c_g
+  alterparam vpd_pin = $lv_pd_c
+  alterparam vg_pin = $lv_g_c
+  reset
   save all
   op
   if $mb = 0

@@ -19,7 +19,7 @@ Xt rst_a clamp_a csen_a rsel_a bias_en_a shs_a shr_a mode_a sample_s sample_r 0 
 Xd rst_a clamp_a csen_a rsel_a bias_en_a shs_a shr_a mode_a
 + rst_i clamp_i csen_i rsel_i bias_en_i shs_i shr_i mode_i vdd18d 0 lines18
 Xb vdd vdd18 0 rst_i clamp_i csen_i rsel_i bias_en_i shs_i shr_i mode_i out_s out_r pd0 colbench
-.tran 20p {tb_end}
+.tran 0.1n {tb_end} 0 0.2n
 .save v(out_s) v(out_r) v(sample_s) v(sample_r)
 .control
 set num_threads=1

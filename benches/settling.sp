@@ -43,7 +43,7 @@ Iq10 qn10 0 pwl(
 + {tb_slow0_x10+2*tb_rs_x10+ps10} 0 {tb_slow0_x10+2*tb_rs_x10+ps10+0.1e-9} {2000*qe/2e-9} {tb_slow0_x10+2*tb_rs_x10+ps10+2e-9} {2000*qe/2e-9} {tb_slow0_x10+2*tb_rs_x10+ps10+2.1e-9} 0
 + {tb_slow0_x10+4*tb_rs_x10+ps10} 0 {tb_slow0_x10+4*tb_rs_x10+ps10+0.1e-9} {2000*qe/2e-9} {tb_slow0_x10+4*tb_rs_x10+ps10+2e-9} {2000*qe/2e-9} {tb_slow0_x10+4*tb_rs_x10+ps10+2.1e-9} 0
 + )
-.tran 20p {max(tb_end, tb_end_x10)}
+.tran 0.1n {max(tb_end, tb_end_x10)} 0 0.5n
 .save v(out_s) v(out_r) v(sample_s) v(sample_r) i(Vq) v(out_s10) v(out_r10) v(sample_s10) v(sample_r10) i(Vq10)
 .control
 set num_threads=1
