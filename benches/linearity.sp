@@ -1,6 +1,7 @@
 linearity: conversion factor and nonlinearity from 0 to 2000 e-, both modes, the RTL's own edges
-* The column (benches/lib/colbench.sp) driven by the sequencer's recorded edges
-* (build/timing/both.sp, made by scripts/timing.py from rtl/sequencer.sv) through the kit's
+* The column (benches/lib/colbench.sp) driven by the sequencer's recorded edges (after a frame of
+* warm-up reads that carry no markers)
+* (build/timing/both.sp, made by scripts/benchtiming.py from rtl/sequencer.sv) through the kit's
 * buffers; nine fast reads, then nine slow ones. Reads 0..2 of each mode settle (no charge: the
 * bias DAC's vclamp and the column's start-up need them); reads 3..8 carry 1000, 0, 2000, 250, 1500, 500 e- (scrambled, so that a read's memory of the one
 * before shows as nonlinearity). Each charge is a 2 ns pulse into pd0 in P4 of the read before.

@@ -20,9 +20,13 @@ noise: input noise of the column, an estimate from .noise plus kT/C, both modes
 * transfer 4 sin^2(pi f dt), dt the time from the S sample to the R sample (20 ns fast, 50 ns
 * slow; for white noise this doubles the power), adds the clamp's kT/C twice and kT/C of Cs and
 * Cr, and refers the sum to the input by the conversion factor: enc_<mode>_e, e- rms.
-* Trap: the kit's fully-on nfet_g5v0d10v5 reads negative thermal noise; the switches that are on
-* in B (Men, Msel, the sink's series switch, the S switch) then lower the total. The bench prints
-* the spectrum's total as it is; see the datasheet for the share of those switches.
+* Trap: the kit's fully-on nfet_g5v0d10v5 gives nan (or negative) thermal noise in .noise. Of the
+* switches on in B, Men (in series with Mcs's source, Vds near 0) reads nan and ngspice leaves it
+* out of the total; Msel, the sink's steering switch and the S switch read positive values. Men's
+* share is added by the post as 4kT/Ron times the transfer from a current at its drain to out_s.
+* The shifters' output stages and the vrst replica's enable also read nan; their noise reaches
+* out_s only through gate lines held at a rail and through vrst behind the open Mrst, and is
+* left out.
 .include cells/core.sp
 .include cells/column.sp
 .include benches/lib/sensor.sp
@@ -66,6 +70,10 @@ Rpin_hs hs_h n_vh 1e9 noisy=0
 Rpin_hr hr_h n_vh 1e9 noisy=0
 Vpin_h n_vh 0 {vh_pin} ac 0
 Ih 0 hs_h dc 0 ac 0
+* Men's channel: the kit's fully-on nfet_g5v0d10v5 gives nan thermal noise in .noise, which ngspice
+* leaves out of the total; its share is taken as 4kT/Ron through the transfer from a current at
+* its drain (sen) to out_s
+Imen 0 xb.xcol.xcore.xpix0.sen dc 0 ac 0
 
 .tran 0.1n {tb_end} 0 0.2n
 .save v(pd0) v(xa.xcol.xcore.xpix0.g_sf) v(xa.xcol.xcore.xpix0.cs) v(xa.xcol.col) v(xa.xcol.hs)
@@ -163,6 +171,16 @@ foreach mb 0 1
   echo "g_hold $&g_hold" >> noise_{$mode}_par.txt
   echo "dt $dtv" >> noise_{$mode}_par.txt
   alter @Vpin_h[acmag] = 0
+  * Men: Ron from the impedance at sen at 1 MHz (Ron in parallel with Mcs's source, about 1/gm:
+  * a few % under Ron, so 4kT/Ron comes out a little high), then the transfer to out_s
+  alter @Imen[acmag] = 1
+  ac lin 1 1e6 1e6
+  let r_men = abs(v(xb.xcol.xcore.xpix0.sen))
+  echo "r_men $&r_men" >> noise_{$mode}_par.txt
+  ac dec 20 1e3 1e10
+  let z_men = abs(v(out_s_b))
+  wrdata noise_{$mode}_men.txt z_men
+  alter @Imen[acmag] = 0
   alter @Iinj[acmag] = 1
   noise v(out_s_b) Iinj dec 20 1e3 1e10
   * the spectrum is the plot before the integrated one that noise leaves current

@@ -1,5 +1,6 @@
 offset: residual offset of the column, output-referred, no trim, both modes
-* The column (benches/lib/colbench.sp) driven by the sequencer's recorded edges
+* The column (benches/lib/colbench.sp) driven by the sequencer's recorded edges (after a frame of
+* warm-up reads that carry no markers)
 * (build/timing/short.sp: three fast reads, then three slow ones) with no charge. The figure is
 * out_s - out_r of the third read of each mode (the first two settle), at the end of P4; signoff
 * runs it over 30 fixed mismatch seeds and judges the sigma. The post is

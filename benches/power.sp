@@ -1,5 +1,6 @@
 power: average power of one column from vdd and vdd18, both modes, over ten read cycles
-* The column (benches/lib/colbench.sp) driven by the sequencer's recorded edges
+* The column (benches/lib/colbench.sp) driven by the sequencer's recorded edges (after a frame of
+* warm-up reads that carry no markers)
 * (build/timing/long.sp: eleven fast reads, then eleven slow ones) with no charge. The kit buffers
 * that stand for the chip's logic draw from their own supply (vdd18d) and are not counted; the
 * column's vdd and vdd18 pins are, over reads 1..10 of each mode (read 0 settles). The bias

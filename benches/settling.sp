@@ -3,9 +3,12 @@ settling: output error at the end of each read phase against the same read with 
 * Two copies of the column (benches/lib/colbench.sp) in one run: one driven by the sequencer's
 * recorded edges (build/timing/settle.sp: seven fast reads, then seven slow ones), the other by the
 * same RTL run with its clock stretched 10x (build/timing/settle_x10.sp). Reads 3..6 of each mode
-* carry 2000, 0, 2000, 0 e- (full-scale steps both ways); reads 0..2 settle. The post
-* (benches/post/figures.py settling --skip 3) takes the worst of |out_s| at the end of P2 and
-* |out_r| at the end of P4 against the stretched copy, read by read.
+* carry 2000, 0, 2000, 0 e- (full-scale steps both ways); reads 0..2 settle (each record also
+* starts with a frame of warm-up reads that carry no markers). The post (benches/post/figures.py
+* settling --skip 3) takes the worst of out_s at the end of P2 and out_r at the end of P4 against
+* the stretched copy, read by read, each taken from the last settling read (zero charge) of its
+* own copy: what the read rate alone moves (the bias DAC's vclamp droops more at the higher rate,
+* shifting both outputs together) is not settling, and is printed apart as rate_shift_<mode>_mv.
 .include cells/core.sp
 .include cells/column.sp
 .include benches/lib/sensor.sp

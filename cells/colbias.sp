@@ -1,7 +1,7 @@
 * colbias: column bias (first cut, schematic)
 *
 * ibias (10 uA from the bias DAC, flowing into the pin) sets nbias on the diode Mn0. From nbias:
-*  - the column sink: legs A (15 uA) and B (25 uA, fast mode only, cut by modeb) whose gates never
+*  - the column sink: legs A (15 uA) and B (45 uA, fast mode only, cut by modeb) whose gates never
 *    move. Their drains (node sd) are steered to col by bias_en, or by bias_enb to dump followers
 *    from vdd that hold sd near the column level, so the sink current flows all the time and its
 *    gate sees little switching charge; col is left floating (held, not discharged) while
@@ -13,7 +13,8 @@
 *    reset pedestal, so pd settles after reset where Mcs carries 20 uA at every corner (F2, F3).
 * mode high = slow (modeb low). Sizes in um (scale 1e-6); diffusion length 0.29 um. gm/ID figures
 * from the kit tables build/gmid/*_CORNER.csv (Vds = 1 V).
-* colbias bench, schematic, tt / ss_cold / ff_hot: sink 39.9 / 39.9 / 39.9 uA fast, 15.0 uA slow;
+* colbias bench, schematic, tt / ss_cold / ff_hot, first cut (leg B 25 uA): sink 39.9 uA fast,
+* 15.0 uA slow;
 * vrst 1.032 / 1.125 / 0.945 V; worst sink current error at a sampling or read instant under
 * 0.1% (figures in the bench's log); supply current 35.8 uA fast, 26.5 uA slow (tt).
 .subckt colbias col ibias bias_en bias_enb mode modeb vbp vrst vdd vss
@@ -26,11 +27,13 @@ XMn0   ibias ibias vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.3
 * at the crossing ff, 60 C, 3.0 V (colbias bench); at W=80 0.12%.
 XCnb   vss   ibias vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=20 ad=23.2 as=23.2 pd=160.6 ps=160.6 nrd=0.00363 nrs=0.00363
 
-* ---- column sink: 16 units = 40 uA (fast), 6 units = 15 uA (slow)
+* ---- column sink: 24 units = 60 uA (fast), 6 units = 15 uA (slow). Fast mode first had 40 uA: the
+* column's settling against a 10x stretched read was 0.67 mV (limit 0.5); at 60 uA the follower's
+* gm tracks col onto Cs in time: 0.48 mV (settling bench, tt, schematic), for 0.06 mW more
 * leg A: 6 units (W 12) always on
 XMkA   sd    ibias vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0242 nrs=0.0242
-* leg B: 10 units (W 20), cut in slow mode by its series switch (gate modeb; static inside a frame)
-XMkB   sdb   ibias vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
+* leg B: 18 units (W 36), cut in slow mode by its series switch (gate modeb; static inside a frame)
+XMkB   sdb   ibias vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58 nrd=0.00806 nrs=0.00806
 XMmB   sd    modeb sdb   vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 * steering pair: XMon (W/L 4/0.5, 34 mV drop at 40 uA, tt) connects the sink to col;
 * while bias_en is low the sink current flows instead from vdd through the dump followers (gate
@@ -39,10 +42,11 @@ XMon   col   bias_en  sd  vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=
 * dump A, W/L 0.42/1.7: vdd - Vgs(15 uA, body effect) near the slow-mode column level: sd 1.055 V
 * dumped against 1.09 V while reading (slow, tt)
 XMoff  vdd   bias_enb sd  vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-* dump B, W/L 0.42/1.4, fast mode only (series switch below it, gate modeb, W/L 2/0.5): A+B hold sd
-* near the fast-mode column level at 40 uA: sd 0.94 / 0.68 / 1.22 V dumped against 0.97 / 0.72 /
-* 1.22 V while reading at tt / ss_cold / ff_hot (colbias bench)
-XMoffB vdd   bias_enb ydb vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+* dump B, W/L 0.76/1.4, fast mode only (series switch below it, gate modeb, W/L 2/0.5): A+B hold sd
+* near the fast-mode column level. First cut at 40 uA with W 0.42: sd 0.94 / 0.68 / 1.22 V dumped
+* against 0.97 / 0.72 / 1.22 V while reading at tt / ss_cold / ff_hot (colbias bench); W scaled with
+* leg B's current for 60 uA
+XMoffB vdd   bias_enb ydb vss sky130_fd_pr__nfet_g5v0d10v5 w=0.76 l=1.4 ad=0.2204 as=0.2204 pd=2.1 ps=2.1 nrd=0.38 nrs=0.38
 XMmD   ydb   modeb    sd  vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 
 * ---- vbp branch (unswitched): 3.9 uA always (W 3.12 = 1.56 units) plus 6.1 uA in fast mode (W 4.88).

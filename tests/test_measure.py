@@ -202,9 +202,21 @@ def test_cli_settling_worst_in_both_orders(tmp_path):
         f = figures_of(r.stdout)
         assert f["error_fast_mv"] == pytest.approx(0.6, rel=0.02)
         assert f["error_slow_mv"] == pytest.approx(0.6, rel=0.02)
+    # a common shift of both outputs between the runs (the read rate's) is not a settling error
+    shifted = both(q)
+    shifted["out_r"] = [v + 5e-3 for v in shifted["out_r"]]
+    shifted["out_s"] = [v + 5e-3 for v in shifted["out_s"]]
+    write_wrdata(tmp_path / "settling.txt", shifted)
+    r = run_figures(["settling", "--skip", "1"], tmp_path)
+    f = figures_of(r.stdout)
+    assert f["error_fast_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert f["rate_shift_fast_mv"] == pytest.approx(5.0, rel=1e-3)
     # a reference that is not stretched is not a reference
     write_wrdata(tmp_path / "settling_x10.txt", both(q))
     assert run_figures(["settling"], tmp_path).returncode == 1
+    # the reference read must hold no charge
+    write_wrdata(tmp_path / "settling_x10.txt", both(q, stretch=10))
+    assert run_figures(["settling", "--skip", "2"], tmp_path).returncode == 1
 
 
 def test_cli_linearity_and_offset(tmp_path):
@@ -272,7 +284,8 @@ def test_cli_noise_known_answer_and_bad_input(tmp_path, monkeypatch):
                      {"frequency": f, "onoise_spectrum": [20e-9] * len(f)})
         (tmp_path / f"noise_{mode}_par.txt").write_text(
             f"pd 1.0\ncvf 4e-05\nc_clamp 1e-14\ng_clamp 1.0\nc_hs 1e-12\nc_hr 1e-12\n"
-            f"g_hold 0.9\ndt {dt}\n")
+            f"g_hold 0.9\ndt {dt}\nr_men 300\n")
+        write_wrdata(tmp_path / f"noise_{mode}_men.txt", {"frequency": f, "z_men": [0.0] * len(f)})
     r = run_figures(["noise"], tmp_path)
     assert r.returncode == 0, r.stderr
     out = figures_of(r.stdout)
@@ -280,6 +293,15 @@ def test_cli_noise_known_answer_and_bad_input(tmp_path, monkeypatch):
     assert out["enc_fast_chain_e"] == pytest.approx(22.36, rel=0.02)
     assert out["enc_fast_clamp_e"] == pytest.approx(22.74, rel=0.01)
     assert out["enc_fast_e"] == pytest.approx((22.36**2 + 22.74**2 + 2.05**2) ** 0.5, rel=0.02)
+    assert out["enc_fast_men_e"] == pytest.approx(0.0, abs=1e-9)
+    # Men's 4kT/Ron at 300 Ohm (5.52e-23 A^2/Hz) through 1 kOhm of transfer: 7.43 nV/rtHz white
+    # to 1 GHz, doubled: 0.332 mV rms, 8.31 e- at 40 uV/e-
+    write_wrdata(tmp_path / "noise_fast_men.txt", {"frequency": f, "z_men": [1e3] * len(f)})
+    out = figures_of(run_figures(["noise"], tmp_path).stdout)
+    assert out["enc_fast_men_e"] == pytest.approx(8.31, rel=0.03)
+    write_wrdata(tmp_path / "noise_fast_men.txt", {"frequency": f[:-1],
+                                                         "z_men": [1e3] * (len(f) - 1)})
+    assert run_figures(["noise"], tmp_path).returncode == 1
     (tmp_path / "noise_slow_par.txt").write_text("cvf 4e-05\nc_clamp\n")
     assert run_figures(["noise"], tmp_path).returncode == 1
     monkeypatch.delenv("SIGNOFF_TEMP")

@@ -11,6 +11,7 @@ Each prints `name = number` lines for signoff and exits 1 with a message on any 
 judge (a missing or garbled file, no read, charge in a held phase).
 """
 import argparse
+import math
 import os
 import sys
 
@@ -83,19 +84,31 @@ def offset(a):
 
 
 def settling(a):
-    run = reads_by_mode(a.dir, "settling", a.skip)
-    ref = reads_by_mode(a.dir, "settling_x10", a.skip, stretch=10)
+    """Each output at the end of its read phase against the same read with every phase stretched
+    10x, both taken from the last settling read (zero charge) of their own record. The reference
+    removes what the read rate alone moves (the bias DAC's vclamp droops more at a higher rate,
+    shifting out_s and out_r together) and keeps what a short phase leaves unsettled."""
+    if a.skip < 1:
+        raise m.MeasureError("settling: needs --skip 1 or more (the last skipped read is the "
+                             "reference)")
+    run = reads_by_mode(a.dir, "settling", a.skip - 1)
+    ref = reads_by_mode(a.dir, "settling_x10", a.skip - 1, stretch=10)
     for mode in MODES:
         mine, theirs = run[mode], ref[mode]
-        if len(mine) != len(theirs):
+        if len(mine) != len(theirs) or len(mine) < 2:
             raise m.MeasureError(f"settling: {len(mine)} {mode} reads against {len(theirs)} "
                                  "stretched")
+        for rd in (mine[0], theirs[0]):
+            if abs(rd["charge_e"]) > 1.0:
+                raise m.MeasureError(f"settling: the {mode} reference read holds charge")
         worst = 0.0
-        for x, y in zip(mine, theirs):
+        for x, y in zip(mine[1:], theirs[1:]):
             if abs(x["charge_e"] - y["charge_e"]) > 1.0:
                 raise m.MeasureError(f"settling: {mode} charges differ between the two runs")
-            worst = max(worst, abs(x["s"] - y["s"]), abs(x["r"] - y["r"]))
+            for k in ("s", "r"):
+                worst = max(worst, abs((x[k] - mine[0][k]) - (y[k] - theirs[0][k])))
         emit(f"error_{mode}_mv", worst * 1e3)
+        emit(f"rate_shift_{mode}_mv", (mine[0]["r"] - theirs[0]["r"]) * 1e3)
 
 
 def noise(a):
@@ -108,13 +121,19 @@ def noise(a):
     for mode in MODES:
         spec = m.load_wrdata(os.path.join(a.dir, f"noise_{mode}.txt"),
                              need=("frequency", "onoise_spectrum"))
-        p = m.load_params(os.path.join(a.dir, f"noise_{mode}_par.txt"), need=need)
-        v2 = m.integrate_spectrum(spec["frequency"], spec["onoise_spectrum"], p["dt"])
+        p = m.load_params(os.path.join(a.dir, f"noise_{mode}_par.txt"), need=need + ("r_men",))
+        men = m.load_wrdata(os.path.join(a.dir, f"noise_{mode}_men.txt"),
+                            need=("frequency", "z_men"))
+        density = m.add_thermal(spec["frequency"], spec["onoise_spectrum"], men["frequency"],
+                                men["z_men"], p["r_men"], temp)
+        v2 = m.integrate_spectrum(spec["frequency"], density, p["dt"])
+        v2_without = m.integrate_spectrum(spec["frequency"], spec["onoise_spectrum"], p["dt"])
         total, parts = m.enc(v2, p["cvf"], temp, p["c_clamp"], p["g_clamp"], p["c_hs"],
                              p["c_hr"], p["g_hold"])
         emit(f"enc_{mode}_e", total)
         for k, v in parts.items():
             emit(f"enc_{mode}_{k}_e", v)
+        emit(f"enc_{mode}_men_e", math.sqrt(max(v2 - v2_without, 0.0)) / p["cvf"])
         emit(f"c_clamp_{mode}_ff", p["c_clamp"] * 1e15)
         emit(f"c_hold_{mode}_ff", p["c_hs"] * 1e15)
 

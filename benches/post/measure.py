@@ -246,6 +246,17 @@ def integrate_spectrum(f, density, dt):
     return total
 
 
+def add_thermal(f, density, f_z, z, r_on, temp_c):
+    """density (V/rtHz at the output) with a resistor's thermal current 4kT/r_on added through
+    the transfer impedance z (V/A, on the frequency grid f_z, which must equal f)."""
+    if len(f) != len(f_z) or any(abs(a - b) > 1e-6 * max(a, 1.0) for a, b in zip(f, f_z)):
+        raise MeasureError("noise: the transfer's frequencies differ from the spectrum's")
+    if not r_on > 0:
+        raise MeasureError(f"noise: Ron must be positive, got {r_on}")
+    i2 = 4 * K_B * (temp_c + 273.15) / r_on
+    return [math.sqrt(d * d + i2 * zz * zz) for d, zz in zip(density, z)]
+
+
 def enc(v2_out_cds, cvf, temp_c, c_clamp, g_clamp, c_hold_s, c_hold_r, g_hold):
     """Input-referred noise (e- rms) and its parts: the output noise of the tracking chain after
     CDS, the clamp's kT/C (entering twice: the S and R samples follow two clamp openings), and

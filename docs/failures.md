@@ -171,3 +171,52 @@
 - What failed: worst sink current error 0.18% in fast mode (0.13% at ss_cold with vdd 3.6 V); 0.05% or less at the three corners.
 - Cause: the dump followers put sd at vdd - Vgs, which follows vdd one to one, while the column level follows vclamp (2/3 of vdd); away from the nominal supply the sink drain steps more at each bias_en edge.
 - Fix: nbias decoupling doubled (NMOS 80/20): 0.12% at ff_hot 3.0 V, 0.084% at ss_cold 3.6 V. Still over at ff_hot 3.0 V: open (a dump level taken from vclamp would need a port).
+
+## column bench: ngspice stopped at a bridge output (column bench, tt, 2026-12-22)
+- What failed: the first whole-column run stopped at 4.11 us with "timestep too small" at a
+  dac_bridge output of the sequencer's drive; the slow-mode reads after it were missing.
+- Cause: a free time step at a d_cosim event (the same stop as the digital drive's note above).
+- Fix: the column bench caps the step at 100 ps (`.tran 20p ... 0 100p`); the next run read all
+  16 fast and 9 slow valid reads with no misread (column bench, tt, schematic).
+
+## noise bench: the pins shunted the nodes they held (noise bench, tt, 2026-12-22)
+- What failed: the conversion factor by .ac came out 18.1 uV/e- against 38.7 from the linearity
+  bench's transient, and the estimate 37 e- rms.
+- Cause: 10 MOhm pins on pd (12 fF) and g_sf (19 fF) put their corners near 1 MHz, where the
+  bench reads the conversion factor. With 1 GOhm the leakage through the pin moved pd by 4 mV.
+- Fix: 1 GOhm pins whose sources are corrected once for the leakage they carry; .ac then gives
+  38.6 uV/e- (transient 38.7) and the operating point is within 1.7 mV of the transient's
+  (noise bench, tt, schematic).
+
+## noise bench: Men's thermal noise missing from .noise (noise bench, tt, 2026-12-22)
+- What failed: ngspice's per-device summary gave nan for the thermal noise of the pixel's enable
+  Men (fully on, Vds near 0) and left it out of the total.
+- Cause: the kit's nfet_g5v0d10v5 model at Vds = 0 (the trap of the tools notes).
+- Fix: the bench adds Men's share as 4kT/Ron through the transfer from a current at its drain to
+  out_s: 1.4 e- rms of the 18.6 e- at tt (noise bench, schematic, an estimate).
+
+## plain decks: a 20 ps print step capped the time step (linearity and settling benches, tt, 2026-12-22)
+- What failed: the settling bench ran over 16 minutes a corner and was stopped.
+- Cause: ngspice takes the smaller of the print step and a fiftieth of the run as its largest
+  step: `.tran 20p` forced 20 ps steps over microseconds of idle bias settling.
+- Fix: `.tran 0.1n ... 0 0.2n` (0.5 ns in the settling bench); the linearity bench went from
+  5 minutes to 40 s with CVF 38.65 -> 38.71 uV/e- and INL 1.04 -> 1.02 % (tt, schematic).
+
+## settling bench: the reference moved with the read rate (settling bench, tt, 2026-12-22)
+- What failed: error_fast 14.1 mV against the 10x stretched run.
+- Cause: two things that are not settling. At a tenth of the read rate the bias DAC's vclamp
+  droops less under the clamp's charge draw, so both outputs sit about 19 mV apart between the
+  runs; and both runs started from the DC point, still drifting by 1 to 2 mV a read.
+- Fix: each record starts with a frame of warm-up reads (as the sequencer's first frame after
+  reset, marked invalid) and a mode change gets a 2 us gap; the figure takes each output against
+  the last settling read (zero charge) of its own run. error_fast 14.1 -> 1.96 -> 0.67 mV,
+  error_slow 0.23 mV (settling bench, tt, schematic).
+
+## settle_fast missed with a 40 uA column sink (settling bench, tt, 2026-12-22)
+- What failed: error_fast 0.67 mV against the 0.5 mV limit (error_slow 0.23 mV met).
+- Cause: the worst reads are the full-scale S steps: the pixel follower (6/0.5 at 40 uA) charges
+  the bus and Cs (1 pF) with a tail of a few ns, and Cs has 20 ns (P0 + P1) to follow it; the
+  S sample is held about 1.5% short.
+- Fix (attempt 1): fast-mode sink 40 -> 60 uA (leg B W 20 -> 36, dump B W 0.42 -> 0.76):
+  error_fast 0.48 mV, power_fast 1.16 mW against 1.2 (settling and power benches, tt,
+  schematic). Corners: see the whole run.
