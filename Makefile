@@ -47,7 +47,7 @@ check: test signoff
 
 column: build
 	signoff sim signoff/column.toml column --corner $(CORNER)
-	@grep '^# read' build/signoff/column.sim.column/spec/column/$(CORNER)/run.log || true
+	@cat build/signoff/column.sim.column/spec/column/$(CORNER)/post.log
 
 sim: build
 	signoff sim signoff/column.toml $(BENCH) --corner $(CORNER)

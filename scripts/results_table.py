@@ -36,7 +36,8 @@ def main(argv):
         for r in rd:
             if r["row"] not in values:
                 values[r["row"]] = {"unit": r["unit"], "netlist": r.get("netlist", "")}
-            corner = r["where"].split(",")[0].strip()
+            # "tt", "tt, sigma of 30 samples" or "ss_cold vdd=3.6" (a row's own supply)
+            corner = r["where"].split(",")[0].strip().split(" ")[0]
             values[r["row"]][corner] = r["value"]
     with open(tpath) as f:
         lines = [ln for ln in f.read().split("\n") if ln.startswith("| ") and "---" not in ln]

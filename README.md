@@ -39,14 +39,73 @@ docs/ (datasheet, design review table, failure notes).
 ## Results
 
 Schematic figures (no layout is drawn yet), from `signoff run signoff/column.toml` on
-2026-12-22 (build/signoff/column/report.json of that run), at the locked corners tt (3.3 V,
-27 C), ss_cold (ss, 3.0 V, -20 C) and ff_hot (ff, 3.6 V, 60 C). Noise is an estimate from .noise
-plus kT/C, not a periodic noise analysis.
+2026-12-22 at commit "Settling: warm-up frame ..." (its spec/values.csv and table.md, turned into
+this table by scripts/results_table.py), at the locked corners tt (3.3 V, 27 C), ss_cold (ss,
+3.0 V, -20 C) and ff_hot (ff, 3.6 V, 60 C). Offset rows are the sigma of 30 fixed mismatch seeds.
+Noise is an estimate from .noise plus kT/C, not a periodic noise analysis. The rows after
+flow_hold_fast are the project's own (the design review's findings); "-" is a corner a row does
+not name, or a part not built yet. That run's verdict was SIGNOFF FAIL only because settle_fast,
+missed at ss_cold and ff_hot, was not yet on the pending list; it is now, so the same run ends
+SIGNOFF OPEN.
 
-RESULTS_TABLE
+| row | limit | tt | ss_cold | ff_hot | unit | status |
+|---|---|---|---|---|---|---|
+| function_fast_tt | at most 0 | 0 | - | - | reads | met on the schematic |
+| function_slow_tt | at most 0 | 0 | - | - | reads | met on the schematic |
+| function_fast | at most 0 | 0 | 0 | 0 | reads | met on the schematic |
+| function_slow | at most 0 | 0 | 0 | 0 | reads | met on the schematic |
+| cvf_fast | at least 20 | 38.77 | 36.08 | 41.26 | uV/e- | met on the schematic |
+| cvf_slow | at least 20 | 39.47 | 36.82 | 41.8 | uV/e- | met on the schematic |
+| inl_fast | at most 2 | 0.1506 | 0.3031 | 0.2011 | % FS | met on the schematic |
+| inl_slow | at most 2 | 0.1834 | 0.3948 | 0.1554 | % FS | met on the schematic |
+| offset_fast | at most 0.8 | 0.5577 | 0.5119 | 0.5564 | mV | met on the schematic |
+| offset_slow | at most 0.8 | 0.63 | 0.5417 | 0.5874 | mV | met on the schematic |
+| offset_fast_stretch | at most 0.5 | 0.5577 | 0.5119 | 0.5564 | mV | missed on the schematic (stretch) |
+| offset_slow_stretch | at most 0.5 | 0.63 | 0.5417 | 0.5874 | mV | missed on the schematic (stretch) |
+| settle_fast | at most 0.5 | 0.4805 | 0.5189 | 0.7324 | mV | missed on the schematic |
+| settle_slow | at most 0.5 | 0.251 | 0.1632 | 0.365 | mV | met on the schematic |
+| noise_fast | at most 30 | 19.02 | 18.41 | 19.15 | e- rms | met on the schematic |
+| noise_slow | at most 30 | 18.41 | 17.91 | 18.44 | e- rms | met on the schematic |
+| noise_fast_stretch | at most 15 | 19.02 | 18.41 | 19.15 | e- rms | missed on the schematic (stretch) |
+| noise_slow_stretch | at most 15 | 18.41 | 17.91 | 18.44 | e- rms | missed on the schematic (stretch) |
+| power_fast | at most 1.2 | 1.163 | - | - | mW | met on the schematic |
+| power_slow | at most 0.55 | 0.5154 | - | - | mW | met on the schematic |
+| model_cvf | at most 5 | - | - | - | % | not measured |
+| sequencer_bench | at most 0 | - | - | - | failures | not measured |
+| sequencer_reset | at most 0 | - | - | - | outputs | not measured |
+| flow_routed | at most 0 | - | - | - | violations | not measured |
+| flow_setup_slow | at least 0 | - | - | - | ns | not measured |
+| flow_hold_slow | at least 0 | - | - | - | ns | not measured |
+| flow_setup_fast | at least 0 | - | - | - | ns | not measured |
+| flow_hold_fast | at least 0 | - | - | - | ns | not measured |
+| hold_alpha_fast | at most 0.67 | 0.5515 | 0.5236 | 0.5779 |  | met on the schematic |
+| hold_alpha_slow | at most 0.67 | 0.5355 | 0.5071 | 0.5628 |  | met on the schematic |
+| hold_pedestal_s_fast | at least -1, at most 1 | -0.047 | -0.035 | -0.067 | mV | met on the schematic |
+| hold_pedestal_r_fast | at least -1, at most 1 | -0.04 | -0.029 | -0.06 | mV | met on the schematic |
+| hold_pedestal_s_slow | at least -1, at most 1 | -0.041 | -0.032 | -0.058 | mV | met on the schematic |
+| hold_pedestal_r_slow | at least -1, at most 1 | -0.041 | -0.032 | -0.057 | mV | met on the schematic |
+| hold_tau_fast | at most 3.33 | 2.597 | 2.201 | 2.924 | ns | met on the schematic |
+| hold_tau_slow | at most 8.33 | 5.903 | 4.933 | 6.701 | ns | met on the schematic |
+| track_lag_fast | at least -0.05, at most 0.05 | -0.469 | -0.078 | -0.816 | mV | missed on the schematic |
+| headroom_h6 | at least 0 | 412.1 | 118.5 | 703.1 | mV | met on the schematic |
+| shifter_skew | at most 1.5 | 0.4936 | 0.5528 | 0.4476 | ns | met on the schematic |
+| shifter_skew_f9 | at most 1.5 | - | 0.4704 | - | ns | met on the schematic |
+| noise_pin_fast | at most 5 | 0.8804 | 0.8546 | 0.6717 | mV | met on the schematic |
+| noise_pin_slow | at most 5 | 0.1456 | 0.08828 | 0.227 | mV | met on the schematic |
+| headroom_h1 | at least 0 | 428 | 277.4 | 571.1 | mV | met on the schematic |
+| headroom_h2 | at least 0 | 1262 | 1183 | 1294 | mV | met on the schematic |
+| headroom_h3 | at least 0 | 256.5 | 119.7 | 432.5 | mV | met on the schematic |
+| headroom_h4 | at least 0 | 906.6 | 378.7 | 1413 | mV | met on the schematic |
+| headroom_h5 | at least 0 | 583.1 | 376.9 | 806.2 | mV | met on the schematic |
+| reset_tau_cs | at most 0.5 | 1.026 | 1.02 | 0.9538 | ns | missed on the schematic |
+| bias_vbp | at most 0.1 | 0.0141 | 0.01794 | 0.01262 | % | met on the schematic |
+| bias_sink | at most 0.1 | 0.05208 | 0.05498 | 0.02383 | % | met on the schematic |
 
 Rows not met, and parts not built yet, stand in signoff/pending with their reasons; CI prints
-that list.
+that list. The column bench's reads at tt (same run, schematic; made by scripts/plot_column.py):
+
+![reads against charge](docs/column_reads.png)
+![outputs over four reads](docs/column_outputs.png)
 
 ## On a fresh machine
 

@@ -46,7 +46,7 @@ next read's S sample is read by the next read.
 | cell | devices | job |
 |---|---|---|
 | pixel | 7 nfet_g5v0d10v5, 2 nfet_05v0_nvt | reset with half-size dummy, CS stage (Mcs 2/0.5 over a 0.42/3 diode load, 20 uA), native Mcap 5/1 and Mclamp, follower 6/0.5 with select |
-| colbias | mirrors, steered sink (40 uA fast, 15 uA slow), vbp branch (10 / 3.9 uA into a W/L 8/4 PMOS unit), vrst replica of Mcs + Men, MOS and MIM decoupling | bias for the bus, the followers and the reset level |
+| colbias | mirrors, steered sink (60 uA fast, 15 uA slow), vbp branch (10 / 3.9 uA into a W/L 8/4 PMOS unit), vrst replica of Mcs + Men, MOS and MIM decoupling | bias for the bus, the followers and the reset level |
 | dsstage | 2 switches W/L 4/0.5, 4 half-size dummies, Cs = Cr = 2 x 0.496 pF cap_mim_m3_1 | double sampling |
 | outbuf | 2 PMOS followers W/L 1000/1 (20 fingers, body at source), 9 + 9 source units W/L 8/4 | output drive into 1 pF; 90 uA (fast) / 35 uA (slow) each |
 | lvlshift | 1.8 V inverter, thick-oxide cross-coupled pair, output inverters | 1.8 V to 3.3 V, out and outb |
@@ -63,17 +63,19 @@ corner. Block figures at typical (schematic):
 | reset pedestal at pd | -35 mV (pd above vrst) | pixel bench, tt |
 | hold alpha / hold tau fast / hold tau slow | 0.55 / 2.6 ns / 6.0 ns | dsstage bench, tt |
 | hold pedestals | under 0.05 mV | dsstage bench, tt |
+| input noise (estimate): chain / clamp kT/C / hold kT/C / Men | 12.7 / 14.1 / 1.7 / 1.5 e- rms, 19.0 total (fast) | noise bench, tt |
 | shifter delay rise / fall, skew | 0.42 / 0.71 ns, 0.49 ns | lvlshift bench, tt |
-| sink current fast / slow | 39.9 / 15.0 uA | colbias bench, tt |
+| sink current fast / slow | 59.8 / 15.0 uA | colbias bench, tt |
 
 Noise is an estimate: ngspice has no periodic noise analysis. The noise bench pins pd and the
 follower gate at their transient levels through 1 GOhm paths that make no noise, runs .noise at
 out_s from a current into pd, weights the output spectrum by the double sampling's transfer
 4 sin^2(pi f dt), adds the clamp's kT/C twice and the kT/C of Cs and Cr, and refers the sum to
 the input by the bench's own conversion factor. The kit's fully-on nfet_g5v0d10v5 gives negative
-thermal noise in .noise; the switches that are on during the S phase (Men, Msel, the sink's
-steering switch, the S switch) therefore lower the .noise total by an amount not yet bounded:
-the figure is printed as ngspice gives it, and this is listed as an open point.
+thermal noise in .noise: for the pixel's enable Men (fully on, in series with Mcs's source)
+ngspice gives nan and leaves it out of the total, so the bench adds Men's share as 4kT/Ron
+through the transfer from a current at its drain to out_s (1.5 e- rms of 19.0 at tt). Msel, the
+sink's steering switch and the S switch read positive values and stay as ngspice gives them.
 
 ## Open points
 
