@@ -13,7 +13,9 @@ CORNER  ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-BENCH_TIMING := both:9 short:3 settle:7:x10 long:11
+# settle: three frames of warm-up at the real clock (at ss_cold the outputs still drift by about
+# 0.13 mV a read after one frame; the stretched record's one frame lasts 8 us)
+BENCH_TIMING := both:9 short:3 settle:7:x10:w48 long:11
 
 .PHONY: all build gmid benchtiming test unit check signoff column sim crossings clean
 

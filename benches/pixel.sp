@@ -6,7 +6,8 @@
 * 1000 e- at 198 ns are read by read 5 (a midpoint for a first nonlinearity figure).
 * Names below number the measured reads 2 (0 e-, bench read 3), 3 (2000 e-, bench read 4) and
 * 4 (1000 e-, bench read 5); p1 is the instant before shr rises in bench read 2.
-* Instants: S sample = shs falls (T0+20+50k), clamp = clamp falls (T0+27.5+50k), R sample = shr falls
+* Instants: S sample = shs falls (T0+20+50k), clamp = clamp falls (T0+27.5+50k; the sequencer now
+* opens the clamp at 30 ns, 5 ns after rst: this bench keeps the earlier, harder edge), R sample = shr falls
 * (T0+40+50k); each taken 0.1 ns before its edge. Small-signal ratios (pd capacitance, CS gain,
 * coupling, follower gain) compare the 2000 e- S sample with the 0 e- read just before shr rises
 * (T0+29.9 ns into the read, g_sf released and col settled on the bus alone), so sampling-capacitor

@@ -44,8 +44,9 @@ XMcap  cs    g_sf  cs    vss sky130_fd_pr__nfet_05v0_nvt w=5 l=1 ad=1.45 as=1.45
 * charge injection and least capacitance on g_sf.
 XMclamp g_sf clamp vclamp vss sky130_fd_pr__nfet_05v0_nvt w=0.42 l=0.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 
-* Follower at 40 uA fast / 15 uA slow (column sink): W/L 6/0.5, gain about 0.83 (body effect);
-* gm/ID 9.5 at 6.7 uA/um, Vsb 1 V (tt table, L=0.5), so about 3.5 ns into 1.35 pF.
+* Follower at 60 uA fast / 15 uA slow (column sink; sized at the first cut's 40 uA): W/L 6/0.5,
+* gain about 0.83 (body effect); gm/ID 9.5 at 6.7 uA/um, Vsb 1 V (tt table, L=0.5), so about
+* 3.5 ns into 1.35 pF at 40 uA.
 * Wider buys little speed (col tail tau 5.8 ns at W=6, 5.0 ns at W=16 with the bench's 1.35 pF
 * sampling load, tt) and costs coupling (0.77 at W=6, 0.57 at W=16); narrower (W=4) gains 3% CVF
 * but slows tracking (6.8 ns). The bus load, not this device, sets the tracking speed.

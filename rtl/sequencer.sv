@@ -10,7 +10,7 @@
 //   rsel, csen, bias_en  rise 0 / 0,      fall 42.5 / 102.5
 //   shs                  rise 0 / 0,      fall 20 / 50
 //   rst                  rise 22.5 / 52.5, fall 25 / 60
-//   clamp                rise 22.5 / 52.5, fall 27.5 / 70
+//   clamp                rise 22.5 / 52.5, fall 30 / 70
 //   shr                  rise 30 / 75,    fall 40 / 100
 //   sample_s             one-cycle pulse rising at 30 / 75 (end of the out_s read phase)
 //   sample_r             one-cycle pulse rising at 50 / 125 (end of the out_r read phase)
@@ -131,7 +131,7 @@ module sequencer (
     //   shs                  P [0,4)                 P [0,10)
     //   shr                  P [6,8)                 P [15,20)
     //   rst                  P [4,5) & N [4,5)       P [10,12) & N [10,12)
-    //   clamp                P [4,6) & N [4,5)       P [10,14) & N [10,14)
+    //   clamp                P [4,6) & N [4,6)       P [10,14) & N [10,14)
     function automatic logic win(input logic [4:0] c, input logic [4:0] lo, input logic [4:0] hi);
         return (c >= lo) && (c < hi);
     endfunction
@@ -169,7 +169,7 @@ module sequencer (
         end else begin
             sel_n    <= active && (modeq ? win(cyc, 5'd0, 5'd20)  : win(cyc, 5'd0, 5'd8));
             rst_nf   <= active && (modeq ? win(cyc, 5'd10, 5'd12) : win(cyc, 5'd4, 5'd5));
-            clamp_nf <= active && (modeq ? win(cyc, 5'd10, 5'd14) : win(cyc, 5'd4, 5'd5));
+            clamp_nf <= active && (modeq ? win(cyc, 5'd10, 5'd14) : win(cyc, 5'd4, 5'd6));
         end
     end
 

@@ -24,7 +24,7 @@ module sequencer_cases_tb;
     localparam real RST_RISE_F = 22.5, RST_RISE_S = 52.5;
     localparam real RST_FALL_F = 25.0, RST_FALL_S = 60.0;
     localparam real CLP_RISE_F = 22.5, CLP_RISE_S = 52.5;
-    localparam real CLP_FALL_F = 27.5, CLP_FALL_S = 70.0;
+    localparam real CLP_FALL_F = 30.0, CLP_FALL_S = 70.0;
     localparam real SHR_RISE_F = 30.0, SHR_RISE_S = 75.0;
     localparam real SHR_FALL_F = 40.0, SHR_FALL_S = 100.0;
     localparam real SMP_S_F = 30.0,    SMP_S_S = 75.0;       // sample_s rises (end of out_s read)

@@ -33,7 +33,7 @@ stops at the end of the frame with every line low.
 | rsel, csen, bias_en | 0 / 0 | 42.5 / 102.5 |
 | shs | 0 / 0 | 20 / 50 |
 | rst | 22.5 / 52.5 | 25 / 60 |
-| clamp | 22.5 / 52.5 | 27.5 / 70 |
+| clamp | 22.5 / 52.5 | 30 / 70 |
 | shr | 30 / 75 | 40 / 100 |
 | sample_s (end of out_s read phase) | 30 / 75 | one clock |
 | sample_r (end of out_r read phase) | 50 / 125 | one clock |
@@ -78,6 +78,12 @@ through the transfer from a current at its drain to out_s (1.5 e- rms of 19.0 at
 sink's steering switch and the S switch read positive values and stay as ngspice gives them.
 
 ## Open points
+
+- After power-up (from the DC point), the outputs at ss_cold still drift by about 0.13 mV a read
+  after the one frame that the sequencer marks invalid, and settle within about three frames
+  (settling bench records, schematic); the benches that judge steady figures warm up for one
+  frame (three for settling). A longer invalid period after reset is a sequencer option not yet
+  built.
 
 signoff/pending lists every row not met and every part not built (the real-number model, the
 sequencer's self-checking bench and reset test, the flow, the drawn core and its faults), each

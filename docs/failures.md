@@ -220,3 +220,20 @@
 - Fix (attempt 1): fast-mode sink 40 -> 60 uA (leg B W 20 -> 36, dump B W 0.42 -> 0.76):
   error_fast 0.48 mV, power_fast 1.16 mW against 1.2 (settling and power benches, tt,
   schematic). Corners: see the whole run.
+- Attempt 2: the R sample after a full-scale read was 0.5 mV off (dr), and the S sample of the
+  read after it too: cs was still settling from the reset when the clamp opened (2.5 ns after
+  rst fell, against a 1.0 ns tail: F3), so the rest of cs's step reached g_sf after the clamp.
+  The sequencer's clamp now falls 5 ns after rst in fast mode (22.5..30 ns; slow mode keeps
+  52.5..70 ns, 10 ns after rst): error_fast 0.40 mV tt, 0.42 mV ff_hot (from 0.73), but
+  0.68 mV at ss_cold, all from the zero read that follows a full-scale one: e^-5 of cs's
+  130 mV reset step is still 0.7 mV at g_sf (settling bench, schematic, three corners).
+- Attempt 3: Mcap W 5 -> 4 (a shorter tau(cs)) left ss_cold at 0.68 mV: the cause was elsewhere.
+  Read by read, the zero-charge levels of both outputs at ss_cold still rose by about 0.13 mV a
+  read after the one-frame warm-up (the stretched run, after 8 us, was flat): the figure measured
+  start-up drift of the bench's bias nodes, not settling. Fix: the settling records start with
+  three frames (48 reads, 2.4 us) of warm-up; Mcap back to W 5 (for CVF), the clamp timing of
+  attempt 2 and the 60 uA sink of attempt 1 kept: error_fast 0.07 / 0.27 / 0.33 mV and
+  error_slow 0.14 / 0.08 / 0.25 mV at tt / ss_cold / ff_hot (settling bench, schematic).
+  Seen on the way: after power-up the outputs take more than the one frame that the sequencer
+  marks invalid to stop drifting at ss_cold (about 0.13 mV a read after 16 reads); listed in the
+  datasheet's open points.
