@@ -38,15 +38,13 @@ docs/ (datasheet, design review table, failure notes).
 
 ## Results
 
-Schematic figures (no layout is drawn yet), from `signoff run signoff/column.toml` on
-2026-12-22 at commit "Settling: warm-up frame ..." (its spec/values.csv and table.md, turned into
-this table by scripts/results_table.py), at the locked corners tt (3.3 V, 27 C), ss_cold (ss,
-3.0 V, -20 C) and ff_hot (ff, 3.6 V, 60 C). Offset rows are the sigma of 30 fixed mismatch seeds.
-Noise is an estimate from .noise plus kT/C, not a periodic noise analysis. The rows after
-flow_hold_fast are the project's own (the design review's findings); "-" is a corner a row does
-not name, or a part not built yet. That run's verdict was SIGNOFF FAIL only because settle_fast,
-missed at ss_cold and ff_hot, was not yet on the pending list; it is now, so the same run ends
-SIGNOFF OPEN.
+Schematic figures (no layout is drawn yet), from the CI run of 2026-12-22 on a clean clone
+(`.ci/run`, which ends in `signoff run signoff/column.toml`: SIGNOFF OPEN), turned into this
+table from that run's spec/values.csv and table.md by scripts/results_table.py; at the locked
+corners tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C) and ff_hot (ff, 3.6 V, 60 C). Offset rows
+are the sigma of 30 fixed mismatch seeds. Noise is an estimate from .noise plus kT/C, not a
+periodic noise analysis. The rows after flow_hold_fast are the project's own (the design
+review's findings); "-" is a corner that a row does not name, or a part not built yet.
 
 | row | limit | tt | ss_cold | ff_hot | unit | status |
 |---|---|---|---|---|---|---|
@@ -54,19 +52,19 @@ SIGNOFF OPEN.
 | function_slow_tt | at most 0 | 0 | - | - | reads | met on the schematic |
 | function_fast | at most 0 | 0 | 0 | 0 | reads | met on the schematic |
 | function_slow | at most 0 | 0 | 0 | 0 | reads | met on the schematic |
-| cvf_fast | at least 20 | 38.77 | 36.08 | 41.26 | uV/e- | met on the schematic |
+| cvf_fast | at least 20 | 38.48 | 35.8 | 41.02 | uV/e- | met on the schematic |
 | cvf_slow | at least 20 | 39.47 | 36.82 | 41.8 | uV/e- | met on the schematic |
-| inl_fast | at most 2 | 0.1506 | 0.3031 | 0.2011 | % FS | met on the schematic |
-| inl_slow | at most 2 | 0.1834 | 0.3948 | 0.1554 | % FS | met on the schematic |
-| offset_fast | at most 0.8 | 0.5577 | 0.5119 | 0.5564 | mV | met on the schematic |
-| offset_slow | at most 0.8 | 0.63 | 0.5417 | 0.5874 | mV | met on the schematic |
-| offset_fast_stretch | at most 0.5 | 0.5577 | 0.5119 | 0.5564 | mV | missed on the schematic (stretch) |
-| offset_slow_stretch | at most 0.5 | 0.63 | 0.5417 | 0.5874 | mV | missed on the schematic (stretch) |
-| settle_fast | at most 0.5 | 0.4805 | 0.5189 | 0.7324 | mV | missed on the schematic |
-| settle_slow | at most 0.5 | 0.251 | 0.1632 | 0.365 | mV | met on the schematic |
-| noise_fast | at most 30 | 19.02 | 18.41 | 19.15 | e- rms | met on the schematic |
+| inl_fast | at most 2 | 0.1247 | 0.4482 | 0.1122 | % FS | met on the schematic |
+| inl_slow | at most 2 | 0.1773 | 0.392 | 0.1457 | % FS | met on the schematic |
+| offset_fast | at most 0.8 | 0.5496 | 0.5123 | 0.5649 | mV | met on the schematic |
+| offset_slow | at most 0.8 | 0.6299 | 0.5413 | 0.5869 | mV | met on the schematic |
+| offset_fast_stretch | at most 0.5 | 0.5496 | 0.5123 | 0.5649 | mV | missed on the schematic (stretch) |
+| offset_slow_stretch | at most 0.5 | 0.6299 | 0.5413 | 0.5869 | mV | missed on the schematic (stretch) |
+| settle_fast | at most 0.5 | 0.07387 | 0.2652 | 0.328 | mV | met on the schematic |
+| settle_slow | at most 0.5 | 0.1354 | 0.08421 | 0.2516 | mV | met on the schematic |
+| noise_fast | at most 30 | 19.04 | 18.41 | 19.18 | e- rms | met on the schematic |
 | noise_slow | at most 30 | 18.41 | 17.91 | 18.44 | e- rms | met on the schematic |
-| noise_fast_stretch | at most 15 | 19.02 | 18.41 | 19.15 | e- rms | missed on the schematic (stretch) |
+| noise_fast_stretch | at most 15 | 19.04 | 18.41 | 19.18 | e- rms | missed on the schematic (stretch) |
 | noise_slow_stretch | at most 15 | 18.41 | 17.91 | 18.44 | e- rms | missed on the schematic (stretch) |
 | power_fast | at most 1.2 | 1.163 | - | - | mW | met on the schematic |
 | power_slow | at most 0.55 | 0.5154 | - | - | mW | met on the schematic |
@@ -90,8 +88,8 @@ SIGNOFF OPEN.
 | headroom_h6 | at least 0 | 412.1 | 118.5 | 703.1 | mV | met on the schematic |
 | shifter_skew | at most 1.5 | 0.4936 | 0.5528 | 0.4476 | ns | met on the schematic |
 | shifter_skew_f9 | at most 1.5 | - | 0.4704 | - | ns | met on the schematic |
-| noise_pin_fast | at most 5 | 0.8804 | 0.8546 | 0.6717 | mV | met on the schematic |
-| noise_pin_slow | at most 5 | 0.1456 | 0.08828 | 0.227 | mV | met on the schematic |
+| noise_pin_fast | at most 5 | 0.8841 | 0.8603 | 0.6683 | mV | met on the schematic |
+| noise_pin_slow | at most 5 | 0.1566 | 0.08957 | 0.2544 | mV | met on the schematic |
 | headroom_h1 | at least 0 | 428 | 277.4 | 571.1 | mV | met on the schematic |
 | headroom_h2 | at least 0 | 1262 | 1183 | 1294 | mV | met on the schematic |
 | headroom_h3 | at least 0 | 256.5 | 119.7 | 432.5 | mV | met on the schematic |
@@ -137,7 +135,8 @@ own; each figure is printed by ngspice or computed by benches/post/figures.py fr
 that the same run wrote in its run folder, and that script fails, with no figure, on a missing or
 garbled file.
 
-CI (`.ci/run`) runs `make check` on a clean clone with an empty HOME. WALLTIME_LINE
+CI (`.ci/run`) runs `make check` on a clean clone with an empty HOME. A whole run took 890 s
+(about 15 minutes) on this machine's 8 cores, against the 30 minutes it aims at.
 
 ## Design notes
 
