@@ -15,6 +15,7 @@ column: the whole column reads a charge pattern in both modes, sequencer in d_co
 * a misread for each read off that line by more than 40 e- (2% of full scale), each valid read
 * of unknown timing, and each read missing against 16 fast and 9 slow valid reads.
 .include cells/core.sp
+.include cells/periphery.sp
 .include cells/column.sp
 .include benches/lib/sensor.sp
 .include benches/lib/bias.sp

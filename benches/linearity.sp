@@ -8,6 +8,7 @@ linearity: conversion factor and nonlinearity from 0 to 2000 e-, both modes, the
 * The post (benches/post/figures.py linearity --skip 3) fits signal = a + CVF x charge per mode:
 * CVF is the slope, INL the worst residual over the fitted full scale (2000 e-).
 .include cells/core.sp
+.include cells/periphery.sp
 .include cells/column.sp
 .include benches/lib/sensor.sp
 .include benches/lib/bias.sp

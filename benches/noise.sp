@@ -28,6 +28,7 @@ noise: input noise of the column, an estimate from .noise plus kT/C, both modes
 * out_s only through gate lines held at a rail and through vrst behind the open Mrst, and is
 * left out.
 .include cells/core.sp
+.include cells/periphery.sp
 .include cells/column.sp
 .include benches/lib/sensor.sp
 .include benches/lib/bias.sp

@@ -6,6 +6,7 @@ offset: residual offset of the column, output-referred, no trim, both modes
 * runs it over 30 fixed mismatch seeds and judges the sigma. The post is
 * benches/post/figures.py offset.
 .include cells/core.sp
+.include cells/periphery.sp
 .include cells/column.sp
 .include benches/lib/sensor.sp
 .include benches/lib/bias.sp

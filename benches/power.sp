@@ -7,6 +7,7 @@ power: average power of one column from vdd and vdd18, both modes, over ten read
 * DAC's vclamp divider is the bench's and draws from vdd: it is counted too (a share of the
 * chip's DAC for one column would be less).
 .include cells/core.sp
+.include cells/periphery.sp
 .include cells/column.sp
 .include benches/lib/sensor.sp
 .include benches/lib/bias.sp

@@ -10,6 +10,7 @@ settling: output error at the end of each read phase against the same read with 
 * own copy: what the read rate alone moves (the bias DAC's vclamp droops more at the higher rate,
 * shifting both outputs together) is not settling, and is printed apart as rate_shift_<mode>_mv.
 .include cells/core.sp
+.include cells/periphery.sp
 .include cells/column.sp
 .include benches/lib/sensor.sp
 .include benches/lib/bias.sp
