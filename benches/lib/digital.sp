@@ -20,7 +20,7 @@
 *                                         of the out_s and out_r read phases)
 * A deck that instantiates seqdrive gives tran a maximum step (`tran 10p 400n 0 100p` ran to the
 * end here): without one, ngspice 45 stopped with "timestep too small" at a rising clock edge in
-* fast mode (docs/failures.md).
+* fast mode (doc/failures.md).
 * row[3:0] stays inside: in the column, the row lines drive pixel 0 at every read.
 * The dac_bridges put out 0 for an unknown or high-impedance bit (out_undef = 0), so that no
 * level shifter input sits at mid-rail before the sequencer's reset has taken effect.

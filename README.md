@@ -34,7 +34,7 @@ Files: cells/ (one block a file; core.sp is the four-pixel slice to be drawn, co
 benches/ (ngspice decks, lib/ for the sensor, bias DAC and digital drive, post/ for the
 measurements), rtl/ and tb/ (sequencer and its tests), scripts/ (gm/ID tables, the sequencer's
 recorded edges for the decks), signoff/ (configuration, locked limits, open items), tests/,
-docs/ (datasheet, design review table, failure notes).
+doc/ (datasheet, design review table, failure notes).
 
 ## Results
 
@@ -102,8 +102,8 @@ review's findings); "-" is a corner that a row does not name, or a part not buil
 Rows not met, and parts not built yet, stand in signoff/pending with their reasons; CI prints
 that list. The column bench's reads at tt (same run, schematic; made by scripts/plot_column.py):
 
-![reads against charge](docs/column_reads.png)
-![outputs over four reads](docs/column_outputs.png)
+![reads against charge](doc/column_reads.png)
+![outputs over four reads](doc/column_outputs.png)
 
 ## On a fresh machine
 
@@ -142,8 +142,8 @@ CI (`.ci/run`) runs `make check` on a clean clone with an empty HOME. A whole ru
 
 - The technique that sets the IP apart, the all-NMOS pixel with in-pixel amplification and the
   clamped reset, is in cells/pixel.sp; each size carries its reason beside it.
-- docs/design-review.md names, for each finding of the design review and each case of the second
-  review, the test or run that answers it. docs/failures.md keeps each design failure met on the
+- doc/design-review.md names, for each finding of the design review and each case of the second
+  review, the test or run that answers it. doc/failures.md keeps each design failure met on the
   way: what failed, its cause, its fix, the run that showed it.
 - The sequencer's edges reach the plain decks through a recorded Icarus run of the RTL
   (scripts/timing.py, scripts/benchtiming.py), so the decks' timing is the RTL's own; the column
