@@ -5,7 +5,7 @@
     figures.py linearity [--dir D] [--skip K]
     figures.py offset    [--dir D]
     figures.py settling  [--dir D] [--skip K]
-    figures.py noise     [--dir D]
+    figures.py noise     [--dir D] [--frame-reads N]
 
 Each prints `name = number` lines for signoff and exits 1 with a message on any input it cannot
 judge (a missing or garbled file, no read, charge in a held phase).
@@ -112,30 +112,53 @@ def settling(a):
 
 
 def noise(a):
-    need = ("cvf", "c_clamp", "g_clamp", "c_hs", "c_hr", "g_hold", "dt")
+    """The output noise split at the clamp: the devices ahead of it are held on Mcap at both clamp
+    openings of a pixel, a frame apart, and sampled at S and R (four instants); the rest is
+    sampled at S and R alone. Referred to the input by the bench's own CVF, with the clamp's and
+    the hold capacitors' kT/C added: an estimate, for a frame of --frame-reads reads."""
     temp = os.environ.get("SIGNOFF_TEMP")
     try:
         temp = float(temp)
     except (TypeError, ValueError):
         raise m.MeasureError(f"noise: SIGNOFF_TEMP is not a temperature: {temp!r}")
+    if a.frame_reads < 1:
+        raise m.MeasureError("noise: --frame-reads must be 1 or more")
+    need = ("t_s", "t_c", "t_r", "t_read", "cvf", "c_clamp", "g_clamp", "c_hs", "c_hr", "g_hold",
+            "r_men")
     for mode in MODES:
-        spec = m.load_wrdata(os.path.join(a.dir, f"noise_{mode}.txt"),
-                             need=("frequency", "onoise_spectrum"))
-        p = m.load_params(os.path.join(a.dir, f"noise_{mode}_par.txt"), need=need + ("r_men",))
+        p = m.load_params(os.path.join(a.dir, f"noise_{mode}_par.txt"), need=need)
+        if not p["t_s"] < p["t_c"] < p["t_r"]:
+            raise m.MeasureError(f"noise: {mode} instants out of order: S {p['t_s']:.3g}, clamp "
+                                 f"{p['t_c']:.3g}, R {p['t_r']:.3g} s")
+        out = m.load_wrdata(os.path.join(a.dir, f"noise_{mode}.txt"),
+                            need=("frequency", "onoise_spectrum"))
+        cs = m.load_wrdata(os.path.join(a.dir, f"noise_{mode}_cs.txt"),
+                           need=("frequency", "cs_spectrum"))
+        acs = m.load_wrdata(os.path.join(a.dir, f"noise_{mode}_acs.txt"),
+                            need=("frequency", "acs"))
         men = m.load_wrdata(os.path.join(a.dir, f"noise_{mode}_men.txt"),
                             need=("frequency", "z_men"))
-        density = m.add_thermal(spec["frequency"], spec["onoise_spectrum"], men["frequency"],
-                                men["z_men"], p["r_men"], temp)
-        v2 = m.integrate_spectrum(spec["frequency"], density, p["dt"])
-        v2_without = m.integrate_spectrum(spec["frequency"], spec["onoise_spectrum"], p["dt"])
-        total, parts = m.enc(v2, p["cvf"], temp, p["c_clamp"], p["g_clamp"], p["c_hs"],
-                             p["c_hr"], p["g_hold"])
+        f = out["frequency"]
+        pre, post = m.split_at_clamp(f, out["onoise_spectrum"], cs["frequency"],
+                                     cs["cs_spectrum"], acs["frequency"], acs["acs"])
+        p_men = m.add_thermal(f, pre, men["frequency"], men["z_men"], p["r_men"], temp)
+        frame = a.frame_reads * p["t_read"]
+        held = [(p["t_s"], 1), (p["t_c"] - frame, -1), (p["t_r"], -1), (p["t_c"], 1)]
+        sampled = [(p["t_s"], 1), (p["t_r"], -1)]
+        v2_men = m.integrate_weighted(f, p_men, held)
+        v2_pre = m.integrate_weighted(f, pre, held) + v2_men
+        v2_post = m.integrate_weighted(f, post, sampled)
+        total, parts = m.enc(v2_pre, v2_post, p["cvf"], temp, p["c_clamp"], p["g_clamp"],
+                             p["c_hs"], p["c_hr"], p["g_hold"])
         emit(f"enc_{mode}_e", total)
         for k, v in parts.items():
             emit(f"enc_{mode}_{k}_e", v)
-        emit(f"enc_{mode}_men_e", math.sqrt(max(v2 - v2_without, 0.0)) / p["cvf"])
+        emit(f"enc_{mode}_men_e", math.sqrt(v2_men) / p["cvf"])
+        emit(f"frame_{mode}_ns", frame * 1e9)
         emit(f"c_clamp_{mode}_ff", p["c_clamp"] * 1e15)
         emit(f"c_hold_{mode}_ff", p["c_hs"] * 1e15)
+        emit(f"g_clamp_{mode}", p["g_clamp"])
+        emit(f"g_hold_{mode}", p["g_hold"])
 
 
 def main(argv=None):
@@ -144,6 +167,7 @@ def main(argv=None):
     ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     ap.add_argument("--expect", default="fast=0,slow=0")
     ap.add_argument("--skip", type=int, default=1)
+    ap.add_argument("--frame-reads", type=int, default=16)
     a = ap.parse_args(argv)
     try:
         globals()[a.what](a)

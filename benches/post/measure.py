@@ -221,53 +221,94 @@ def linearity(charges, signals, full_scale_e=2000.0):
 K_B = 1.380649e-23
 
 
-def cds_weight(f, dt):
-    """Power transfer of a difference of two samples dt apart: |1 - exp(-j 2 pi f dt)|^2."""
-    return 4.0 * math.sin(math.pi * f * dt) ** 2
+def instant_weight(f, instants):
+    """Power transfer of a sum of samples, each (time, sign): |sum sign exp(-j 2 pi f t)|^2."""
+    re = sum(s * math.cos(2 * math.pi * f * t) for t, s in instants)
+    im = sum(s * math.sin(2 * math.pi * f * t) for t, s in instants)
+    return re * re + im * im
 
 
-def integrate_spectrum(f, density, dt):
-    """Integral of density^2 (V^2/Hz) weighted by the CDS transfer, trapezoidal over f."""
-    if len(f) < 2 or len(f) != len(density):
+def _cos_moments(a, b, w):
+    """Integrals of cos(w f) and f cos(w f) over f from a to b."""
+    if w == 0:
+        return b - a, 0.5 * (b * b - a * a)
+    m0 = (math.sin(w * b) - math.sin(w * a)) / w
+    m1 = (b * math.sin(w * b) - a * math.sin(w * a)) / w + \
+        (math.cos(w * b) - math.cos(w * a)) / (w * w)
+    return m0, m1
+
+
+def integrate_weighted(f, power, instants):
+    """Integral over f of a power density (V^2/Hz, linear between its points) times the weight of
+    the sampling instants, exact within each interval however fast the weight swings."""
+    if len(f) < 2 or len(f) != len(power):
         raise MeasureError("noise: spectrum needs two or more points of frequency and density")
     if any(b <= a for a, b in zip(f, f[1:])):
         raise MeasureError("noise: frequencies are not increasing")
+    if any(p < 0 for p in power):
+        raise MeasureError("noise: negative power density")
+    if not instants:
+        raise MeasureError("noise: no sampling instant")
+    # the weight is a sum of cosines of the instants' differences
+    terms = {}
+    for t1, s1 in instants:
+        for t2, s2 in instants:
+            d = round(abs(t1 - t2), 15)
+            terms[d] = terms.get(d, 0.0) + s1 * s2
     total = 0.0
     for i in range(1, len(f)):
-        # the weight swings fast at high frequency: sample it finely in each interval
-        n = max(1, int((f[i] - f[i - 1]) * dt * 16))
-        n = min(n, 4096)
-        for k in range(n):
-            fa = f[i - 1] + (f[i] - f[i - 1]) * k / n
-            fb = f[i - 1] + (f[i] - f[i - 1]) * (k + 1) / n
-            da = density[i - 1] + (density[i] - density[i - 1]) * k / n
-            db = density[i - 1] + (density[i] - density[i - 1]) * (k + 1) / n
-            total += 0.5 * (da * da * cds_weight(fa, dt) + db * db * cds_weight(fb, dt)) * (fb - fa)
+        a, b = f[i - 1], f[i]
+        slope = (power[i] - power[i - 1]) / (b - a)
+        p0 = power[i - 1] - slope * a
+        for d, c in terms.items():
+            m0, m1 = _cos_moments(a, b, 2 * math.pi * d)
+            total += c * (p0 * m0 + slope * m1)
     return total
 
 
-def add_thermal(f, density, f_z, z, r_on, temp_c):
-    """density (V/rtHz at the output) with a resistor's thermal current 4kT/r_on added through
-    the transfer impedance z (V/A, on the frequency grid f_z, which must equal f)."""
+def add_thermal(f, power, f_z, z, r_on, temp_c):
+    """Power density (V^2/Hz) of a resistor's thermal current 4kT/r_on through the transfer
+    impedance z (V/A, on the frequency grid f_z, which must equal f)."""
     if len(f) != len(f_z) or any(abs(a - b) > 1e-6 * max(a, 1.0) for a, b in zip(f, f_z)):
         raise MeasureError("noise: the transfer's frequencies differ from the spectrum's")
     if not r_on > 0:
         raise MeasureError(f"noise: Ron must be positive, got {r_on}")
     i2 = 4 * K_B * (temp_c + 273.15) / r_on
-    return [math.sqrt(d * d + i2 * zz * zz) for d, zz in zip(density, z)]
+    return [i2 * zz * zz for zz in z]
 
 
-def enc(v2_out_cds, cvf, temp_c, c_clamp, g_clamp, c_hold_s, c_hold_r, g_hold):
-    """Input-referred noise (e- rms) and its parts: the output noise of the tracking chain after
-    CDS, the clamp's kT/C (entering twice: the S and R samples follow two clamp openings), and
-    the kT/C of the two hold capacitors, each referred by the conversion factor cvf (V/e-)."""
+def split_at_clamp(f, out, f_cs, cs, f_a, a_cs, tol=0.05):
+    """The output power density (V^2/Hz) split into the part that comes through the cs node (the
+    devices ahead of the clamp: cs's own noise times its transfer to the output) and the rest.
+    A rest below -tol of the output at any frequency means the split is not of one circuit."""
+    for g, name in ((f_cs, "cs spectrum"), (f_a, "cs transfer")):
+        if len(g) != len(f) or any(abs(x - y) > 1e-6 * max(x, 1.0) for x, y in zip(f, g)):
+            raise MeasureError(f"noise: the {name}'s frequencies differ from the output's")
+    pre, rest = [], []
+    for fi, o, c, a in zip(f, out, cs, a_cs):
+        p = c * c * a * a
+        r = o * o - p
+        if r < -tol * o * o:
+            raise MeasureError(f"noise: at {fi:.3g} Hz the cs part ({p:.3g} V^2/Hz) exceeds the "
+                               f"output's ({o * o:.3g})")
+        pre.append(p)
+        rest.append(max(r, 0.0))
+    return pre, rest
+
+
+def enc(v2_pre, v2_post, cvf, temp_c, c_clamp, g_clamp, c_hold_s, c_hold_r, g_hold):
+    """Input-referred noise (e- rms) and its parts: the devices ahead of the clamp and those after
+    it (each already weighted by its sampling instants, V^2 at the output), the clamp's kT/C
+    (twice: the S and R samples follow two clamp openings) and the kT/C of the two hold
+    capacitors, each referred by the conversion factor cvf (V/e-)."""
     for name, v in (("cvf", cvf), ("c_clamp", c_clamp), ("c_hold_s", c_hold_s),
                     ("c_hold_r", c_hold_r)):
         if not v > 0:
             raise MeasureError(f"noise: {name} must be positive, got {v}")
     kt = K_B * (temp_c + 273.15)
     parts = {
-        "chain": v2_out_cds / cvf ** 2,
+        "pre": v2_pre / cvf ** 2,
+        "post": v2_post / cvf ** 2,
         "clamp": 2 * kt / c_clamp * g_clamp ** 2 / cvf ** 2,
         "hold": kt * (1 / c_hold_s + 1 / c_hold_r) * g_hold ** 2 / cvf ** 2,
     }
