@@ -1,6 +1,8 @@
 """Tests of the benches' own measurements (benches/post): signals with known answers, both orders
 wherever a worst is picked, and missing or garbled input, which must fail."""
+import math
 import os
+import shutil
 import subprocess
 import sys
 
@@ -240,38 +242,105 @@ def test_cli_linearity_and_offset(tmp_path):
     assert run_figures(["linearity"], tmp_path).returncode == 1
 
 
-def test_cds_weight_known_points():
+def test_instant_weight_known_points():
     dt = 20e-9
-    assert m.cds_weight(1 / (2 * dt), dt) == pytest.approx(4.0)
-    assert m.cds_weight(1 / dt, dt) == pytest.approx(0.0, abs=1e-12)
-    assert m.cds_weight(1e3, dt) < 1e-6  # slow drifts cancel
+    two = [(0.0, 1), (dt, -1)]
+    assert m.instant_weight(1 / (2 * dt), two) == pytest.approx(4.0)
+    assert m.instant_weight(1 / dt, two) == pytest.approx(0.0, abs=1e-12)
+    assert m.instant_weight(1e3, two) < 1e-6  # slow drifts cancel
+    # S, the clamp a frame before, R, the clamp: at 25 MHz S and R add, the clamps cancel
+    four = [(20e-9, 1), (30e-9 - 800e-9, -1), (40e-9, -1), (30e-9, 1)]
+    assert m.instant_weight(0.0, four) == pytest.approx(0.0, abs=1e-12)
+    assert m.instant_weight(25e6, four) == pytest.approx(4.0)
+    assert m.instant_weight(50e6, four) == pytest.approx(0.0, abs=1e-9)
 
 
-def test_white_noise_is_doubled_by_cds():
-    dt, d, fmax = 20e-9, 10e-9, 5e9  # 10 nV/rtHz white up to 5 GHz
-    f = [1e3 * 10 ** (k / 20) for k in range(0, 20 * 7)]
-    f = [x for x in f if x <= fmax] + [fmax]
-    v2 = m.integrate_spectrum(f, [d] * len(f), dt)
-    assert v2 == pytest.approx(2 * d * d * fmax, rel=0.02)
-    v2_half = m.integrate_spectrum(f, [d / 2] * len(f), dt)
-    assert v2_half == pytest.approx(v2 / 4, rel=1e-6)
+def test_integrate_weighted_white_two_and_four_instants():
+    p0, fmax = 1e-16, 1e9  # 10 nV/rtHz white to 1 GHz
+    f = [0.0, fmax]
+    two = [(0.0, 1), (20e-9, -1)]
+    exact = p0 * (2 * fmax - math.sin(2 * math.pi * fmax * 20e-9) / (math.pi * 20e-9))
+    assert m.integrate_weighted(f, [p0, p0], two) == pytest.approx(exact, rel=1e-9)
+    assert m.integrate_weighted(f, [p0, p0], two) == pytest.approx(2 * p0 * fmax, rel=0.01)
+    four = [(20e-9, 1), (-770e-9, -1), (40e-9, -1), (30e-9, 1)]
+    assert m.integrate_weighted(f, [p0, p0], four) == pytest.approx(4 * p0 * fmax, rel=0.01)
+    # the same white noise on a log grid: the grid must not change the answer
+    g = [1e3 * 10 ** (k / 20) for k in range(0, 121)]
+    assert m.integrate_weighted(g, [p0] * len(g), two) == pytest.approx(2 * p0 * fmax, rel=0.01)
+    # half the density, a quarter of the power
+    assert m.integrate_weighted(f, [p0 / 4, p0 / 4], two) == pytest.approx(exact / 4, rel=1e-9)
+
+
+def test_integrate_weighted_flicker_grows_with_the_frame():
+    # 1/f power density at frequencies far below 1/(frame): weight ~ (2 pi f T)^2, so the
+    # integral is k (2 pi T)^2 (f2^2 - f1^2) / 2
+    k, t = 1e-12, 1e-6
+    f = [1.0 * 10 ** (j / 200) for j in range(0, 601)]  # 1 Hz .. 1 kHz
+    got = m.integrate_weighted(f, [k / x for x in f], [(0.0, 1), (t, -1)])
+    assert got == pytest.approx(k * (2 * math.pi * t) ** 2 * (1e6 - 1) / 2, rel=0.01)
+    longer = m.integrate_weighted(f, [k / x for x in f], [(0.0, 1), (2 * t, -1)])
+    assert longer == pytest.approx(4 * got, rel=0.01)
+
+
+def test_integrate_weighted_bad_input_fails():
+    with pytest.raises(m.MeasureError):
+        m.integrate_weighted([1.0], [1.0], [(0.0, 1)])
+    with pytest.raises(m.MeasureError):
+        m.integrate_weighted([2.0, 1.0], [1.0, 1.0], [(0.0, 1)])
+    with pytest.raises(m.MeasureError):
+        m.integrate_weighted([1.0, 2.0], [1.0, -1.0], [(0.0, 1)])
+    with pytest.raises(m.MeasureError):
+        m.integrate_weighted([1.0, 2.0], [1.0, 1.0], [])
+
+
+def test_split_at_clamp_known_parts_and_bad_input():
+    f = [1e3, 1e6, 1e9]
+    out = [30e-9, 20e-9, 10e-9]
+    cs = [10e-9, 10e-9, 10e-9]
+    acs = [2.0, 1.0, 0.5]
+    pre, rest = m.split_at_clamp(f, out, f, cs, f, acs)
+    assert pre == pytest.approx([4e-16, 1e-16, 0.25e-16])
+    assert rest == pytest.approx([5e-16, 3e-16, 0.75e-16])
+    # a cs part larger than the output is not one circuit
+    with pytest.raises(m.MeasureError):
+        m.split_at_clamp(f, out, f, cs, f, [4.0, 1.0, 0.5])
+    with pytest.raises(m.MeasureError):
+        m.split_at_clamp(f, out, f[:2], cs[:2], f, acs)
 
 
 def test_enc_known_parts():
     # clamp node 10 fF at 27 C: kT/C = 0.643 mV rms, twice in power; 40 uV/e-: 22.7 e-
-    total, parts = m.enc(0.0, 40e-6, 27.0, 10e-15, 1.0, 1e-12, 1e-12, 0.0)
+    total, parts = m.enc(0.0, 0.0, 40e-6, 27.0, 10e-15, 1.0, 1e-12, 1e-12, 0.0)
     assert parts["clamp"] == pytest.approx(22.74, rel=0.01)
-    assert parts["hold"] == 0.0 and parts["chain"] == 0.0
+    assert parts["hold"] == 0.0 and parts["pre"] == 0.0 and parts["post"] == 0.0
     assert total == pytest.approx(parts["clamp"])
-    total2, _ = m.enc(0.0, 80e-6, 27.0, 10e-15, 1.0, 1e-12, 1e-12, 0.0)
+    total2, _ = m.enc(0.0, 0.0, 80e-6, 27.0, 10e-15, 1.0, 1e-12, 1e-12, 0.0)
     assert total2 == pytest.approx(total / 2)
     # two 1 pF holds through a gain of 0.9: 0.9 * sqrt(2 kT/1p) = 81.5 uV: 2.04 e-
-    _, parts = m.enc(0.0, 40e-6, 27.0, 10e-15, 0.0, 1e-12, 1e-12, 0.9)
+    _, parts = m.enc(0.0, 0.0, 40e-6, 27.0, 10e-15, 0.0, 1e-12, 1e-12, 0.9)
     assert parts["hold"] == pytest.approx(2.04, rel=0.01)
+    # 0.4 mV rms ahead of the clamp and 0.8 mV after it: 10 and 20 e-, in both orders
+    _, parts = m.enc(0.16e-6, 0.64e-6, 40e-6, 27.0, 10e-15, 0.0, 1e-12, 1e-12, 0.0)
+    assert parts["pre"] == pytest.approx(10.0) and parts["post"] == pytest.approx(20.0)
+    _, parts = m.enc(0.64e-6, 0.16e-6, 40e-6, 27.0, 10e-15, 0.0, 1e-12, 1e-12, 0.0)
+    assert parts["pre"] == pytest.approx(20.0) and parts["post"] == pytest.approx(10.0)
     with pytest.raises(m.MeasureError):
-        m.enc(1e-9, -40e-6, 27.0, 10e-15, 1.0, 1e-12, 1e-12, 0.9)
+        m.enc(1e-9, 0.0, -40e-6, 27.0, 10e-15, 1.0, 1e-12, 1e-12, 0.9)
     with pytest.raises(m.MeasureError):
-        m.enc(1e-9, 40e-6, 27.0, 0.0, 1.0, 1e-12, 1e-12, 0.9)
+        m.enc(1e-9, 0.0, 40e-6, 27.0, 0.0, 1.0, 1e-12, 1e-12, 0.9)
+
+
+def write_noise_case(d, f, out_nv, cs_nv, acs, z_men=0.0, t_read=50e-9):
+    for mode in ("fast", "slow"):
+        write_wrdata(d / f"noise_{mode}.txt",
+                     {"frequency": f, "onoise_spectrum": [out_nv * 1e-9] * len(f)})
+        write_wrdata(d / f"noise_{mode}_cs.txt",
+                     {"frequency": f, "cs_spectrum": [cs_nv * 1e-9] * len(f)})
+        write_wrdata(d / f"noise_{mode}_acs.txt", {"frequency": f, "acs": [acs] * len(f)})
+        write_wrdata(d / f"noise_{mode}_men.txt", {"frequency": f, "z_men": [z_men] * len(f)})
+        (d / f"noise_{mode}_par.txt").write_text(
+            f"t_s 2e-08\nt_c 3e-08\nt_r 4e-08\nt_read {t_read}\npd 1.0\ncvf 4e-05\n"
+            f"c_clamp 1e-14\ng_clamp 1.0\nc_hs 1e-12\nc_hr 1e-12\ng_hold 0.9\nr_men 300\n")
 
 
 def test_cli_noise_known_answer_and_bad_input(tmp_path, monkeypatch):
@@ -279,30 +348,161 @@ def test_cli_noise_known_answer_and_bad_input(tmp_path, monkeypatch):
     r = run_figures(["noise"], tmp_path)
     assert r.returncode == 1 and "missing" in r.stderr
     f = [1e3 * 10 ** (k / 20) for k in range(0, 121)]  # 1 kHz .. 1 GHz
-    for mode, dt in (("fast", 20e-9), ("slow", 50e-9)):
-        write_wrdata(tmp_path / f"noise_{mode}.txt",
-                     {"frequency": f, "onoise_spectrum": [20e-9] * len(f)})
-        (tmp_path / f"noise_{mode}_par.txt").write_text(
-            f"pd 1.0\ncvf 4e-05\nc_clamp 1e-14\ng_clamp 1.0\nc_hs 1e-12\nc_hr 1e-12\n"
-            f"g_hold 0.9\ndt {dt}\nr_men 300\n")
-        write_wrdata(tmp_path / f"noise_{mode}_men.txt", {"frequency": f, "z_men": [0.0] * len(f)})
+    # all after the clamp: 20 nV/rtHz white to 1 GHz at S and R: 0.894 mV rms, 22.4 e-;
+    # clamp 22.7; hold 2.05
+    write_noise_case(tmp_path, f, 20.0, 0.0, 1.0)
     r = run_figures(["noise"], tmp_path)
     assert r.returncode == 0, r.stderr
     out = figures_of(r.stdout)
-    # chain: 20 nV/rtHz white to 1 GHz, doubled: 0.894 mV rms: 22.4 e-; clamp 22.7; hold 2.05
-    assert out["enc_fast_chain_e"] == pytest.approx(22.36, rel=0.02)
+    assert out["enc_fast_post_e"] == pytest.approx(22.36, rel=0.02)
+    assert out["enc_fast_pre_e"] == pytest.approx(0.0, abs=1e-9)
     assert out["enc_fast_clamp_e"] == pytest.approx(22.74, rel=0.01)
     assert out["enc_fast_e"] == pytest.approx((22.36**2 + 22.74**2 + 2.05**2) ** 0.5, rel=0.02)
-    assert out["enc_fast_men_e"] == pytest.approx(0.0, abs=1e-9)
-    # Men's 4kT/Ron at 300 Ohm (5.52e-23 A^2/Hz) through 1 kOhm of transfer: 7.43 nV/rtHz white
-    # to 1 GHz, doubled: 0.332 mV rms, 8.31 e- at 40 uV/e-
-    write_wrdata(tmp_path / "noise_fast_men.txt", {"frequency": f, "z_men": [1e3] * len(f)})
+    assert out["frame_fast_ns"] == pytest.approx(800.0)
+    # all of it through cs (10 nV/rtHz with a gain of 2): four instants, twice the power: 31.6 e-
+    write_noise_case(tmp_path, f, 20.0, 10.0, 2.0)
     out = figures_of(run_figures(["noise"], tmp_path).stdout)
-    assert out["enc_fast_men_e"] == pytest.approx(8.31, rel=0.03)
+    assert out["enc_fast_pre_e"] == pytest.approx(31.62, rel=0.02)
+    assert out["enc_fast_post_e"] == pytest.approx(0.0, abs=0.05)
+    # Men's 4kT/Ron at 300 Ohm (5.52e-23 A^2/Hz) through 1 kOhm: 7.43 nV/rtHz white to 1 GHz at
+    # four instants: 0.470 mV rms, 11.75 e- at 40 uV/e-
+    write_noise_case(tmp_path, f, 20.0, 0.0, 1.0, z_men=1e3)
+    out = figures_of(run_figures(["noise"], tmp_path).stdout)
+    assert out["enc_fast_men_e"] == pytest.approx(11.75, rel=0.03)
+    # a grid that differs, a cs part over the output, a garbled or missing parameter: all fail
     write_wrdata(tmp_path / "noise_fast_men.txt", {"frequency": f[:-1],
                                                          "z_men": [1e3] * (len(f) - 1)})
     assert run_figures(["noise"], tmp_path).returncode == 1
+    write_noise_case(tmp_path, f, 20.0, 10.0, 4.0)
+    assert run_figures(["noise"], tmp_path).returncode == 1
+    write_noise_case(tmp_path, f, 20.0, 0.0, 1.0)
     (tmp_path / "noise_slow_par.txt").write_text("cvf 4e-05\nc_clamp\n")
     assert run_figures(["noise"], tmp_path).returncode == 1
+    write_noise_case(tmp_path, f, 20.0, 0.0, 1.0)
+    assert run_figures(["noise", "--frame-reads", "0"], tmp_path).returncode == 1
     monkeypatch.delenv("SIGNOFF_TEMP")
     assert run_figures(["noise"], tmp_path).returncode == 1
+
+
+def test_cli_noise_flicker_ahead_of_the_clamp_grows_with_the_frame(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    f = [1.0 * 10 ** (k / 20) for k in range(0, 181)]  # 1 Hz .. 1 GHz
+    write_noise_case(tmp_path, f, 20.0, 0.0, 1.0)
+    # a 1/f spectrum at cs: 1 uV/rtHz at 1 kHz; 16 reads hold it 16 times as long as one
+    for mode in ("fast", "slow"):
+        write_wrdata(tmp_path / f"noise_{mode}_cs.txt",
+                     {"frequency": f, "cs_spectrum": [1e-6 * (1e3 / x) ** 0.5 for x in f]})
+        write_wrdata(tmp_path / f"noise_{mode}.txt",
+                     {"frequency": f, "onoise_spectrum": [1.01e-6 * (1e3 / x) ** 0.5 + 20e-9
+                                                          for x in f]})
+    short = figures_of(run_figures(["noise", "--frame-reads", "1"], tmp_path).stdout)
+    long = figures_of(run_figures(["noise", "--frame-reads", "16"], tmp_path).stdout)
+    # the 1/f power between the two frames' own frequencies counts only with the longer frame
+    assert long["enc_fast_pre_e"] > 1.1 * short["enc_fast_pre_e"]
+    assert long["enc_fast_post_e"] == pytest.approx(short["enc_fast_post_e"], rel=1e-6)
+    assert long["frame_slow_ns"] == pytest.approx(16 * 50.0)
+
+
+# ---- settling: outputs that still move at the end of their read phases ----
+
+V0, FS = 1.2, 0.08   # output level and full-scale step (V)
+
+
+def synth_settle(charges, phase_ns, err_s, err_r, ramp_v_per_ns):
+    """A record like the settling bench's, on a 0.25 ns grid: out_s of read k steps to its level
+    plus err_s[k] at the start of P2 and keeps ramping by ramp x (its step from the read before)
+    per ns, so that it is exactly its level plus error only at sample_s; out_r likewise from P4,
+    exact at sample_r. The charge of read k is a 2 ns pulse in P4 of the slot before it."""
+    n, tick = len(charges), 0.25
+    T = int(round(phase_ns / tick))
+    lv = [V0 + FS * q / 2000.0 for q in charges]
+    step = [lv[k] - (lv[k - 1] if k else lv[0]) for k in range(n)]
+    cols = {k: [] for k in ("time", "sample_s", "sample_r", "out_s", "out_r", "i_q")}
+    for i in range((n + 2) * 5 * T + 1):
+        k, p = i // (5 * T) - 1, i % (5 * T)
+        t_ns = i * tick
+        cols["time"].append(t_ns * NS)
+        cols["sample_s"].append(1.8 if 0 <= k < n and 3 * T <= p < 3 * T + 20 else 0.0)
+        cols["sample_r"].append(1.8 if 1 <= k <= n and p < 20 else 0.0)
+        ks = k if p >= 2 * T else k - 1
+        if 0 <= ks < n:
+            ts = (ks + 1) * 5 * T * tick + 3 * T * tick
+            s = lv[ks] + err_s[ks] + ramp_v_per_ns * step[ks] * (t_ns - ts)
+        else:
+            s = V0
+        kr = k if p >= 4 * T else k - 1
+        if 0 <= kr < n:
+            tr = (kr + 2) * 5 * T * tick
+            r = V0 + err_r[kr] + ramp_v_per_ns * step[kr] * (t_ns - tr)
+        else:
+            r = V0
+        cols["out_s"].append(s)
+        cols["out_r"].append(r)
+        iq, p0 = 0.0, 4 * T + T // 4
+        if 0 <= k + 1 < n and p0 <= p < p0 + 8:
+            iq = charges[k + 1] * m.Q_E / (8 * tick * NS)
+        cols["i_q"].append(iq)
+    return cols
+
+
+SETTLE_Q = [0, 2000, 0, 2000, 0]
+# (errors on out_s, errors on out_r, the worst, in mV): positive and negative errors, on either
+# output, unequal values in both orders
+SETTLE_CASES = [
+    ([0, 0.6, 0, 0.3, 0], [0] * 5, 0.6),
+    ([0, 0.3, 0, 0.6, 0], [0] * 5, 0.6),
+    ([0, -0.6, 0, 0.2, 0], [0] * 5, 0.6),
+    ([0, 0.2, 0, -0.6, 0], [0] * 5, 0.6),
+    ([0, 0.1, 0, 0, 0], [0, 0, 0.5, 0, 0.2], 0.5),
+    ([0, 0.1, 0, 0, 0], [0, 0.2, 0, 0, 0.5], 0.5),
+    ([0] * 5, [0, 0, -0.5, 0, 0.1], 0.5),
+]
+
+
+def settling_failures(figures_py, d):
+    """Each settling case run through figures_py; returns the cases it gets wrong."""
+    bad = []
+    ramp = 0.06e-3 / FS  # 0.06 mV/ns on a full-scale step: 0.3 mV over 5 ns
+    for err_s, err_r, worst in SETTLE_CASES:
+        es = [e * 1e-3 for e in err_s]
+        er = [e * 1e-3 for e in err_r]
+        run = concat(synth_settle(SETTLE_Q, 10.0, es, er, ramp),
+                     synth_settle(SETTLE_Q, 25.0, es, er, ramp))
+        ref = concat(synth_settle(SETTLE_Q, 100.0, [0] * 5, [0] * 5, 0.0),
+                     synth_settle(SETTLE_Q, 250.0, [0] * 5, [0] * 5, 0.0))
+        write_wrdata(d / "settling.txt", run)
+        write_wrdata(d / "settling_x10.txt", ref)
+        r = subprocess.run([sys.executable, str(figures_py), "settling", "--skip", "1",
+                            "--dir", str(d)], capture_output=True, text=True)
+        f = figures_of(r.stdout) if r.returncode == 0 else {}
+        for mode in ("fast", "slow"):
+            got = f.get(f"error_{mode}_mv")
+            if got is None or abs(got - worst) > 0.01:
+                bad.append((err_s, err_r, mode, got, worst))
+    return bad
+
+
+def test_settling_cases(tmp_path):
+    assert settling_failures(os.path.join(ROOT, "benches", "post", "figures.py"), tmp_path) == []
+
+
+SLIPS = sorted(x for x in os.listdir(os.path.join(ROOT, "tests", "faults"))
+               if x.startswith("measure_") and x.endswith(".patch"))
+
+
+def test_slips_are_listed():
+    assert len(SLIPS) >= 4
+
+
+@pytest.mark.parametrize("slip", SLIPS)
+def test_settling_slip_is_caught(slip, tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(os.path.join(ROOT, "benches", "post"), copy / "benches" / "post",
+                    ignore=shutil.ignore_patterns("__pycache__"))
+    r = subprocess.run(["patch", "-p1", "-s", "-d", str(copy), "-i",
+                        os.path.join(ROOT, "tests", "faults", slip)],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    work = tmp_path / "work"
+    work.mkdir()
+    assert settling_failures(copy / "benches" / "post" / "figures.py", work) != []
