@@ -6,7 +6,7 @@
 #                 whole on each configuration in signoff/ and the pending list
 #
 # Other targets: build (gm/ID tables, sequencer, recorded timing), test (unit and RTL tests alone),
-# signoff, sim BENCH=name [CORNER=tt], crossings, clean.
+# signoff, sim BENCH=name [CORNER=tt] [AT="temp=60 vdd=3.0"], crossings, clean.
 
 PYTHON  ?= python3
 CORNER  ?= tt
@@ -52,7 +52,11 @@ column: build
 	@cat build/signoff/column.sim.column/spec/column/$(CORNER)/post.log
 
 sim: build
-	signoff sim signoff/column.toml $(BENCH) --corner $(CORNER)
+	signoff sim signoff/column.toml $(BENCH) --corner $(CORNER) $(foreach a,$(AT),--at $(a))
+
+# each block's shortest bench at each crossing of the specification's ranges, into doc/crossings.rst
+crossings: build
+	$(PYTHON) scripts/crossings.py --out build/crossings --doc doc/crossings.rst
 
 clean:
 	rm -rf build
