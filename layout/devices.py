@@ -70,8 +70,13 @@ def cuts(f, layer, x0, y0, x1, y1, size, space):
     if x1 - x0 < size - 1e-6 or y1 - y0 < size - 1e-6:
         raise ValueError(f"no room for {layer} in {x1 - x0:.3f} x {y1 - y0:.3f} um")
     nx, ny = count(x1 - x0, size, space), count(y1 - y0, size, space)
-    ax = x0 + (x1 - x0 - nx * size - (nx - 1) * space) / 2
-    ay = y0 + (y1 - y0 - ny * size - (ny - 1) * space) / 2
+    # centre on the grid: the slack is split in whole grid steps, so every cut lands on it
+    ax = snap(x0) + GRID * (round((x1 - x0 - nx * size - (nx - 1) * space) / GRID) // 2)
+    ay = snap(y0) + GRID * (round((y1 - y0 - ny * size - (ny - 1) * space) / GRID) // 2)
+    if ax < x0 - 1e-6:
+        ax += GRID
+    if ay < y0 - 1e-6:
+        ay += GRID
     for i in range(nx):
         for j in range(ny):
             cx, cy = snap(ax + i * (size + space)), snap(ay + j * (size + space))
