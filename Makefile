@@ -5,7 +5,8 @@
 #   make check    the tests: build everything, unit tests, sequencer cases, then `signoff run`
 #                 whole on each configuration in signoff/ and the pending list
 #
-# Other targets: build (gm/ID tables, sequencer, recorded timing), test (unit and RTL tests alone),
+# Other targets: build (gm/ID tables, sequencer, recorded timing, the core's GDS), layout (the GDS
+# alone), test (unit and RTL tests alone),
 # signoff, sim BENCH=name [CORNER=tt], crossings, clean.
 
 PYTHON  ?= python3
@@ -17,13 +18,13 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # 0.13 mV a read after one frame; the stretched record's one frame lasts 8 us)
 BENCH_TIMING := both:9 short:3 settle:7:x10:w48 long:11
 
-.PHONY: all build gmid benchtiming test unit check signoff column sim crossings clean
+.PHONY: all build gmid benchtiming layout test unit check signoff column sim crossings clean
 
 all: build
 
 include rtl/rtl.mk
 
-build: gmid rtl benchtiming
+build: gmid rtl benchtiming layout
 
 gmid: build/gmid/.done
 build/gmid/.done: scripts/gmid.py
@@ -34,6 +35,13 @@ benchtiming: build/timing/.done
 build/timing/.done: rtl/sequencer.sv tb/sequencer_timing_tb.sv scripts/timing.py scripts/benchtiming.py
 	$(PYTHON) scripts/benchtiming.py --out build/timing $(BENCH_TIMING)
 	touch $@
+
+# the drawn core (layout/core.py, gdstk): build/gds/core.gds, with dsstage.gds and colbias.gds
+LAYOUT_SRC := $(wildcard layout/*.py) cells/dsstage.sp cells/colbias.sp cells/pixel.sp
+layout: build/gds/core.gds
+build/gds/core.gds: $(LAYOUT_SRC)
+	@$(PYTHON) -c 'import gdstk' 2>/dev/null || { echo "layout: gdstk is missing (python3 -m pip install gdstk)" >&2; exit 1; }
+	$(PYTHON) layout/core.py build/gds
 
 unit:
 	$(PYTHON) -m pytest -q tests
