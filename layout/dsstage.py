@@ -82,9 +82,10 @@ def build(lib, schematic=SCHEMATIC):
     box(c, "met4", xc + t0, yb, xc + t1, ym + 0.15)              # hs, into BR
     box(c, "met4", xc + t0, ym + 0.5, xc + t1, yp + 0.6)         # hr, from TR up
     box(c, "met4", xc - t1, yb, xc - t0, ym - 0.5)               # hr, into BL
-    box(c, "met3", xc - 0.7, ym - 0.96, xc + 0.7, ym + 0.96)     # hr bridge
-    via(c, xc + t0, ym + 0.5, xc + 0.7, ym + 0.96, "met3", "met4")
-    via(c, xc - 0.7, ym - 0.96, xc - t0, ym - 0.5, "met3", "met4")
+    bw = t1 - 0.5
+    box(c, "met3", xc - bw, ym - 0.96, xc + bw, ym + 0.96)       # hr bridge
+    via(c, xc + t0, ym + 0.5, xc + bw, ym + 0.96, "met3", "met4")
+    via(c, xc - bw, ym - 0.96, xc - t0, ym - 0.5, "met3", "met4")
     via(c, xc - t1, yp, xc - t0, yp + 0.6, "met2", "met4")
     via(c, xc + t0, yp, xc + t1, yp + 0.6, "met2", "met4")
 
@@ -126,11 +127,14 @@ def build(lib, schematic=SCHEMATIC):
         box(c, "met1", 0, y - 0.15, width, y + 0.15)
         label(c, "met1", name, 0.5, y)
 
-    # hold nodes: pads up to the straps, and down under the array to the bottom edge
-    for side in ("left", "right"):
-        hx = hold_x[side]
-        box(c, "met2", hx - 0.15, 0, hx + 0.15, dy + 0.5)
-        pin(c, "met2", "hs" if side == "left" else "hr", (hx - 0.15, 0, hx + 0.15, 0.6))
+    # hold nodes: pads up to the straps; out to the bottom edge under the middle of the units,
+    # far apart, shielded from the plates by the vss bottom plate
+    for side, sign in (("left", -1), ("right", 1)):
+        hx, ox = hold_x[side], xc + sign * (GAP_V / 2 + uw / 2)
+        box(c, "met2", hx - 0.15, yp, hx + 0.15, dy + 0.5)
+        box(c, "met2", min(hx, ox) - 0.15, yp, max(hx, ox) + 0.15, yp + 0.3)
+        box(c, "met2", ox - 0.15, 0, ox + 0.15, yp + 0.3)
+        pin(c, "met2", "hs" if side == "left" else "hr", (ox - 0.15, 0, ox + 0.15, 0.6))
 
     # col up to the top edge
     top = lines_hi[-1] + 0.8

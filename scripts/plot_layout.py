@@ -39,18 +39,24 @@ def hold_units(layout, top):
     return found
 
 
-def plot(gds, cell, out, width):
+def plot(gds, cells, out, width):
     layout = db.Layout()
     layout.read(gds)
-    top = layout.cell(cell)
-    if top is None:
-        sys.exit(f"plot_layout: no cell {cell} in {gds}")
+    top = layout.create_cell("plot")
+    x = 0
+    for name in cells:
+        cell = layout.cell(name)
+        if cell is None:
+            sys.exit(f"plot_layout: no cell {name} in {gds}")
+        box = cell.bbox()
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x - box.left, -box.bottom)))
+        x += box.width() + int(5.0 / layout.dbu)
     units = hold_units(layout, top)
     for name, (lnum, dt, _) in HOLD.items():
         index = layout.layer(lnum, dt)
         for shape in units[name]:
             top.shapes(index).insert(shape)
-        print(f"plot_layout: {cell}: {len(units[name])} {name} units")
+        print(f"plot_layout: {len(units[name])} {name} units")
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
@@ -60,39 +66,48 @@ def plot(gds, cell, out, width):
         marked = os.path.join(tmp, "marked.gds")
         layout.write(marked)
         cv = view.load_layout(marked, True)
-        view.select_cell(view.cellview(cv).layout().cell(cell).cell_index(), cv)
-    view.load_layer_props(LYP)
-    it = view.begin_layers()
-    while not it.at_end():
-        props = it.current()
-        props.visible = (props.source_layer, props.source_datatype) in SHOWN
-        it.next()
-    for name, (lnum, dt, colour) in HOLD.items():
-        props = lay.LayerPropertiesNode()
-        props.source = f"{lnum}/{dt}@{cv + 1}"
-        props.name = "Cs (hs)" if name == "hs" else "Cr (hr)"
-        props.fill_color = props.frame_color = colour
-        props.dither_pattern = 5
-        props.width = 2
-        view.insert_layer(view.end_layers(), props)
-    view.max_hier()
-    view.zoom_fit()
-    box = top.bbox().to_dtype(layout.dbu)
-    height = int(width * box.height() / box.width())
-    view.save_image(out, width, height)
-    print(f"plot_layout: {cell} {box.width():.1f} x {box.height():.1f} um -> {out}")
+        view.select_cell(view.cellview(cv).layout().cell("plot").cell_index(), cv)
+        view.load_layer_props(LYP)
+        it = view.begin_layers()
+        while not it.at_end():
+            props = it.current()
+            props.visible = (props.source_layer, props.source_datatype) in SHOWN
+            it.next()
+        for name, (lnum, dt, colour) in HOLD.items():
+            props = lay.LayerPropertiesNode()
+            props.source = f"{lnum}/{dt}@{cv + 1}"
+            props.name = "Cs (hs)" if name == "hs" else "Cr (hr)"
+            props.fill_color = props.frame_color = colour
+            props.dither_pattern = 2
+            props.width = 3
+            view.insert_layer(view.end_layers(), props)
+        view.max_hier()
+        view.zoom_fit()
+        box = top.bbox().to_dtype(layout.dbu)
+        height = int(width * box.height() / box.width())
+        view.save_image(out, width, height)
+    print(f"plot_layout: {' + '.join(cells)} from {gds}, {box.width():.1f} x {box.height():.1f} um "
+          f"-> {out}")
 
 
 def main():
     ap = argparse.ArgumentParser(description="plot a block of the drawn core to PNG")
     ap.add_argument("--gds", default="build/gds/core.gds")
-    ap.add_argument("--cell", default="core")
+    ap.add_argument("--cells", nargs="+", help="cells side by side (default: the core once its "
+                    "pixels are drawn, else dsstage and colbias)")
     ap.add_argument("--out", default="doc/core_layout.png")
-    ap.add_argument("--width", type=int, default=600)
+    ap.add_argument("--width", type=int, default=480)
     a = ap.parse_args()
     if not os.path.exists(a.gds):
         sys.exit(f"plot_layout: {a.gds} not found (make layout)")
-    plot(a.gds, a.cell, a.out, a.width)
+    cells = a.cells
+    if not cells:
+        probe = db.Layout()
+        probe.read(a.gds)
+        core = probe.cell("core")
+        whole = core is not None and any(probe.cell(i).name == "pixel" for i in core.each_child_cell())
+        cells = ["core"] if whole else ["dsstage", "colbias"]
+    plot(a.gds, cells, a.out, a.width)
 
 
 if __name__ == "__main__":
