@@ -8,7 +8,7 @@ from devices import SD, box, label, mim, mos, pin, res_high_po, sizes, snap, tap
 
 SCHEMATIC = "cells/colbias.sp"
 
-WIDTH = 34.4      # the column's width, set by the double-sampling stage
+WIDTH = 34.4      # narrowest column: rows of six long fingers, the tracks and both rails
 RAIL = 1.0        # vss rail at the left edge, vdd rail at the right edge, met3
 COL_X = 1.45      # col on met2 down the left side, clear of every row strap
 X0 = 2.2          # left end of the device rows
@@ -17,7 +17,8 @@ ROW_FINGERS = 6   # fingers of one long-channel row
 TRACK_X0, TRACK_PITCH = 28.6, 0.7
 TRACKS = ["sdb", "v2", "ibias", "pr", "vbp", "rg", "vrst"]     # met3, left to right
 MIM_UNITS = 4     # the vbp capacitor, split into equal units (2 x 2)
-MIM_X = (2.5, 32.9)   # capm 1.34 um clear of the vss rail and of the next column's
+MIM_X = (2.5, 1.5)    # capm from the left edge and to the right edge: 1.34 um clear of the vss
+                      # rail and of the next column's
 LINE = 0.6        # pitch of horizontal met1 lines and met2 bands
 
 
@@ -73,13 +74,13 @@ def strap(c, strips, y0, y1, reach=None):
     box(c, "met2", min(ends), y0, max(ends), y1)
 
 
-def to_rail(c, y, side, tall=0.4):
+def to_rail(c, y, side, width, tall=0.4):
     """met1 to met3 stack on the vss (left) or vdd (right) rail at y (centre)."""
-    x = 0.1 if side == "vss" else WIDTH - RAIL + 0.1
+    x = 0.1 if side == "vss" else width - RAIL + 0.1
     via(c, x, y - tall / 2, x + RAIL - 0.2, y + tall / 2, "met1", "met3")
 
 
-def long_row(c, y, parts, tracks, kind="n"):
+def long_row(c, y, parts, tracks, width, kind="n"):
     """Long-channel row on its own tap strip (vss under n, vdd under p): parts are
     (name, w, l, nf, drain) left to right; drain is a track net, 'gate' for a diode, or None.
     Returns the row's devices, the y of its gate line (one met1 line over all gates) and the
@@ -99,8 +100,8 @@ def long_row(c, y, parts, tracks, kind="n"):
     if kind == "n":
         box(c, "met1", 0.1, t[1], t[2], t[3])
     else:
-        box(c, "met1", t[0], t[1], WIDTH - 0.1, t[3])
-    to_rail(c, (t[1] + t[3]) / 2, "vss" if kind == "n" else "vdd")
+        box(c, "met1", t[0], t[1], width - 0.1, t[3])
+    to_rail(c, (t[1] + t[3]) / 2, "vss" if kind == "n" else "vdd", width)
     for _, m, _ in placed:
         for r in m["sd"][0::2]:
             box(c, "met1", r[0], t[1], r[2], r[1])
@@ -122,6 +123,8 @@ def long_row(c, y, parts, tracks, kind="n"):
 
 
 def build(lib, schematic=SCHEMATIC, width=WIDTH):
+    if width < WIDTH:
+        raise ValueError(f"colbias: {width} um is under its narrowest, {WIDTH} um")
     s = sizes(schematic, "colbias")
     c = lib.new_cell("colbias")
     tr = Tracks(c)
@@ -147,7 +150,7 @@ def build(lib, schematic=SCHEMATIC, width=WIDTH):
         box(c, "met1", v[0], v[3], v[2], t[1] + 0.05)
         sides.append(v)
     box(c, "met1", 0.1, t[1], sides[1][2], t[3])
-    to_rail(c, (t[1] + t[3]) / 2, "vss")
+    to_rail(c, (t[1] + t[3]) / 2, "vss", width)
     for r in cnb["sd"]:
         box(c, "met1", sides[0][0], r[1], r[0] + 0.1, r[3])
     g = cnb["g"][0]
@@ -155,16 +158,17 @@ def build(lib, schematic=SCHEMATIC, width=WIDTH):
 
     # vbp capacitor: equal units, 2 x 2, on one vdd bottom plate joined to the vdd rail
     w, l = s["XCvbm"]
-    uw = snap((MIM_X[1] - MIM_X[0] - 1.5) / 2)
+    mx0, mx1 = MIM_X[0], width - MIM_X[1]
+    uw = snap((mx1 - mx0 - 1.5) / 2)
     ul = snap(w * l / MIM_UNITS / uw)
     my = 3.0
     for i in range(2):
         for j in range(2):
-            mim(c, MIM_X[0] + i * (uw + 1.5), my + j * (ul + 1.5), uw, ul, plate=False)
+            mim(c, mx0 + i * (uw + 1.5), my + j * (ul + 1.5), uw, ul, plate=False)
     mtop = my + 2 * ul + 1.5
-    box(c, "met3", MIM_X[0] - 0.2, my - 0.2, width, mtop + 0.2)
-    box(c, "met4", MIM_X[0] + uw - 0.5, my + 0.5, MIM_X[0] + uw + 2.0, mtop - 0.5)
-    box(c, "met4", MIM_X[0] + 0.5, my + ul - 0.5, MIM_X[1] - 0.5, my + ul + 2.0)
+    box(c, "met3", mx0 - 0.2, my - 0.2, width, mtop + 0.2)
+    box(c, "met4", mx0 + uw - 0.5, my + 0.5, mx0 + uw + 2.0, mtop - 0.5)
+    box(c, "met4", mx0 + 0.5, my + ul - 0.5, mx1 - 0.5, my + ul + 2.0)
     vx = track("vbp")
     box(c, "met4", vx - 0.5, mtop - 1.0, vx + 0.5, mtop + 2.0)
     via(c, vx - 0.2, mtop + 1.5, vx + 0.2, mtop + 2.0, "met3", "met4")
@@ -206,7 +210,7 @@ def build(lib, schematic=SCHEMATIC, width=WIDTH):
 
     # ---- vbp and replica mirrors (PMOS rows on vdd taps)
     w, l = s["XMpb"]
-    devs, line, t = long_row(c, y, [("XMpb", w, l, round(w / FINGER), "gate")], tr, kind="p")
+    devs, line, t = long_row(c, y, [("XMpb", w, l, round(w / FINGER), "gate")], tr, width, kind="p")
     tr.met1("vbp", devs["XMpb"]["diff"][2], line)
     for n in ntaps:
         box(c, "met1", min(n[0], X0 + 0.03), n[3] - 0.05, n[2], t[3])
@@ -214,7 +218,7 @@ def build(lib, schematic=SCHEMATIC, width=WIDTH):
     w0, l0 = s["XMpr0"]
     w1, l1 = s["XMpr1"]
     devs, line, t = long_row(c, y, [("XMpr1", w1, l1, round(w1 / FINGER), "rg"),
-                                 ("XMpr0", w0, l0, round(w0 / FINGER), "gate")], tr, kind="p")
+                                 ("XMpr0", w0, l0, round(w0 / FINGER), "gate")], tr, width, kind="p")
     tr.met1("pr", devs["XMpr0"]["diff"][2], line)
     well_top = line + 0.5
     box(c, "nwell", 1.8, well0, well_right, well_top)
@@ -230,7 +234,7 @@ def build(lib, schematic=SCHEMATIC, width=WIDTH):
     rows += [[(f"XMkB{i}", wb / legs_b, lb, ROW_FINGERS, "sdb")] for i in range(legs_b)]
     rows += [[("XMkA", *s["XMkA"], round(s["XMkA"][0] / FINGER), None)]]
     for parts in rows:
-        devs, line, t = long_row(c, y, parts, tr)
+        devs, line, t = long_row(c, y, parts, tr, width)
         tr.met1("ibias", max(m["diff"][2] for m in devs.values()), line)
         y = line + 0.45
     mka = devs["XMkA"]
@@ -243,7 +247,7 @@ def build(lib, schematic=SCHEMATIC, width=WIDTH):
         box(c, "met1", 0, y - 0.15, width, y + 0.15)
         if name != "vdd":
             label(c, "met1", name, 0.6, y)
-    to_rail(c, lines["vdd"], "vdd")
+    to_rail(c, lines["vdd"], "vdd", width)
 
     # ---- switch row: sink steering and dump followers, vbp switch, vrst replica and its resistor
     dy = y + 1.0
@@ -284,8 +288,8 @@ def build(lib, schematic=SCHEMATIC, width=WIDTH):
     box(c, "met2", COL_X - 0.15, band["col"] - 0.16, S("XMon", 1)[0], band["col"] + 0.16)
     for net in ("sdb", "v2", "vbp"):
         tr.met2(net, max(tie(c, r, band[net]) for r in ties[net]), band[net])
-    box(c, "met2", S("XMoff", 0)[0], band["vdd"] - 0.16, WIDTH - RAIL + 0.2, band["vdd"] + 0.16)
-    via(c, WIDTH - RAIL + 0.1, band["vdd"] - 0.2, WIDTH - 0.1, band["vdd"] + 0.2, "met2", "met3")
+    box(c, "met2", S("XMoff", 0)[0], band["vdd"] - 0.16, width - RAIL + 0.2, band["vdd"] + 0.16)
+    via(c, width - RAIL + 0.1, band["vdd"] - 0.2, width - 0.1, band["vdd"] + 0.2, "met2", "met3")
 
     # offset resistor: vrst end up to the replica's drain band, rg end to the rg track;
     # the replica's gate to the rg track under the resistor
@@ -308,7 +312,7 @@ def build(lib, schematic=SCHEMATIC, width=WIDTH):
     ty = band["vdd"] + 0.7
     t = tap(c, X0, ty, x - 0.3, ty + 0.41)
     box(c, "met1", 0.1, t[1], t[2], t[3])
-    to_rail(c, (t[1] + t[3]) / 2, "vss")
+    to_rail(c, (t[1] + t[3]) / 2, "vss", width)
     r = S("XMenr", 0)
     box(c, "met1", r[0], r[3], r[2], t[1] + 0.05)
 

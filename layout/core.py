@@ -67,9 +67,9 @@ def port(c, layer, name, x, y):
 
 
 def build(lib):
-    ds = dsstage.build(lib)
-    cb, info = colbias.build(lib)
-    width = max(ds.bounding_box()[1][0], cb.bounding_box()[1][0])
+    width = max(dsstage.natural_width(), colbias.WIDTH)
+    ds = dsstage.build(lib, width=width)
+    cb, info = colbias.build(lib, width=width)
     xc = width / 2
     h_ds = ds.bounding_box()[1][1]
     h_cb = cb.bounding_box()[1][1]

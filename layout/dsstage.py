@@ -42,15 +42,20 @@ def strap(c, strips, y0, y1, reach=None):
     box(c, "met2", min(ends), y0, max(ends), y1)
 
 
-def build(lib, schematic=SCHEMATIC):
+def natural_width(schematic=SCHEMATIC):
+    uw = sizes(schematic, "dsstage")["XCS1"][0]
+    return 2 * EDGE + 2 * uw + GAP_V
+
+
+def build(lib, schematic=SCHEMATIC, width=None):
     s = sizes(schematic, "dsstage")
     uw, ul = s["XCS1"]
     if any(s[k] != (uw, ul) for k in ("XCS2", "XCR1", "XCR2")):
         raise ValueError("dsstage: Cs and Cr units differ; the array needs four equal units")
     c = lib.new_cell("dsstage")
-    width = 2 * EDGE + 2 * uw + GAP_V
+    width = width or natural_width(schematic)
     xc = width / 2
-    xl, xr = EDGE, xc + GAP_V / 2
+    xl, xr = xc - GAP_V / 2 - uw, xc + GAP_V / 2
 
     # ---- capacitor array: A B / B A (A = Cs on hs, B = Cr on hr), dummy strips above and below
     y0 = 0.6
