@@ -119,7 +119,7 @@ def build(lib, schematic=SCHEMATIC, width=None):
             x = x0 - DEVICE_GAP if sign < 0 else x0 + length + DEVICE_GAP
         m1, m2, m3 = placed[sw], placed[hdum], placed[cdum]
         col_strips += [m1["sd"][0], m1["sd"][2]] + m3["sd"]
-        strap(c, [m1["sd"][1]] + m2["sd"], dy + 0.1, dy + 0.5, reach=hold_x[side] - 0.15 * sign)
+        strap(c, [m1["sd"][1]] + m2["sd"], dy + 0.7, dy + 1.1, reach=hold_x[side] - 0.15 * sign)
         bars[side] = (m1["g"][0], m2["g"][0], m3["g"][0])
     strap(c, col_strips, dy + wf - 0.5, dy + wf - 0.1)
 
@@ -136,7 +136,7 @@ def build(lib, schematic=SCHEMATIC, width=None):
     # far apart, shielded from the plates by the vss bottom plate
     for side, sign in (("left", -1), ("right", 1)):
         hx, ox = hold_x[side], xc + sign * (GAP_V / 2 + uw / 2)
-        box(c, "met2", hx - 0.15, yp, hx + 0.15, dy + 0.5)
+        box(c, "met2", hx - 0.15, yp, hx + 0.15, dy + 1.1)
         box(c, "met2", min(hx, ox) - 0.15, yp, max(hx, ox) + 0.15, yp + 0.3)
         box(c, "met2", ox - 0.15, 0, ox + 0.15, yp + 0.3)
         pin(c, "met2", "hs" if side == "left" else "hr", (ox - 0.15, 0, ox + 0.15, 0.6))
