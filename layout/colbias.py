@@ -10,7 +10,7 @@ SCHEMATIC = "cells/colbias.sp"
 
 WIDTH = 34.4      # narrowest column: rows of six long fingers, the tracks and both rails
 RAIL = 1.0        # vss rail at the left edge, vdd rail at the right edge, met3
-COL_X = 1.45      # col on met2 down the left side, clear of every row strap
+COL_X = 0.45      # col on met2 down the left side, under the vss rail, away from nbias
 X0 = 2.2          # left end of the device rows
 FINGER = 2.0      # finger width of the long-channel rows
 ROW_FINGERS = 6   # fingers of one long-channel row
@@ -75,9 +75,9 @@ def strap(c, strips, y0, y1, reach=None):
 
 
 def to_rail(c, y, side, width, tall=0.4):
-    """met1 to met3 stack on the vss (left) or vdd (right) rail at y (centre)."""
-    x = 0.1 if side == "vss" else width - RAIL + 0.1
-    via(c, x, y - tall / 2, x + RAIL - 0.2, y + tall / 2, "met1", "met3")
+    """met1 to met3 stack at y (centre) on the vss rail (left, beside col) or the vdd rail."""
+    x0, x1 = (COL_X + 0.3, COL_X + 0.7) if side == "vss" else (width - RAIL + 0.1, width - 0.1)
+    via(c, x0, y - tall / 2, x1, y + tall / 2, "met1", "met3")
 
 
 def long_row(c, y, parts, tracks, width, kind="n"):
@@ -115,7 +115,8 @@ def long_row(c, y, parts, tracks, width, kind="n"):
             for r in m["sd"][1::2]:
                 box(c, "met1", r[0], r[3], r[2], g[1] + 0.01)
         elif drain is not None:
-            y0 = dy + wf - 0.5 if band == 0 else dy + 0.1
+            # the first device's drains on the low band, away from the gate line above
+            y0 = dy + 0.1 if band == 0 else dy + wf - 0.5
             strap(c, m["sd"][1::2], y0, y0 + 0.4)
             tracks.met2(drain, m["sd"][1][0], y0 + 0.2)
     box(c, "met1", X0 + SD, line - 0.15, right, line + 0.15)
@@ -303,7 +304,7 @@ def build(lib, schematic=SCHEMATIC, width=WIDTH):
 
     # sd down to sink leg A's drains, between the first two switches
     ka = mka["sd"][1::2]
-    ky = mka["diff"][3] - 0.5
+    ky = mka["diff"][1] + 0.1
     jx = (S("XMon", 2)[2] + S("XMmB", 0)[0]) / 2
     strap(c, ka, ky, ky + 0.4, reach=jx - 0.16)
     box(c, "met2", jx - 0.16, ky, jx + 0.16, band["sd"] + 0.16)
