@@ -237,3 +237,78 @@
   Seen on the way: after power-up the outputs take more than the one frame that the sequencer
   marks invalid to stop drifting at ss_cold (about 0.13 mV a read after 16 reads); listed in the
   datasheet's open points.
+
+## Layout: drawn core (layout/, scratch configurations of kind analog, 2026-12-23)
+
+Each run below is signoff's drc, lvs or pex on one block alone (schematic from cells/, the vbp
+capacitor as four units where said), or a block bench on the extracted block with the other
+blocks as schematics.
+
+### A via on a source/drain strip had too little metal around it
+- What failed: drc of the first device probe cells: via.4a and m2.4 (KLayout), met1.2 and the
+  directional via overlaps (Magic) at every drain via.
+- Cause: a source/drain met1 strip is 0.23 um wide; via1 needs 0.32 um of met1 and met2.
+- Fix: each via gets its own 0.32 um pads over the strip; the cut function refuses a box too small
+  for one cut instead of placing it anyway.
+
+### Gate bar too close to the source/drain strips
+- What failed: drc of dsstage: met1.2, 42 (KLayout) and 76 (Magic) places, 0.115 um between each
+  gate bar and the strips under it.
+- Cause: the mcon column was centred in the li strip, which runs 0.015 um past the diffusion, so
+  the met1 strip ended 0.045 um past it; the gate bar starts 0.16 um past the diffusion.
+- Fix: mcons kept 0.06 um inside the finger so that met1 ends at the diffusion's edge; a gate
+  bar's via sits 0.1 um off the device.
+
+### Contact arrays off the 5 nm grid
+- What failed: drc of colbias: licon.2 (KLayout, 15 places) in the 26.665 um fingers of the nbias
+  gate, 0.165 um between neighbouring contacts.
+- Cause: an array centred with a fractional offset was snapped cut by cut; rounding differed from
+  cut to cut.
+- Fix: the slack around an array is split in whole grid steps, so every cut lands on the grid at
+  the same pitch.
+
+### One implant box over several rows
+- What failed: drc of colbias: 772 'MV diffusion in N-well to P-tap spacing' and poly.7,
+  licon.1, licon.5a, licon.7 at the rows' ends (Magic).
+- Cause: one nsdm (and one psdm) box over all long-channel rows also covered the tap strips
+  between the rows, turning them into the other tap type; the box was also trimmed 0.3 um short
+  of the first diffusion.
+- Fix: one implant box per row over its own diffusions; each tap keeps its own implant.
+
+### vbp decoupling gate too far from its n-tap, p-tap too near the well's n-tap
+- What failed: drc of colbias: LU.3 at the far side of the 20 um wide PMOS gate; then diff/tap.20
+  (0.76 um from MV diffusion in the n-well to a p-tap) at the vrst gate's tap.
+- Cause: one n-tap on one side of a 20 um finger; the p-tap of the neighbouring NMOS gate placed
+  by the well edge's rule (0.13 um) instead of the 0.76 um from the well's n-tap.
+- Fix: n-taps on both sides of the PMOS gate; the NMOS gate's p-tap 0.76 um from the right one.
+
+### vrst shorted to vbp at the offset resistor
+- What failed: lvs of colbias: 'the ports vbp and vrst are shorted'.
+- Cause: the resistor's vrst end rose on met2 to its band through the sdb, v2 and vbp bands, which
+  run on to their tracks past it.
+- Fix: the vrst end joins the replica's drain strip on met1 at row level; the rg end goes right
+  to its track.
+
+### Gate lines short of their tracks; sd split
+- What failed: lvs of colbias: 'port ibias lacks 6 gates' (each row's gate line ended 0.29 um
+  short of the line to the track), then 'sd' in two pieces (the jumper from the switch row missed
+  sink leg A's drain strap).
+- Fix: each row's gate line runs to the row's last diffusion; leg A's strap reaches the jumper.
+
+### Wide metal 1 from gate bars to the gate line
+- What failed: drc of colbias: met1.3b and m1.3ab (0.28 um spacing to metal wider than 3 um).
+- Cause: a full-width met1 slab joined each gate bar to the row's gate line; next to a taller
+  neighbour the slab was over 3 um both ways.
+- Fix: a 0.4 um riser from each gate bar to the line.
+
+### Hold pedestal and bias disturbance moved by wiring (benches on the extracted blocks)
+- What was seen: the dsstage bench on the extracted dsstage gave an S pedestal of +0.40..+0.53 mV
+  and R +0.46..+0.59 mV (schematic -0.03..-0.07 mV; limit +-1 mV); the colbias bench on the
+  extracted colbias gave a sink error of 0.098% at tt (schematic 0.052%, limit 0.1%).
+- Cause: the dummies' gate bars (shsb, shrb) sit beside two hold-node strips each, the switch's
+  (shs, shr) beside one: extracted hs-shsb 0.45 fF against hs-shs 0.26 fF. nbias (ibias) took
+  8.7 fF from sdb (drain straps under the gate lines) and 1.9 fF from col.
+- Fix: hold straps moved to the middle of the switch fingers: S pedestal +0.28..+0.35 mV, R
+  +0.35..+0.45 mV; sink drain straps on the low band, col down the left side under the vss rail:
+  sink error 0.080% at tt (0.051..0.080% over the corners). The pedestals stay within their rows
+  and S and R still differ by 0.1 mV (the R stubs cross the S lines).
