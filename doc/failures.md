@@ -308,7 +308,7 @@ blocks as schematics.
 - Cause: the dummies' gate bars (shsb, shrb) sit beside two hold-node strips each, the switch's
   (shs, shr) beside one: extracted hs-shsb 0.45 fF against hs-shs 0.26 fF. nbias (ibias) took
   8.7 fF from sdb (drain straps under the gate lines) and 1.9 fF from col.
-- Fix: hold straps moved to the middle of the switch fingers: S pedestal +0.28..+0.35 mV, R
-  +0.35..+0.45 mV; sink drain straps on the low band, col down the left side under the vss rail:
+- Fix: hold straps moved to the middle of the switch fingers: S pedestal +0.28..+0.36 mV, R
+  +0.35..+0.45 mV (fast and slow, three corners); sink drain straps on the low band, col down the left side under the vss rail:
   sink error 0.080% at tt (0.051..0.080% over the corners). The pedestals stay within their rows
   and S and R still differ by 0.1 mV (the R stubs cross the S lines).
