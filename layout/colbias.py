@@ -27,7 +27,7 @@ def track(net):
 
 
 class Tracks:
-    """Vertical met3 tracks on the right: each net's pads are collected, then drawn top to bottom."""
+    """Vertical met3 tracks on the right: each net's pads are collected, then drawn in one."""
 
     def __init__(self, c):
         self.c, self.ys = c, {n: [] for n in TRACKS}
@@ -80,7 +80,7 @@ def to_rail(c, y, side, width, tall=0.4):
     via(c, x0, y - tall / 2, x1, y + tall / 2, "met1", "met3")
 
 
-def long_row(c, y, parts, tracks, width, kind="n"):
+def long_row(c, y, parts, tracks, width, kind="n", limit=TRACK_X0 - 0.3):
     """Long-channel row on its own tap strip (vss under n, vdd under p): parts are
     (name, w, l, nf, drain) left to right; drain is a track net, 'gate' for a diode, or None.
     Returns the row's devices, the y of its gate line (one met1 line over all gates) and the
@@ -94,6 +94,9 @@ def long_row(c, y, parts, tracks, width, kind="n"):
         x = m["diff"][2] + 0.6
     diffs = [m["diff"] for _, m, _ in placed]
     right = max(r[2] for r in diffs)
+    if right > limit:
+        names = " ".join(p[0] for p in parts)
+        raise ValueError(f"colbias: row {names} ends at {right:.2f} um, past {limit:.2f} um")
     box(c, "nsdm" if kind == "n" else "psdm", X0 - 0.125, dy - 0.125, right + 0.125,
         max(r[3] for r in diffs) + 0.125)
     t = tap(c, X0 + 0.05, y, right - 0.05, y + 0.41, kind="p" if kind == "n" else "n")
@@ -211,7 +214,8 @@ def build(lib, schematic=SCHEMATIC, width=WIDTH):
 
     # ---- vbp and replica mirrors (PMOS rows on vdd taps)
     w, l = s["XMpb"]
-    devs, line, t = long_row(c, y, [("XMpb", w, l, round(w / FINGER), "gate")], tr, width, kind="p")
+    devs, line, t = long_row(c, y, [("XMpb", w, l, round(w / FINGER), "gate")], tr, width,
+                             kind="p", limit=well_right - 0.33)
     tr.met1("vbp", devs["XMpb"]["diff"][2], line)
     for n in ntaps:
         box(c, "met1", min(n[0], X0 + 0.03), n[3] - 0.05, n[2], t[3])
@@ -219,7 +223,8 @@ def build(lib, schematic=SCHEMATIC, width=WIDTH):
     w0, l0 = s["XMpr0"]
     w1, l1 = s["XMpr1"]
     devs, line, t = long_row(c, y, [("XMpr1", w1, l1, round(w1 / FINGER), "rg"),
-                                 ("XMpr0", w0, l0, round(w0 / FINGER), "gate")], tr, width, kind="p")
+                                    ("XMpr0", w0, l0, round(w0 / FINGER), "gate")], tr, width,
+                             kind="p", limit=well_right - 0.33)
     tr.met1("pr", devs["XMpr0"]["diff"][2], line)
     well_top = line + 0.5
     box(c, "nwell", 1.8, well0, well_right, well_top)
@@ -228,7 +233,8 @@ def build(lib, schematic=SCHEMATIC, width=WIDTH):
     # ---- n-mirror rows: replica and vbp sources, reference, sink legs B and A
     rows = [
         [("XMr", *s["XMr"], round(s["XMr"][0] / FINGER), "pr"), ("XMv2", *s["XMv2"], 1, "v2")],
-        [("XMn0", *s["XMn0"], round(s["XMn0"][0] / FINGER), "gate"), ("XMv1", *s["XMv1"], 1, "vbp")],
+        [("XMn0", *s["XMn0"], round(s["XMn0"][0] / FINGER), "gate"),
+         ("XMv1", *s["XMv1"], 1, "vbp")],
     ]
     wb, lb = s["XMkB"]
     legs_b = round(wb / FINGER / ROW_FINGERS)

@@ -143,7 +143,8 @@ def mos(cell, x, y, w, l, nf=1, kind="n", gate="top", rot=False):
     bars = []
     for s in sides:
         c0 = wf + gc if s > 0 else -gc - 0.17
-        f.box("poly", SD, c0 - (0.05 if s > 0 else 0.08), length - SD, c0 + (0.25 if s > 0 else 0.22))
+        lo, hi = (0.05, 0.25) if s > 0 else (0.08, 0.22)
+        f.box("poly", SD, c0 - lo, length - SD, c0 + hi)
         cx0, _, cx1, _ = cuts(f, "licon", SD + 0.05, c0, length - SD - 0.05, c0 + 0.17, 0.17, 0.17)
         f.box("npc", cx0 - 0.1, c0 - 0.1, cx1 + 0.1, c0 + 0.27)
         lx0, lx1 = min(cx0 - 0.08, SD), max(cx1 + 0.08, length - SD)

@@ -105,7 +105,8 @@ def main():
         probe = db.Layout()
         probe.read(a.gds)
         core = probe.cell("core")
-        whole = core is not None and any(probe.cell(i).name == "pixel" for i in core.each_child_cell())
+        children = [probe.cell(i).name for i in core.each_child_cell()] if core else []
+        whole = "pixel" in children
         cells = ["core"] if whole else ["dsstage", "colbias"]
     plot(a.gds, cells, a.out, a.width)
 
