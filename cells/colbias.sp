@@ -59,10 +59,14 @@ XMv2s  vbp   modeb v2    vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0
 * first cut's 4/2 with four times the area, for the sources' share of the offset (finding F6)
 XMpb   vbp   vbp   vdd   vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
 * vbp decoupling to vdd, about 5 pF: a PMOS gate capacitor (W/L 40/20, about 2 pF, inverted with
-* vdd - vbp about 1.4 V) under a cap_mim_m3_1 of 40 um x 40 um (about 3.2 pF). With 1 pF (PMOS 20/20
+* vdd - vbp about 1.4 V) beside four cap_mim_m3_1 units of 14.45 x 27.68 um (about 3.2 pF, split to the
+* column's width so that the met3 rails keep their clearance to the plates). With 1 pF (PMOS 20/20
 * alone) the 100 mV output steps moved the outbuf source current by 0.32% (colbias bench, slow, tt).
 XCvb   vdd   vbp   vdd   vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725
-XCvbm  vbp   vdd   sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+XCvbm1 vbp   vdd   sky130_fd_pr__cap_mim_m3_1 w=14.45 l=27.68
+XCvbm2 vbp   vdd   sky130_fd_pr__cap_mim_m3_1 w=14.45 l=27.68
+XCvbm3 vbp   vdd   sky130_fd_pr__cap_mim_m3_1 w=14.45 l=27.68
+XCvbm4 vbp   vdd   sky130_fd_pr__cap_mim_m3_1 w=14.45 l=27.68
 
 * ---- vrst replica: 10 uA through a PMOS mirror (units W/L 4/4 for a long-channel match)
 XMr    pr    ibias vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362
