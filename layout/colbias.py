@@ -161,10 +161,13 @@ def build(lib, schematic=SCHEMATIC, width=WIDTH):
     tr.met1("ibias", g[0], d[3] - 1.0)
 
     # vbp capacitor: equal units, 2 x 2, on one vdd bottom plate joined to the vdd rail
-    w, l = s["XCvbm"]
+    units = sorted(v for k, v in s.items() if k.startswith("XCvbm"))
+    if len(units) != MIM_UNITS or len(set(units)) != 1:
+        raise ValueError(f"colbias: the vbp capacitor needs {MIM_UNITS} equal units, has {units}")
+    uw, ul = units[0]
     mx0, mx1 = MIM_X[0], width - MIM_X[1]
-    uw = snap((mx1 - mx0 - 1.5) / 2)
-    ul = snap(w * l / MIM_UNITS / uw)
+    if 2 * uw + 1.5 > mx1 - mx0 + 1e-6:
+        raise ValueError(f"colbias: vbp units {uw} um wide do not fit {mx1 - mx0:.2f} um")
     my = 3.0
     for i in range(2):
         for j in range(2):
