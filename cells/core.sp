@@ -10,13 +10,4 @@ Xpix2 pd2 col vss vss vss vss vss vrst vclamp vdd vss pixel
 Xpix3 pd3 col vss vss vss vss vss vrst vclamp vdd vss pixel
 Xbias col ibias bias_en bias_enb mode modeb vbp vrst vdd vss colbias
 Xds col shs shsb shr shrb hs hr vss dsstage
-* wire estimate: col across four 25 um pixel pitches and down to the bias and sampling stage,
-* about 150 um of metal 2 at ~0.12 fF/um with its neighbours
-Cw_col col vss 18f
-* wire estimate: vrst and vclamp run along the four pixels (~120 um each)
-Cw_vrst vrst vss 14f
-Cw_vclamp vclamp vss 14f
-* wire estimate: hs and hr from the capacitors to the block's edge (~40 um each)
-Cw_hs hs vss 5f
-Cw_hr hr vss 5f
 .ends core

@@ -9,36 +9,33 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import colbias  # noqa: E402
 import dsstage  # noqa: E402
+import pixel  # noqa: E402
 from devices import TEXT, box, label, via  # noqa: E402
 
 OUT = "build/gds"
 PIXELS = 4
-PIXEL_W = 20.0        # a tracking pixel's pitch across the column (25 um at most)
-PIXEL_H = 20.0        # pitch up the column
+PIXEL_W = pixel.WIDTH     # a tracking pixel's pitch across the column (25 um at most)
 ROW_LINES = ("rst", "rstb", "clamp", "csen", "rsel")
 SPINES = {"vclamp": 32.1, "vrst": colbias.track("vrst")}   # met3, right of the pixel slots
 
 
 def build_pixel(lib):
     """The pixel of cells/pixel.sp, drawn with the functions in devices.py.
-    Returns (cell, ports) or None while it is not drawn. The cell is PIXEL_W x PIXEL_H with its
-    origin at the lower left; ports maps pd and each line of ROW_LINES, vrst, vclamp, vdd, vss
-    to (layer, x, y): a point on that net's metal at the slot's edge (pd anywhere inside).
-    The core supplies col (met2 on the slot's centre line, the pixel's own via lands on it) and
-    keeps met3 outside the slot for the rails and spines."""
-    return None
+    Returns (cell, ports, height). The cell is PIXEL_W x height with its origin at the lower
+    left; ports maps pd and each line of ROW_LINES, vrst, vclamp, vdd, vss to (layer, x, y): a
+    point on that net's metal at the slot's edge (pd anywhere inside). The core supplies col
+    (met2 on the slot's centre line, the pixel's own via lands on it) and keeps met3 outside the
+    slot for the rails and spines."""
+    return pixel.build(lib)
 
 
 def place_pixels(c, lib, x0, y0, width):
     """Places the pixel four times up the column and joins its lines to the core's:
-    pixel 0's row lines are core ports, rows 1..3 tie theirs to vss (idle loads)."""
-    built = build_pixel(lib)
-    if built is None:
-        print("core: pixel not drawn yet; its four slots are left empty")
-        return
-    cell, ports = built
+    pixel 0's row lines are core ports, rows 1..3 tie theirs to vss (idle loads).
+    Returns the pitch up the column."""
+    cell, ports, pitch = build_pixel(lib)
     for i in range(PIXELS):
-        y = y0 + i * PIXEL_H
+        y = y0 + i * pitch
         c.add(gdstk.Reference(cell, (x0, y)))
         for net, (layer, px, py) in ports.items():
             gx, gy = x0 + px, y + py
@@ -46,8 +43,9 @@ def place_pixels(c, lib, x0, y0, width):
                 box(c, layer, gx - 0.1, gy - 0.1, gx + 0.1, gy + 0.1)
                 label(c, layer, f"pd{i}", gx, gy)
             elif net in ROW_LINES and i == 0:
-                box(c, layer, gx - 0.1, gy - 0.1, gx + 0.1, gy + 0.1)
-                label(c, layer, net, gx, gy)
+                # a line's full width inside the slot: a narrower stub fails met3.1
+                box(c, layer, gx, gy - 0.15, gx + 0.4, gy + 0.15)
+                label(c, layer, net, gx + 0.2, gy)
             elif net in ROW_LINES or net == "vss":
                 box(c, layer, 0.1, gy - 0.15, gx, gy + 0.15)
                 via(c, 0.1, gy - 0.2, colbias.RAIL - 0.1, gy + 0.2, layer, "met3")
@@ -58,6 +56,7 @@ def place_pixels(c, lib, x0, y0, width):
                 sx = SPINES[net]
                 box(c, layer, gx, gy - 0.15, sx + 0.2, gy + 0.15)
                 via(c, sx - 0.2, gy - 0.2, sx + 0.2, gy + 0.2, layer, "met3")
+    return pitch
 
 
 def port(c, layer, name, x, y):
@@ -81,8 +80,8 @@ def build(lib):
     y_pix = h_ds + h_cb
 
     # ---- pixels 0..3 up the column, pixel 0 next to the column bias
-    place_pixels(c, lib, xc - PIXEL_W / 2, y_pix, width)
-    top = y_pix + PIXELS * PIXEL_H
+    pitch = place_pixels(c, lib, xc - PIXEL_W / 2, y_pix, width)
+    top = y_pix + PIXELS * pitch
 
     # ---- col on met2 up the column's centre line; rails and spines on met3 past the pixels
     box(c, "met2", xc - 0.15, y_pix - 0.3, xc + 0.15, top)
@@ -107,7 +106,7 @@ def build(lib):
                 port(c, layer, lb.text, lb.origin[0], lb.origin[1] + y0)
     box(c, "boundary", 0, 0, width, top)
     return c, {"width": width, "height": top, "dsstage": h_ds, "colbias": h_cb,
-               "mim_unit": info["mim_unit"]}
+               "pitch": pitch, "mim_unit": info["mim_unit"]}
 
 
 def main():
@@ -116,15 +115,15 @@ def main():
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     core, f = build(lib)
     lib.write_gds(os.path.join(out, "core.gds"))
-    for name in ("dsstage", "colbias"):
+    for name in ("pixel", "dsstage", "colbias"):
         one = gdstk.Library(unit=1e-6, precision=1e-9)
         one.add(lib[name])
         one.write_gds(os.path.join(out, f"{name}.gds"))
     print(f"core: width {f['width']:.2f} um, height {f['height']:.2f} um, "
-          f"pixel pitch {PIXEL_W:.1f} x {PIXEL_H:.1f} um")
+          f"pixel pitch {PIXEL_W:.2f} x {f['pitch']:.2f} um")
     print(f"core: dsstage {f['width']:.2f} x {f['dsstage']:.2f} um, colbias {f['width']:.2f} x "
           f"{f['colbias']:.2f} um, vbp MIM units {f['mim_unit'][0]} x {f['mim_unit'][1]} um")
-    print(f"core: wrote {out}/core.gds, dsstage.gds, colbias.gds")
+    print(f"core: wrote {out}/core.gds, pixel.gds, dsstage.gds, colbias.gds")
 
 
 if __name__ == "__main__":
