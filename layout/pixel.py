@@ -1,6 +1,5 @@
 # Pixel layout
 
-import math
 import sys
 
 import gdstk
@@ -11,27 +10,18 @@ SCHEMATIC = "cells/pixel.sp"
 
 WIDTH = 20.0      # a tracking pixel's pitch across the column
 XC = WIDTH / 2    # col on met2 up the centre line (the core's col runs over it)
-MARGIN = 1.2      # slot edge to the first and last diffusion
+LEFT = 0.6        # slot edge to the first diffusion
+RIGHT_END = 18.8  # last diffusion's end: the met1 steps of the right edge lie past it
 GAP = 0.6         # between diffusions joined on met1
+NEAR = 0.35       # between the reset switch and its dummy, both pd: the diffusion spacing and a bit
 CLEAR = 0.9       # between diffusions of unrelated nets (pd against cs)
-FINGER = 6.0      # tallest finger: the row's height
 RAIL = (0.3, 0.71)    # substrate tap and vss rail (met1) along the bottom edge
 ROW_Y = 1.4       # diffusion bottom of the device row, over the bars under it
 PITCH = 0.7       # met3 lines: 0.3 wide, room for a 0.37 via pad between neighbours
 # met3 lines across the pixel, bottom to top: the quiet levels nearest the pd and g_sf wiring
 LINES = ("vclamp", "vrst", "rst", "rstb", "clamp", "rsel", "csen", "vdd")
 RIGHT = ("vdd", "vrst", "vclamp")    # stepped down to met1 at the right edge for the core's spines
-
-
-def fingers(name, w):
-    nf = max(1, math.ceil(w / FINGER - 1e-9))
-    if nf > 1 and name != "XMcap":
-        raise ValueError(f"pixel: {name} W = {w} um is over the row's {FINGER} um finger")
-    return nf
-
-
-def length(l, nf=1):
-    return nf * l + (nf + 1) * SD
+RISERS = 0.51     # between a strip's riser and a gate riser: two via2 pads and met2 spacing
 
 
 def mid(r):
@@ -66,26 +56,27 @@ def on(strip, y):
 
 
 def build(lib, schematic=SCHEMATIC, name="pixel"):
+    """Draws the pixel from the schematic's sizes; returns (cell, ports, height)."""
     s = sizes(schematic, "pixel")
-    nf = {k: fingers(k, w) for k, (w, _) in s.items()}
-    wf = {k: snap(w / nf[k]) for k, (w, _) in s.items()}
-    L = {k: l for k, (_, l) in s.items()}
+    wf = {k: w for k, (w, _) in s.items()}
     c = lib.new_cell(name)
     y = ROW_Y
     lines = {n: y + 0.95 + PITCH * i for i, n in enumerate(LINES)}
 
     # ---- left: reset and its dummy under the load, then the CS stage
-    # Mrst [vrst | pd] and Mdum [pd | pd], gates on top; pd strips down to the pd line
-    x = MARGIN
-    rst = mos(c, x, y, *s["XMrst"], gate="top")
-    dum = mos(c, rst["diff"][2] + GAP, y, *s["XMdum"], gate="top")
+    # Mrst [vrst | pd] and Mdum [pd | pd], gates on top, next to the CS gate: pd strips down to
+    # a short pd line
+    reset = s["XMrst"][1] + s["XMdum"][1] + 4 * SD + NEAR
+    block = max(reset, s["XMld"][1] + 2 * SD)
+    rst = mos(c, LEFT + block - reset, y, *s["XMrst"], gate="top")
+    dum = mos(c, rst["diff"][2] + NEAR, y, *s["XMdum"], gate="top")
     # Mld [vdd | cs] over them, gate under it tied to vdd, at the vdd line
     y_ld = lines["vdd"] - wf["XMld"] / 2
-    ld = mos(c, x, y_ld, *s["XMld"], gate="bottom")
+    ld = mos(c, LEFT, y_ld, *s["XMld"], gate="bottom")
     low_top = max(rst["g"][0][3], dum["g"][0][3]) + 0.32
     if ld["g"][0][1] - 0.14 < low_top:
         raise ValueError("pixel: the load's gate runs into the reset risers")
-    block = max(rst["diff"][2], dum["diff"][2], ld["diff"][2])
+    block = max(dum["diff"][2], ld["diff"][2])
     # Mcs [cs | sen], gate (pd) under it; Men [sen | vss], gate (csen) on top
     cs = mos(c, block + CLEAR, y, *s["XMcs"], gate="bottom")
     en = mos(c, cs["diff"][2] + GAP, y, *s["XMen"], gate="top")
@@ -93,16 +84,16 @@ def build(lib, schematic=SCHEMATIC, name="pixel"):
     # ---- centre: select with its col strip on the centre line
     sel = mos(c, XC - SD / 2, y, *s["XMsel"], gate="bottom")
     if en["diff"][2] + CLEAR > sel["diff"][0]:
-        raise ValueError(f"pixel: the left devices end at {en['diff'][2]:.2f} um, past the "
-                         f"select switch at {sel['diff'][0]:.2f} um")
+        raise ValueError(f"pixel: the left devices end at {en['diff'][2]:.2f} um, under "
+                         f"{CLEAR} um from the select switch at {sel['diff'][0]:.2f} um")
 
-    # ---- right: follower [ssf | vdd], Mcap [cs | cs], clamp [g_sf | vclamp]
+    # ---- right: follower [ssf | vdd], Mcap [cs | cs], clamp [g_sf | vclamp], close for a short
+    # g_sf (LVTN stays 0.4 um or more from the follower's gate)
     sf = mos(c, sel["diff"][2] + GAP, y, *s["XMsf"], gate="bottom")
-    cap = mos(c, sf["diff"][2] + CLEAR, y, *s["XMcap"], nf=nf["XMcap"], kind="nvt", gate="bottom")
-    cl = mos(c, cap["diff"][2] + CLEAR, y, *s["XMclamp"], kind="nvt", gate="top")
-    if cl["diff"][2] > WIDTH - MARGIN:
-        raise ValueError(f"pixel: the clamp ends at {cl['diff'][2]:.2f} um, past "
-                         f"{WIDTH - MARGIN:.2f} um")
+    cap = mos(c, sf["diff"][2] + GAP, y, *s["XMcap"], kind="nvt", gate="bottom")
+    cl = mos(c, cap["diff"][2] + GAP, y, *s["XMclamp"], kind="nvt", gate="top")
+    if cl["diff"][2] > RIGHT_END:
+        raise ValueError(f"pixel: the clamp ends at {cl['diff'][2]:.2f} um, past {RIGHT_END} um")
 
     # ---- vss: substrate tap and rail along the bottom; the enable's source down to it
     tap(c, 0.5, RAIL[0], WIDTH - 0.5, RAIL[1])
@@ -129,8 +120,7 @@ def build(lib, schematic=SCHEMATIC, name="pixel"):
     box(c, "met1", a[0], y + lo / 2 - 0.2, b[2], y + lo / 2 + 0.2)
 
     # ---- g_sf: follower and Mcap gates joined under the devices, on to the clamp's strip
-    gs, gc = sf["g"][0], cap["g"][0]
-    d = cl["sd"][0]
+    gs, d = sf["g"][0], cl["sd"][0]
     box(c, "met1", gs[0], gs[1], d[2], gs[3])
     box(c, "met1", d[0], gs[1], d[2], d[1] + 0.01)
 
@@ -149,7 +139,6 @@ def build(lib, schematic=SCHEMATIC, name="pixel"):
     box(c, "met1", cs_strips[0][0], cs_y, cs_strips[-1][2], cs_y + 0.3)
 
     # ---- col: the select's strip on the centre line, via onto met2
-    r = sel["sd"][0]
     pad(c, XC, y + wf["XMsel"] / 2 - 0.16, y + wf["XMsel"] / 2 + 0.16)
     height = snap(cs_y + 0.3 + 0.5)
     box(c, "met2", XC - 0.15, 0, XC + 0.15, height)
@@ -164,16 +153,17 @@ def build(lib, schematic=SCHEMATIC, name="pixel"):
             box(c, "met1", WIDTH - 0.7, ly - 0.15, WIDTH, ly + 0.15)
 
     # ---- terminals up (or down) to their lines
+    # a gate's riser keeps clear of the riser on its own device's strip
     riser(c, mid(rst["sd"][0]), *on(rst["sd"][0], y + wf["XMrst"] / 2), lines["vrst"])
-    riser(c, mid(rst["g"][0]), *up(rst["g"][0]), lines["rst"])
+    riser(c, max(mid(rst["g"][0]), mid(rst["sd"][0]) + RISERS), *up(rst["g"][0]), lines["rst"])
     riser(c, mid(dum["g"][0]), *up(dum["g"][0]), lines["rstb"])
     riser(c, mid(en["g"][0]), *up(en["g"][0]), lines["csen"])
     g = sel["g"][0]
     riser(c, max(mid(g), XC + 0.15 + 0.14 + 0.19), *down(g), lines["rsel"])
-    riser(c, mid(cl["g"][0]), *up(cl["g"][0]), lines["clamp"])
+    riser(c, min(mid(cl["g"][0]), mid(cl["sd"][1]) - RISERS), *up(cl["g"][0]), lines["clamp"])
     riser(c, mid(cl["sd"][1]), *on(cl["sd"][1], y + wf["XMclamp"] / 2), lines["vclamp"])
     for r in (ld["sd"][0], sf["sd"][1]):
-        riser(c, mid(r), *on(r, lines["vdd"]), lines["vdd"])
+        riser(c, mid(r), *on(r, min(lines["vdd"], r[3] - 0.2)), lines["vdd"])
 
     # ---- implants and thick oxide, one box each
     diffs = [m["diff"] for m in (rst, dum, ld, cs, en, sel, sf, cap, cl)]

@@ -39,7 +39,7 @@ def hold_units(layout, top):
     return found
 
 
-def plot(gds, cells, out, width):
+def plot(gds, cells, out, width, lying):
     layout = db.Layout()
     layout.read(gds)
     top = layout.create_cell("plot")
@@ -49,8 +49,14 @@ def plot(gds, cells, out, width):
         if cell is None:
             sys.exit(f"plot_layout: no cell {name} in {gds}")
         box = cell.bbox()
-        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x - box.left, -box.bottom)))
-        x += box.width() + int(5.0 / layout.dbu)
+        # lying: turned clockwise, the cell's bottom edge at the left
+        if lying:
+            place = db.Trans(db.Trans.R270, x - box.bottom, box.right)
+            x += box.height() + int(5.0 / layout.dbu)
+        else:
+            place = db.Trans(x - box.left, -box.bottom)
+            x += box.width() + int(5.0 / layout.dbu)
+        top.insert(db.CellInstArray(cell.cell_index(), place))
     units = hold_units(layout, top)
     for name, (lnum, dt, _) in HOLD.items():
         index = layout.layer(lnum, dt)
@@ -86,8 +92,9 @@ def plot(gds, cells, out, width):
         box = top.bbox().to_dtype(layout.dbu)
         height = int(width * box.height() / box.width())
         view.save_image(out, width, height)
-    print(f"plot_layout: {' + '.join(cells)} from {gds}, {box.width():.1f} x {box.height():.1f} um "
-          f"-> {out}")
+    turned = ", lying (bottom edge at the left)" if lying else ""
+    print(f"plot_layout: {' + '.join(cells)} from {gds}, {box.width():.1f} x {box.height():.1f} um"
+          f"{turned} -> {out}")
 
 
 def main():
@@ -96,7 +103,9 @@ def main():
     ap.add_argument("--cells", nargs="+", help="cells side by side (default: the core once its "
                     "pixels are drawn, else dsstage and colbias)")
     ap.add_argument("--out", default="doc/core_layout.png")
-    ap.add_argument("--width", type=int, default=480)
+    ap.add_argument("--width", type=int, default=1200)
+    ap.add_argument("--upright", action="store_true", help="keep tall cells upright (default: "
+                    "a cell over twice as tall as wide is drawn lying)")
     a = ap.parse_args()
     if not os.path.exists(a.gds):
         sys.exit(f"plot_layout: {a.gds} not found (make layout)")
@@ -108,7 +117,11 @@ def main():
         children = [probe.cell(i).name for i in core.each_child_cell()] if core else []
         whole = "pixel" in children
         cells = ["core"] if whole else ["dsstage", "colbias"]
-    plot(a.gds, cells, a.out, a.width)
+    probe = db.Layout()
+    probe.read(a.gds)
+    tall = [probe.cell(n) for n in cells if probe.cell(n) is not None]
+    lying = not a.upright and all(c.bbox().height() > 2 * c.bbox().width() for c in tall)
+    plot(a.gds, cells, a.out, a.width, lying)
 
 
 if __name__ == "__main__":

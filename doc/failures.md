@@ -312,3 +312,41 @@ blocks as schematics.
   +0.35..+0.45 mV (fast and slow, three corners); sink drain straps on the low band, col down the left side under the vss rail:
   sink error 0.080% at tt (0.051..0.080% over the corners). The pedestals stay within their rows
   and S and R still differ by 0.1 mV (the R stubs cross the S lines).
+
+### Load's diode joint left a notch by its vdd via
+- What failed: drc of the pixel alone: m1.2 (KLayout, 1 place) and met1.2 (Magic, 6 places) at
+  the load's vdd strip.
+- Cause: the box joining the load's gate bar to its vdd strip ran 0.01 um past the strip's end,
+  0.04 um under the via pad above it.
+- Fix: the joint is two boxes, one along the bar and one up the strip, each ending where the
+  other begins.
+
+### Pixel 0's row-line ports narrower than metal 3
+- What failed: drc of the core: m3.1 (KLayout, 15 places) and met3.1 (Magic, 25 places) at the
+  left edge of pixel 0's slot.
+- Cause: each row-line port was a 0.2 um square centred on the slot's edge; half of it stood
+  outside the pixel's 0.3 um line.
+- Fix: the port is a piece of the line at its full width, inside the slot.
+
+### Moved sizes: reset risers too close, follower's vdd missed
+- What failed: drc and lvs of the pixel alone with sizes moved in a copy of the schematic. Mrst at
+  W/L 0.84/0.5: met2.2 (KLayout 2, Magic 17 places) between the rst and vrst risers. Msf and
+  Msel at 4/0.5: 'port vdd lacks 1 nfet_g5v0d10v5 source/drain'. Mld at L = 4 and Mcap at
+  W = 8 (two fingers) did not fit the 20 um pitch.
+- Cause: the gate's riser sat at the middle of its bar, 0.4 um from the strip's riser once L was
+  0.5; the follower's vdd via was placed at the vdd line's height, above a 4 um strip; the first
+  diffusion stood 1.2 um from the slot's left edge, and a two-finger Mcap is 1.7 um longer.
+- Fix: a gate riser keeps 0.51 um from its device's strip riser; a strip's pad stays on the strip
+  and the riser climbs to its line; the left margin is 0.6 um, and every device keeps one finger
+  (a wider device makes the row, and the pixel, taller). All 17 moved sets pass drc and lvs.
+
+### Extracted core reads 22% less CVF than the schematic (core bench, tt)
+- What was seen: cvf_core 30.3 uV/e- on the extracted core against 38.7 on the schematic (core
+  bench, tt); 27.4 at ss_cold and 32.7 at ff_hot, extracted (limit 20).
+- Cause: the drawn pixel adds 1.04 fF to pd (0.64 fF to ground, 0.13 fF to cs, multiplied by the
+  CS gain) and 2.46 fF to g_sf (0.93 fF to ground) (extraction of the pixel alone). The
+  extraction also gives a device whose two terminals share a net the whole net's diffusion again:
+  pd carries 0.61 um2 of junction against 0.37 drawn, cs 5.75 against 3.60.
+- Tried: the pd line on met1 instead of li: pd 1.10 fF, more than on li (1.04). Kept: li, the
+  reset switch and its dummy beside the CS gate (pd 1.11 to 1.04 fF), the follower, Mcap and
+  clamp 0.6 um apart (g_sf 2.54 to 2.46 fF).
