@@ -3,7 +3,7 @@ column: the whole column reads a charge pattern in both modes, sequencer in d_co
 * sequencer (rtl/sequencer.sv) running in ngspice through d_cosim (Icarus), its outputs through
 * 100 ps bridges and sky130_fd_sc_hd buffers on vdd18 into the level shifters.
 * Timeline, from the sequencer's own timing (the first read starts 32.5 ns after time 0 with the
-* clock and reset below; a read is 50 ns fast, 125 ns slow; a frame is 16 reads):
+* clock and reset below; a read is 70 ns fast, 125 ns slow; a frame is 16 reads):
 *   frame 1 fast (valid low after reset), frame 2 fast: the pattern 0, 500, 2000, 0, 1000, 2000,
 *   250 e- in reads 0..6, zeros after; the mode pin goes slow in the middle of read 3 of frame 2
 *   (the sequencer must keep fast timing to the frame's end, with valid high);
@@ -22,7 +22,7 @@ column: the whole column reads a charge pattern in both modes, sequencer in d_co
 .include benches/lib/digital.sp
 .include benches/lib/colbench.sp
 .param qe=1.602176634e-19
-.param tf0=32.5e-9 trf=50e-9 trs=125e-9
+.param tf0=32.5e-9 trf=70e-9 trs=125e-9
 .param ts0={tf0+32*trf}
 .param tmode1={tf0+19*trf+25e-9} tmode2={ts0+19*trs+60e-9} tstop={ts0+25*trs+15e-9}
 
@@ -45,11 +45,11 @@ Xb vdd vdd18 0 rst_i clamp_i csen_i rsel_i bias_en_i shs_i shr_i mode_i out_s ou
 Vq pd0 qn 0
 Iq qn 0 pwl(
 + 0 0
-+ {tf0+16*trf+43e-9} 0 {tf0+16*trf+43e-9+0.1e-9} {500*qe/2e-9} {tf0+16*trf+43e-9+2e-9} {500*qe/2e-9} {tf0+16*trf+43e-9+2.1e-9} 0
-+ {tf0+17*trf+43e-9} 0 {tf0+17*trf+43e-9+0.1e-9} {2000*qe/2e-9} {tf0+17*trf+43e-9+2e-9} {2000*qe/2e-9} {tf0+17*trf+43e-9+2.1e-9} 0
-+ {tf0+19*trf+43e-9} 0 {tf0+19*trf+43e-9+0.1e-9} {1000*qe/2e-9} {tf0+19*trf+43e-9+2e-9} {1000*qe/2e-9} {tf0+19*trf+43e-9+2.1e-9} 0
-+ {tf0+20*trf+43e-9} 0 {tf0+20*trf+43e-9+0.1e-9} {2000*qe/2e-9} {tf0+20*trf+43e-9+2e-9} {2000*qe/2e-9} {tf0+20*trf+43e-9+2.1e-9} 0
-+ {tf0+21*trf+43e-9} 0 {tf0+21*trf+43e-9+0.1e-9} {250*qe/2e-9} {tf0+21*trf+43e-9+2e-9} {250*qe/2e-9} {tf0+21*trf+43e-9+2.1e-9} 0
++ {tf0+16*trf+63e-9} 0 {tf0+16*trf+63e-9+0.1e-9} {500*qe/2e-9} {tf0+16*trf+63e-9+2e-9} {500*qe/2e-9} {tf0+16*trf+63e-9+2.1e-9} 0
++ {tf0+17*trf+63e-9} 0 {tf0+17*trf+63e-9+0.1e-9} {2000*qe/2e-9} {tf0+17*trf+63e-9+2e-9} {2000*qe/2e-9} {tf0+17*trf+63e-9+2.1e-9} 0
++ {tf0+19*trf+63e-9} 0 {tf0+19*trf+63e-9+0.1e-9} {1000*qe/2e-9} {tf0+19*trf+63e-9+2e-9} {1000*qe/2e-9} {tf0+19*trf+63e-9+2.1e-9} 0
++ {tf0+20*trf+63e-9} 0 {tf0+20*trf+63e-9+0.1e-9} {2000*qe/2e-9} {tf0+20*trf+63e-9+2e-9} {2000*qe/2e-9} {tf0+20*trf+63e-9+2.1e-9} 0
++ {tf0+21*trf+63e-9} 0 {tf0+21*trf+63e-9+0.1e-9} {250*qe/2e-9} {tf0+21*trf+63e-9+2e-9} {250*qe/2e-9} {tf0+21*trf+63e-9+2.1e-9} 0
 + {ts0+16*trs+105e-9} 0 {ts0+16*trs+105e-9+0.1e-9} {500*qe/2e-9} {ts0+16*trs+105e-9+2e-9} {500*qe/2e-9} {ts0+16*trs+105e-9+2.1e-9} 0
 + {ts0+17*trs+105e-9} 0 {ts0+17*trs+105e-9+0.1e-9} {2000*qe/2e-9} {ts0+17*trs+105e-9+2e-9} {2000*qe/2e-9} {ts0+17*trs+105e-9+2.1e-9} 0
 + {ts0+19*trs+105e-9} 0 {ts0+19*trs+105e-9+0.1e-9} {1000*qe/2e-9} {ts0+19*trs+105e-9+2e-9} {1000*qe/2e-9} {ts0+19*trs+105e-9+2.1e-9} 0

@@ -17,7 +17,7 @@ core: conversion factor of the core at its hold nodes, fast mode
 .include build/timing/short.sp
 
 * ---- parameters
-.param qe=1.602176634e-19 pf=43e-9
+.param qe=1.602176634e-19 pf=63e-9
 .csparam t_end={tb_fast0+3*tb_rf+5e-9}
 
 * ---- supplies

@@ -1,19 +1,19 @@
 // sequencer: read timing of the latent-column pixel column (architecture plan, section 2).
 //
 // One read = five phases of T: T = 10 ns (fast, mode_q = 0) or 25 ns (slow, mode_q = 1), from a
-// 200 MHz clock. Edges fall on a 2.5 ns grid: a line's edges at whole cycles come from a flop on
+// 200 MHz clock; in fast mode P0 + P1, where Cs tracks col, last 40 ns instead of 2T. Edges fall on a 2.5 ns grid: a line's edges at whole cycles come from a flop on
 // the rising clock edge (P), those at half cycles from a flop on the falling edge (N). Each line
 // is P, or P | N, or P & N: the two flops never change at the same instant, so the combination
 // cannot glitch, and no clock is gated.
 //
 // Read timing in ns from the read's start (fast / slow):
-//   rsel, csen, bias_en  rise 0 / 0,      fall 42.5 / 102.5
-//   shs                  rise 0 / 0,      fall 20 / 50
-//   rst                  rise 22.5 / 52.5, fall 25 / 60
-//   clamp                rise 22.5 / 52.5, fall 30 / 70
-//   shr                  rise 30 / 75,    fall 40 / 100
-//   sample_s             one-cycle pulse rising at 30 / 75 (end of the out_s read phase)
-//   sample_r             one-cycle pulse rising at 50 / 125 (end of the out_r read phase)
+//   rsel, csen, bias_en  rise 0 / 0,      fall 62.5 / 102.5
+//   shs                  rise 0 / 0,      fall 40 / 50
+//   rst                  rise 42.5 / 52.5, fall 45 / 60
+//   clamp                rise 42.5 / 52.5, fall 50 / 70
+//   shr                  rise 50 / 75,    fall 60 / 100
+//   sample_s             one-cycle pulse rising at 50 / 75 (end of the out_s read phase)
+//   sample_r             one-cycle pulse rising at 70 / 125 (end of the out_r read phase)
 //
 // Frames: a frame is 16 reads (row 0..15). mode and run are pins: each passes a two-flop
 // synchroniser, and both are acted on only at a frame start, so mode_q (the registered mode,
@@ -44,10 +44,10 @@ module sequencer (
 );
 
     // Cycles (5 ns) per read: 5 phases of 2 (fast) or 5 (slow) cycles.
-    localparam logic [4:0] NCYC_FAST = 5'd10;
+    localparam logic [4:0] NCYC_FAST = 5'd14;
     localparam logic [4:0] NCYC_SLOW = 5'd25;
     // Cycle within the read at whose start sample_s rises.
-    localparam logic [4:0] SCYC_FAST = 5'd6;
+    localparam logic [4:0] SCYC_FAST = 5'd10;
     localparam logic [4:0] SCYC_SLOW = 5'd15;
 
     // ---- synchronisers for the two pins ----
@@ -127,11 +127,11 @@ module sequencer (
     // ---- line windows, in cycles [lo, hi) of the read ----
     // P flops hold a value over one whole cycle, N flops from the middle of a cycle to the middle
     // of the next. Table (fast / slow):
-    //   rsel, csen, bias_en  P [0,8) | N [0,8)       P [0,20) | N [0,20)
-    //   shs                  P [0,4)                 P [0,10)
-    //   shr                  P [6,8)                 P [15,20)
-    //   rst                  P [4,5) & N [4,5)       P [10,12) & N [10,12)
-    //   clamp                P [4,6) & N [4,6)       P [10,14) & N [10,14)
+    //   rsel, csen, bias_en  P [0,12) | N [0,12)     P [0,20) | N [0,20)
+    //   shs                  P [0,8)                 P [0,10)
+    //   shr                  P [10,12)               P [15,20)
+    //   rst                  P [8,9) & N [8,9)       P [10,12) & N [10,12)
+    //   clamp                P [8,10) & N [8,10)     P [10,14) & N [10,14)
     function automatic logic win(input logic [4:0] c, input logic [4:0] lo, input logic [4:0] hi);
         return (c >= lo) && (c < hi);
     endfunction
@@ -148,11 +148,11 @@ module sequencer (
             sample_s_q <= 1'b0;
             sample_r_q <= 1'b0;
         end else begin
-            sel_p      <= active_n && (modeq_n ? win(cyc_n, 5'd0, 5'd20)  : win(cyc_n, 5'd0, 5'd8));
-            shs_p      <= active_n && (modeq_n ? win(cyc_n, 5'd0, 5'd10)  : win(cyc_n, 5'd0, 5'd4));
-            shr_p      <= active_n && (modeq_n ? win(cyc_n, 5'd15, 5'd20) : win(cyc_n, 5'd6, 5'd8));
-            rst_p      <= active_n && (modeq_n ? win(cyc_n, 5'd10, 5'd12) : win(cyc_n, 5'd4, 5'd5));
-            clamp_p    <= active_n && (modeq_n ? win(cyc_n, 5'd10, 5'd14) : win(cyc_n, 5'd4, 5'd6));
+            sel_p      <= active_n && (modeq_n ? win(cyc_n, 5'd0, 5'd20)  : win(cyc_n, 5'd0, 5'd12));
+            shs_p      <= active_n && (modeq_n ? win(cyc_n, 5'd0, 5'd10)  : win(cyc_n, 5'd0, 5'd8));
+            shr_p      <= active_n && (modeq_n ? win(cyc_n, 5'd15, 5'd20) : win(cyc_n, 5'd10, 5'd12));
+            rst_p      <= active_n && (modeq_n ? win(cyc_n, 5'd10, 5'd12) : win(cyc_n, 5'd8, 5'd9));
+            clamp_p    <= active_n && (modeq_n ? win(cyc_n, 5'd10, 5'd14) : win(cyc_n, 5'd8, 5'd10));
             sample_s_q <= active_n && (cyc_n == (modeq_n ? SCYC_SLOW : SCYC_FAST));
             // the cycle after a read's last one, whether another read follows or not
             sample_r_q <= active && last_cyc;
@@ -167,9 +167,9 @@ module sequencer (
             rst_nf   <= 1'b0;
             clamp_nf <= 1'b0;
         end else begin
-            sel_n    <= active && (modeq ? win(cyc, 5'd0, 5'd20)  : win(cyc, 5'd0, 5'd8));
-            rst_nf   <= active && (modeq ? win(cyc, 5'd10, 5'd12) : win(cyc, 5'd4, 5'd5));
-            clamp_nf <= active && (modeq ? win(cyc, 5'd10, 5'd14) : win(cyc, 5'd4, 5'd6));
+            sel_n    <= active && (modeq ? win(cyc, 5'd0, 5'd20)  : win(cyc, 5'd0, 5'd12));
+            rst_nf   <= active && (modeq ? win(cyc, 5'd10, 5'd12) : win(cyc, 5'd8, 5'd9));
+            clamp_nf <= active && (modeq ? win(cyc, 5'd10, 5'd14) : win(cyc, 5'd8, 5'd10));
         end
     end
 

@@ -32,7 +32,7 @@ EDGE_NS = 0.1          # PWL edge time
 TOL_NS = 0.01
 # read length and the edges checked here, ns from the read's start (architecture plan, section 2)
 TABLE = {
-    0: {"t_read": 50.0, "shs_fall": 20.0, "shr_rise": 30.0, "sample_s": 30.0},
+    0: {"t_read": 70.0, "shs_fall": 40.0, "shr_rise": 50.0, "sample_s": 50.0},
     1: {"t_read": 125.0, "shs_fall": 50.0, "shr_rise": 75.0, "sample_s": 75.0},
 }
 

@@ -18,16 +18,16 @@ module sequencer_cases_tb;
 
     // ---- expected read timing, ns from the read start ----
     //                      fast    slow
-    localparam real TREAD_F = 50.0,  TREAD_S = 125.0;
-    localparam real SEL_FALL_F = 42.5, SEL_FALL_S = 102.5;   // rsel, csen, bias_en rise at 0
-    localparam real SHS_FALL_F = 20.0, SHS_FALL_S = 50.0;    // shs rises at 0
-    localparam real RST_RISE_F = 22.5, RST_RISE_S = 52.5;
-    localparam real RST_FALL_F = 25.0, RST_FALL_S = 60.0;
-    localparam real CLP_RISE_F = 22.5, CLP_RISE_S = 52.5;
-    localparam real CLP_FALL_F = 30.0, CLP_FALL_S = 70.0;
-    localparam real SHR_RISE_F = 30.0, SHR_RISE_S = 75.0;
-    localparam real SHR_FALL_F = 40.0, SHR_FALL_S = 100.0;
-    localparam real SMP_S_F = 30.0,    SMP_S_S = 75.0;       // sample_s rises (end of out_s read)
+    localparam real TREAD_F = 70.0,  TREAD_S = 125.0;
+    localparam real SEL_FALL_F = 62.5, SEL_FALL_S = 102.5;   // rsel, csen, bias_en rise at 0
+    localparam real SHS_FALL_F = 40.0, SHS_FALL_S = 50.0;    // shs rises at 0
+    localparam real RST_RISE_F = 42.5, RST_RISE_S = 52.5;
+    localparam real RST_FALL_F = 45.0, RST_FALL_S = 60.0;
+    localparam real CLP_RISE_F = 42.5, CLP_RISE_S = 52.5;
+    localparam real CLP_FALL_F = 50.0, CLP_FALL_S = 70.0;
+    localparam real SHR_RISE_F = 50.0, SHR_RISE_S = 75.0;
+    localparam real SHR_FALL_F = 60.0, SHR_FALL_S = 100.0;
+    localparam real SMP_S_F = 50.0,    SMP_S_S = 75.0;       // sample_s rises (end of out_s read)
     localparam real TCLK = 5.0;                              // 200 MHz
     localparam real TOL = 0.01;
 
@@ -154,6 +154,8 @@ module sequencer_cases_tb;
             t0 = rt[i];
             m = rmode[i];
             tr = m ? TREAD_S : TREAD_F;
+            // a read whose sample_r pulse has not ended when the scenario stops is not judged
+            if (t0 + tr + TCLK + TOL > $realtime) continue;
             check_line(3, "rsel", t0, 0.0, m ? SEL_FALL_S : SEL_FALL_F, -TOL, tr - TOL);
             check_line(2, "csen", t0, 0.0, m ? SEL_FALL_S : SEL_FALL_F, -TOL, tr - TOL);
             check_line(4, "bias_en", t0, 0.0, m ? SEL_FALL_S : SEL_FALL_F, -TOL, tr - TOL);

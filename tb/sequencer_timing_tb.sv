@@ -55,7 +55,7 @@ module sequencer_timing_tb;
             begin
                 #(4.6 * half) rst_n = 1'b1;     // reset held over two rising clock edges
                 wait (t_start >= 0);
-                #(reads * (mode_arg ? 125.0 : 50.0) * stretch);
+                #(reads * (mode_arg ? 125.0 : 70.0) * stretch);
                 $display("DONE %0.4f", $realtime);
                 #(2 * half);
                 $finish;
