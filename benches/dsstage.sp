@@ -1,215 +1,250 @@
-dsstage bench: double sampling (dsstage) and output followers (outbuf) as one hold network
-* The two blocks are wired as in the column: col -> dsstage -> hs, hr -> outbuf -> out_s, out_r.
-* Around them, the world the bench stands in for:
-*  - col is driven the way the pixel drives it: a kit NMOS source follower (nfet_g5v0d10v5,
-*    gate fed through 2 kOhm with 100 ps edges) into a kit NMOS current sink (40 uA fast, 15 uA
-*    slow, mirrored from a bench current source), plus 0.3 pF of bus (15 idle pixels and wire,
-*    estimate).
-*  - vbp comes from a bench diode unit (pfet_g5v0d10v5 W/L 4/2, the colbias unit) fed by a
-*    10 uA / 3.9 uA current source with 1 pF of line capacitance.
-*  - shs, shsb, shr, shrb come at vdd through 2 kOhm with 100 ps edges (level-shifter outputs).
-*  - each output drives 1 pF, plus 0.15 pF for its follower's n-well to substrate (estimate:
-*    the kit has no n-well junction model here).
-* Timing (architecture plan, section 2), per read of 5 phases T (T = 10 ns fast, 25 ns slow):
-* shs high 0..2T, shr high 3T..4T, sample_s at 3T, sample_r at 5T. Before the first read both
-* switches are on, so that the operating point has no floating hold node.
-* Reads r0..r6 start at tk = t0 + 5T k. col sits at the reset level R except in the S part of r3
-* (0 to 2.25T, where clamp would rise), where the follower gate is 0.2 V higher (about +150 mV on
-* col): a 0 -> 150 mV -> 0 signal sequence on the S samples (findings F5, F10), R constant as the
-* clamp makes it.
-* In r5 the bench puts 10 fC on hs (at 2.2T) and on hr (at 4.2T), 0.1 ns current pulses, to read
-* alpha and the read tau from the hold network's own response.
-* A second, idle dsstage (X2, switches held on) takes a col staircase to show the input range the
-* thick-oxide switches pass at this corner.
-* Figures (mV, ns, uA; 'fast' and 'slow' per mode):
-*  alpha_s, alpha_r: (hs_final - hs(ta))/(out_final - out(ta)) after the injection = Cgs/(Cs+Cgs)
-*  hold_tau_fast_ns, hold_tau_slow_ns: (T/3)/ln(e(ta)/e(ta+T/3)), e = out_final - out
-*  pedestal_s_mv, pedestal_r_mv: hold node at the end of its hold minus the steady col level
-*    (r1, steady input; input-referred, the followers' gain is 0.99)
-*  held_error_mv: worst of out_s at sample_s and out_r at sample_r of r4 against r2 (same input,
-*    r4 follows the 150 mV read)
-*  track_lag_mv: hs just before shs opens (r4, after the step down) minus col at 2.95T;
-*    track_lag_r_mv: hr just before shr opens (r4) minus col at 4.95T (what is left, after the
-*    1T window, of the switch's turn-on disturbance of col)
-*  settle_fast_mv, settle_slow_mv: worst of out at the end of its read phase against its final
-*    value: out_s at 3T against 4.95T (r3, r4); out_r at 5T against 7.95T (r4); out_r of r3 at 5T
-*    against out_r of r2 at 5T (same input; r3's hold ends after r4's swing has moved vbp)
-*  offset_mv: out_s - out_r at sample_r of r2 (equal inputs); with --samples N its spread is the
-*    offset share of the two blocks (followers, source units, switches, capacitors)
-*  h6_mv: vdd - max(out) - (Vdsat + 0.1 V), Vdsat of the source unit taken as its |Vgs| at the
-*    mode's current minus |Vgs| of a bench twin at 100 nA x W/L (the plan's constant-current Vth)
-*  idd_fast_ua, idd_slow_ua: outbuf supply current averaged over r2
-*  vbp_kick_*_mv: largest excursion of vbp in r3..r4 from its level in r2 (output swings coupled
-*    through the source units' gate-drain capacitance; finding F7)
-*  sw_err_*_mv: X2's hs minus col 39 ns after a 100 mV step to 0.6, 1.2, 1.5, 1.8 V
+dsstage bench: hold network (dsstage, outbuf) on the column bus
 
-.param tT = 10n
-.param ib = 10u
-.param isnk = 40u
+* ---- includes ----
+.include benches/lib/sensor.sp
+
+* ---- options ----
+.options reltol=1e-5 vntol=1e-8 abstol=1e-14
+
+* ---- parameters ----
+* mode 0 fast, 1 slow (the control block runs both)
+.param mode = 0
+.param tT = {mode > 0.5 ? 25n : 10n}
+* P0 + P1, where Cs tracks col; the sequencer's is 2T in both modes
+.param tsh_fast = 20n
+.param tsh_slow = 50n
+.param tshf = {tsh_fast}
+.param tshs = {tsh_slow}
+.param tsh = {mode > 0.5 ? tshs : tshf}
+* half-cycle gap of the 200 MHz clock (select falls this long after shr)
+.param tgap = 2.5n
+.param tread = {tsh + 3*tT}
 .param t0 = {2*tT}
 .param tr = 0.1n
-* follower gate level at R (col 1.10 V tt, 1.00 V ss_cold, 1.18 V ff_hot), and the r3 step
-.param vg0 = 2.2
+* the pixel's g_sf: clamp level vdd x 2/3 (the bias DAC's vclamp), and the S step of read r3
+.param vg0 = {vdd*2/3}
 .param vstep = 0.2
 * injected charge for alpha and tau: 0.1 ns x 100 uA = 10 fC
 .param iinj = 100u
+.csparam tT = {tT}
+.csparam tsh = {tsh}
+.csparam tread = {tread}
+.csparam t0 = {t0}
 
-.options reltol=1e-5 vntol=1e-8 abstol=1e-14
-
-* ---- supplies: the DUT's vdd apart, to read its current ----
+* ---- supplies: outbuf's vdd apart, to read its current ----
 vdut vdd_dut 0 {vdd}
 vbb vdd_b 0 {vdd}
 
-* ---- the network under test ----
+* ---- control lines: level-shifter outputs through 2 kOhm, 100 ps edges ----
+* shs high [0, tsh) of each read, both sample switches on before the first read
+vshs shs_s 0 pulse({vdd} 0 {t0+tsh} {tr} {tr} {tread-tsh-tr} {tread})
+rshs shs_s shs 2k
+vshsb shsb_s 0 pulse(0 {vdd} {t0+tsh} {tr} {tr} {tread-tsh-tr} {tread})
+rshsb shsb_s shsb 2k
+* shr high [tsh+T, tsh+2T)
+vshr shr_s 0 pulse({vdd} 0 {t0-tT} {tr} {tr} {tread-tT-tr} {tread})
+rshr shr_s shr 2k
+vshrb shrb_s 0 pulse(0 {vdd} {t0-tT} {tr} {tr} {tread-tT-tr} {tread})
+rshrb shrb_s shrb 2k
+* rsel and bias_en high [0, tsh+2T+tgap): col floats between reads, as in the column
+vsel sel_s 0 pulse({vdd} 0 {t0-tT+tgap} {tr} {tr} {tT-tgap-tr} {tread})
+rsel sel_s rsel 2k
+rbias sel_s bias_en 2k
+vselb selb_s 0 pulse(0 {vdd} {t0-tT+tgap} {tr} {tr} {tT-tgap-tr} {tread})
+rbiasb selb_s bias_enb 2k
+vmode mode_s 0 {mode*vdd}
+rmode mode_s modep 2k
+vmodeb modeb_s 0 {(1-mode)*vdd}
+rmodeb modeb_s modebp 2k
+* the active pixel's rst, clamp and csen stay high: pd sits at vrst, g_sf follows vclamp
+von on_s 0 {vdd}
+ron on_s on 2k
+
+* ---- col: the active pixel, g_sf driven through its clamp ----
+* vclamp steps up by vstep at the start of r3 and r4, and back where their clamp rises
+vcl vcl_s 0 pwl(0 {vg0} {t0+3*tread} {vg0} {t0+3*tread+tr} {vg0+vstep}
++ {t0+3*tread+tsh+tgap} {vg0+vstep} {t0+3*tread+tsh+tgap+tr} {vg0}
++ {t0+4*tread} {vg0} {t0+4*tread+tr} {vg0+vstep}
++ {t0+4*tread+tsh+tgap} {vg0+vstep} {t0+4*tread+tsh+tgap+tr} {vg0})
+rcl vcl_s vclamp 2k
+xp0 pd0 col on 0 on on rsel vrst vclamp vdd_b 0 pixel
+xs0 pd0 0 sensor
+
+* ---- col: the column bias (60 uA fast, 15 uA slow), ibias 10 uA with its 1 pF line ----
+xbias col ibias bias_en bias_enb modep modebp vbp vrst vdd_b 0 colbias
+iib vdd_b ibias 10u
+cib ibias 0 1p
+
+* ---- col: fifteen idle pixels and the bus wire (core 18 fF, the rest 36 fF) ----
+xp1 pd1 col 0 0 0 0 0 vrst vclamp vdd_b 0 pixel
+xp2 pd2 col 0 0 0 0 0 vrst vclamp vdd_b 0 pixel
+xp3 pd3 col 0 0 0 0 0 vrst vclamp vdd_b 0 pixel
+xp4 pd4 col 0 0 0 0 0 vrst vclamp vdd_b 0 pixel
+xp5 pd5 col 0 0 0 0 0 vrst vclamp vdd_b 0 pixel
+xp6 pd6 col 0 0 0 0 0 vrst vclamp vdd_b 0 pixel
+xp7 pd7 col 0 0 0 0 0 vrst vclamp vdd_b 0 pixel
+xp8 pd8 col 0 0 0 0 0 vrst vclamp vdd_b 0 pixel
+xp9 pd9 col 0 0 0 0 0 vrst vclamp vdd_b 0 pixel
+xp10 pd10 col 0 0 0 0 0 vrst vclamp vdd_b 0 pixel
+xp11 pd11 col 0 0 0 0 0 vrst vclamp vdd_b 0 pixel
+xp12 pd12 col 0 0 0 0 0 vrst vclamp vdd_b 0 pixel
+xp13 pd13 col 0 0 0 0 0 vrst vclamp vdd_b 0 pixel
+xp14 pd14 col 0 0 0 0 0 vrst vclamp vdd_b 0 pixel
+xp15 pd15 col 0 0 0 0 0 vrst vclamp vdd_b 0 pixel
+xs1 pd1 0 sensor
+xs2 pd2 0 sensor
+xs3 pd3 0 sensor
+xs4 pd4 0 sensor
+xs5 pd5 0 sensor
+xs6 pd6 0 sensor
+xs7 pd7 0 sensor
+xs8 pd8 0 sensor
+xs9 pd9 0 sensor
+xs10 pd10 0 sensor
+xs11 pd11 0 sensor
+xs12 pd12 0 sensor
+xs13 pd13 0 sensor
+xs14 pd14 0 sensor
+xs15 pd15 0 sensor
+cwcol col 0 54f
+
+* ---- the network under test, with the column's wire estimates ----
 x1 col shs shsb shr shrb hs hr 0 dsstage
 x3 hs hr out_s out_r vbp vdd_dut 0 outbuf
+cwhs hs 0 11f
+cwhr hr 0 11f
+cwvbp vbp 0 12f
+
+* ---- loads: the chip's readout, 1 pF each ----
 cls out_s 0 1p
 clr out_r 0 1p
-* n-well of each follower to substrate, estimate (about 1300 um2 of well at 0.1 fF/um2)
-cws out_s 0 0.15p
-cwr out_r 0 0.15p
 
-* ---- switch gates through 2 kOhm (level-shifter outputs), 100 ps edges ----
-* shs: high until t0+2T, then low 3T, high 2T, period 5T
-vshs shs_s 0 pulse({vdd} 0 {t0+2*tT} {tr} {tr} {3*tT-tr} {5*tT})
-rshs shs_s shs 2k
-vshsb shsb_s 0 pulse(0 {vdd} {t0+2*tT} {tr} {tr} {3*tT-tr} {5*tT})
-rshsb shsb_s shsb 2k
-* shr: high until t0-T, then low 4T, high T, period 5T
-vshr shr_s 0 pulse({vdd} 0 {t0-tT} {tr} {tr} {4*tT-tr} {5*tT})
-rshr shr_s shr 2k
-vshrb shrb_s 0 pulse(0 {vdd} {t0-tT} {tr} {tr} {4*tT-tr} {5*tT})
-rshrb shrb_s shrb 2k
-
-* ---- col: pixel follower stand-in ----
-vg g_s 0 pwl(0 {vg0} {t0+15*tT} {vg0} {t0+15*tT+tr} {vg0+vstep} {t0+17.25*tT} {vg0+vstep} {t0+17.25*tT+tr} {vg0})
-rg g_s g 2k
-* follower: W/L 10/0.5, gm + gmb about 0.5 mS at 40 uA (finding F10's figure)
-xsf vdd_b g col 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
-* column sink: 1:1 mirror, W/L 4/2
-xsk col nsk 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-xskd nsk nsk 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-isk vdd_b nsk {isnk}
-* bus: 15 idle pixels and wire, estimate
-cbus col 0 0.3p
-
-* ---- vbp: bench diode unit fed by the bias current with its 1 pF line ----
-xdb vbp vbp vdd_b vdd_b sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
-ibp vbp 0 {ib}
-cbp vbp 0 1p
-* twin unit at 100 nA x W/L = 200 nA (W/L 8/4 = 2): its |Vgs| stands for |Vth| in the Vdsat estimate
+* ---- Vdsat estimate: a twin source unit at 100 nA x W/L ----
 xdt vbt vbt vdd_b vdd_b sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
 ibt vbt 0 200n
 
-* ---- charge injection for alpha and tau (read r5) ----
-iis 0 hs pwl(0 0 {t0+27.2*tT} 0 {t0+27.2*tT+0.01n} {iinj} {t0+27.2*tT+0.1n} {iinj} {t0+27.2*tT+0.11n} 0)
-iir 0 hr pwl(0 0 {t0+29.2*tT} 0 {t0+29.2*tT+0.01n} {iinj} {t0+29.2*tT+0.1n} {iinj} {t0+29.2*tT+0.11n} 0)
+* ---- charge injection for alpha and tau (read r6, after each hold begins) ----
+iis 0 hs pwl(0 0 {t0+6*tread+tsh+0.2*tT} 0 {t0+6*tread+tsh+0.2*tT+0.01n} {iinj}
++ {t0+6*tread+tsh+0.2*tT+0.1n} {iinj} {t0+6*tread+tsh+0.2*tT+0.11n} 0)
+iir 0 hr pwl(0 0 {t0+6*tread+tsh+2.2*tT} 0 {t0+6*tread+tsh+2.2*tT+0.01n} {iinj}
++ {t0+6*tread+tsh+2.2*tT+0.1n} {iinj} {t0+6*tread+tsh+2.2*tT+0.11n} 0)
 
-* ---- input range of the switches: X2 with its switches on, col2 a staircase through 2 kOhm ----
+* ---- input range of the switches: x2 with its switches on, col2 a staircase through 2 kOhm ----
 x2 col2 sw2 sw2b sw2 sw2b hs2 hr2 0 dsstage
 vsw2 sw2 0 {vdd}
 vsw2b sw2b 0 0
-vc2 col2_s 0 pwl(0 0.5 40n 0.5 40.1n 0.6 80n 0.6 80.1n 1.1 120n 1.1 120.1n 1.2 160n 1.2 160.1n 1.4 200n 1.4 200.1n 1.5 240n 1.5 240.1n 1.7 280n 1.7 280.1n 1.8)
+vc2 col2_s 0 pwl(0 0.5 40n 0.5 40.1n 0.6 80n 0.6 80.1n 1.1 120n 1.1 120.1n 1.2 160n 1.2 160.1n 1.4
++ 200n 1.4 200.1n 1.5 240n 1.5 240.1n 1.7 280n 1.7 280.1n 1.8)
 rc2 col2_s col2 2k
 
 .save v(col) v(hs) v(hr) v(out_s) v(out_r) v(vbp) v(vbt) v(vdd_b) i(vdut) v(col2) v(hs2)
 
 .control
 set num_threads=1
-let vddv = 0
 let h6min = 1
 foreach mode 0 1
   if $mode = 1
-    alterparam tT = 25n
-    alterparam ib = 3.9u
-    alterparam isnk = 15u
+    alterparam mode = 1
     reset
   end
-  if $mode = 0
-    let tt = 10e-9
-  else
-    let tt = 25e-9
-  end
-  let tz = 2*tt
-  let tstop = tz + 33*tt
+  let tph = tT
+  let tw = tsh
+  let tp = tread
+  let tstop = t0 + 7*tp + tw + tph
   tran 0.02n $&tstop 0 0.05n
   let vddv = v(vdd_b)[0]
-  * read starts
-  let r1 = tz + 5*tt
-  let r2 = tz + 10*tt
-  let r3 = tz + 15*tt
-  let r4 = tz + 20*tt
-  let r5 = tz + 25*tt
-  let r6 = tz + 30*tt
-  * -- pedestal (r1, steady input): held node against steady col, input-referred --
-  let ta = r1 + 4.95*tt
+  * read starts; S input: r3 and r4 carry the step, the others the reset level
+  let r1 = t0 + tp
+  let r2 = t0 + 2*tp
+  let r3 = t0 + 3*tp
+  let r4 = t0 + 4*tp
+  let r5 = t0 + 5*tp
+  let r6 = t0 + 6*tp
+  let r7 = t0 + 7*tp
+
+  * pedestal: held node against the steady col while the pixel drives it (r1, r2: steady input)
+  let ta = r1 + tw + 0.95*tph
   meas tran ps_a_$mode find v(hs) at=$&ta
   meas tran ps_b_$mode find v(col) at=$&ta
-  let ta = r2 + 2.95*tt
+  let ta = r2 + tw + 0.95*tph
   meas tran pr_a_$mode find v(hr) at=$&ta
   meas tran pr_b_$mode find v(col) at=$&ta
   let ped_s = 1000*(ps_a_$mode - ps_b_$mode)
   let ped_r = 1000*(pr_a_$mode - pr_b_$mode)
-  * -- held error: r4 against r2 --
-  let ta = r2 + 3*tt
-  let tb = r4 + 3*tt
-  meas tran hs2a_$mode find v(out_s) at=$&ta
+
+  * held error at sample_s: the step up (r3 against r4, same input) and down (r5 against r2);
+  * out_r at sample_r of r5 against r2
+  let ta = r3 + tw + tph
+  let tb = r4 + tw + tph
+  meas tran hs3a_$mode find v(out_s) at=$&ta
   meas tran hs4a_$mode find v(out_s) at=$&tb
-  let ta = r2 + 5*tt
-  let tb = r4 + 5*tt
+  let ta = r2 + tw + tph
+  let tb = r5 + tw + tph
+  meas tran hs2a_$mode find v(out_s) at=$&ta
+  meas tran hs5a_$mode find v(out_s) at=$&tb
+  let ta = r3
+  let tb = r6
   meas tran hr2a_$mode find v(out_r) at=$&ta
-  meas tran hr4a_$mode find v(out_r) at=$&tb
-  let he_s = 1000*(hs4a_$mode - hs2a_$mode)
-  let he_r = 1000*(hr4a_$mode - hr2a_$mode)
+  meas tran hr5a_$mode find v(out_r) at=$&tb
+  let he_up = 1000*(hs3a_$mode - hs4a_$mode)
+  let he_s = 1000*(hs5a_$mode - hs2a_$mode)
+  let he_r = 1000*(hr5a_$mode - hr2a_$mode)
   let he = abs(he_s)
+  if abs(he_up) > he
+    let he = abs(he_up)
+  end
   if abs(he_r) > he
     let he = abs(he_r)
   end
-  * -- offset at sample_r of_$mode r2 --
-  let ta = r2 + 5*tt
+
+  * offset: out_s - out_r at sample_r of r2 (equal inputs)
+  let ta = r3
   meas tran os_s_$mode find v(out_s) at=$&ta
   meas tran os_r_$mode find v(out_r) at=$&ta
   let offs = 1000*(os_s_$mode - os_r_$mode)
-  * -- tracking lag at hold (r4, after the step down) --
-  let ta = r4 + 1.99*tt
-  let tb = r4 + 2.95*tt
+
+  * tracking lag: hs just before shs opens (r5, after the step down) against the settled col;
+  * hr just before shr opens (r5) against col at the end of r6's tracking (same input)
+  let ta = r5 + tw - 0.01*tph
+  let tb = r5 + tw + 0.95*tph
   meas tran lg_h_$mode find v(hs) at=$&ta
   meas tran lg_c_$mode find v(col) at=$&tb
-  let ta = r4 + 3.99*tt
-  let tb = r4 + 4.95*tt
+  let ta = r5 + tw + 1.99*tph
+  let tb = r6 + tw - 0.05*tph
   meas tran lgr_h_$mode find v(hr) at=$&ta
   meas tran lgr_c_$mode find v(col) at=$&tb
   let lag_s = 1000*(lg_h_$mode - lg_c_$mode)
   let lag_r = 1000*(lgr_h_$mode - lgr_c_$mode)
-  * col step seen at the bus (r3 against r2, at 1.99T)
-  let ta = r2 + 1.99*tt
-  let tb = r3 + 1.99*tt
+
+  * col step of r3 against r2, at the end of tracking
+  let ta = r2 + tw - 0.01*tph
+  let tb = r3 + tw - 0.01*tph
   meas tran cs2_$mode find v(col) at=$&ta
   meas tran cs3_$mode find v(col) at=$&tb
   let colstep = 1000*(cs3_$mode - cs2_$mode)
-  * -- settling at the end of_$mode each read phase against the end of_$mode the hold (r3, r4) --
-  let st = 0
-  let ta = r3 + 3*tt
-  let tb = r3 + 4.95*tt
+
+  * read settling: out_s at sample_s against the end of its hold (r3, r5); out_r at sample_r
+  * of r3 against r2 (same input), and of r5 against the end of its hold
+  let ta = r3 + tw + tph
+  let tb = r4 - 0.05*tph
   meas tran s3a_$mode find v(out_s) at=$&ta
   meas tran s3b_$mode find v(out_s) at=$&tb
-  let ta = r4 + 3*tt
-  let tb = r4 + 4.95*tt
-  meas tran s4a_$mode find v(out_s) at=$&ta
-  meas tran s4b_$mode find v(out_s) at=$&tb
-  * R of r3 against R of r2 at sample_r (same input): the end of r3's hold comes after r4's swing
-  let ta = r3 + 5*tt
-  let tb = r2 + 5*tt
+  let ta = r5 + tw + tph
+  let tb = r6 - 0.05*tph
+  meas tran s5a_$mode find v(out_s) at=$&ta
+  meas tran s5b_$mode find v(out_s) at=$&tb
+  let ta = r4
+  let tb = r3
   meas tran q3a_$mode find v(out_r) at=$&ta
   meas tran q3b_$mode find v(out_r) at=$&tb
-  let ta = r4 + 5*tt
-  let tb = r4 + 7.95*tt
-  meas tran q4a_$mode find v(out_r) at=$&ta
-  meas tran q4b_$mode find v(out_r) at=$&tb
+  let ta = r6
+  let tb = r6 + tw + 0.95*tph
+  meas tran q5a_$mode find v(out_r) at=$&ta
+  meas tran q5b_$mode find v(out_r) at=$&tb
   let e1 = 1000*abs(s3a_$mode - s3b_$mode)
-  let e2 = 1000*abs(s4a_$mode - s4b_$mode)
+  let e2 = 1000*abs(s5a_$mode - s5b_$mode)
   let e3 = 1000*abs(q3a_$mode - q3b_$mode)
-  let e4 = 1000*abs(q4a_$mode - q4b_$mode)
+  let e4 = 1000*abs(q5a_$mode - q5b_$mode)
   let st = e1
   if e2 > st
     let st = e2
@@ -220,38 +255,41 @@ foreach mode 0 1
   if e4 > st
     let st = e4
   end
-  * -- alpha and read tau from the injected 10 fC (r5) --
-  let ti = r5 + 2.2*tt + 0.1*tt
-  let tj = ti + tt/3
-  let tf = r5 + 4.95*tt
+
+  * alpha = (hold node step)/(output step) after the 10 fC injection (r6); read tau from the output
+  let ti = r6 + tw + 0.3*tph
+  let tj = ti + tph/3
+  let tf = r7 - 0.05*tph
   meas tran ha_$mode find v(hs) at=$&ti
   meas tran hf_$mode find v(hs) at=$&tf
   meas tran oa_$mode find v(out_s) at=$&ti
   meas tran ob_$mode find v(out_s) at=$&tj
   meas tran of_$mode find v(out_s) at=$&tf
   let alpha_s = (hf_$mode - ha_$mode)/(of_$mode - oa_$mode)
-  let tau_s = (tt/3)/ln((of_$mode - oa_$mode)/(of_$mode - ob_$mode))
-  let ti = r5 + 4.2*tt + 0.1*tt
-  let tf = r6 + 2.95*tt
+  let tau_s = (tph/3)/ln((of_$mode - oa_$mode)/(of_$mode - ob_$mode))
+  let ti = r6 + tw + 2.3*tph
+  let tf = r7 + tw + 0.95*tph
   meas tran hra_$mode find v(hr) at=$&ti
   meas tran hrf_$mode find v(hr) at=$&tf
   meas tran ora_$mode find v(out_r) at=$&ti
   meas tran orf_$mode find v(out_r) at=$&tf
   let alpha_r = (hrf_$mode - hra_$mode)/(orf_$mode - ora_$mode)
-  * -- vbp disturbance from the output swings (finding F7), r3 and r4 against r2 --
-  let ta = r2 + 1.99*tt
+
+  * vbp disturbance: largest excursion in r3..r5 from its level in r2 (finding F7)
+  let ta = r2 + tw - 0.01*tph
   meas tran vk0_$mode find v(vbp) at=$&ta
   let ta = r3
-  let tb = r5
+  let tb = r6
   meas tran vkmax_$mode max v(vbp) from=$&ta to=$&tb
   meas tran vkmin_$mode min v(vbp) from=$&ta to=$&tb
   let vkick = 1000*(vkmax_$mode - vk0_$mode)
   if 1000*(vk0_$mode - vkmin_$mode) > vkick
     let vkick = 1000*(vk0_$mode - vkmin_$mode)
   end
-  * -- H6 and supply current --
+
+  * H6: vdd - max(out) - (Vdsat + 0.1 V); Vdsat = |Vgs| of a source unit less |Vgs| of its twin
   let ta = r2
-  let tb = r5
+  let tb = r6
   meas tran omax_s_$mode max v(out_s) from=$&ta to=$&tb
   meas tran omax_r_$mode max v(out_r) from=$&ta to=$&tb
   meas tran vbpv_$mode find v(vbp) at=$&tb
@@ -262,17 +300,21 @@ foreach mode 0 1
   end
   let vdsat = 1000*(vbtv_$mode - vbpv_$mode)
   let h6 = 1000*(vddv - omax - 0.1) - vdsat
+
+  * outbuf supply current over r2
   let tb = r3
   meas tran idd_$mode avg i(vdut) from=$&ta to=$&tb
   let iddu = -1e6*idd_$mode
+  let tau_ns = tau_s*1e9
+
   if $mode = 0
     echo "alpha_s = $&alpha_s"
     echo "alpha_r = $&alpha_r"
-    let tau_ns = tau_s*1e9
     echo "hold_tau_fast_ns = $&tau_ns"
     echo "pedestal_s_mv = $&ped_s"
     echo "pedestal_r_mv = $&ped_r"
     echo "held_error_mv = $&he"
+    echo "held_error_up_mv = $&he_up"
     echo "held_error_s_mv = $&he_s"
     echo "held_error_r_mv = $&he_r"
     echo "track_lag_mv = $&lag_s"
@@ -286,7 +328,8 @@ foreach mode 0 1
     echo "idd_fast_ua = $&iddu"
     echo "vbp_kick_fast_mv = $&vkick"
     let h6min = h6
-    * -- input range of_$mode X2's switches (independent of_$mode the mode) --
+
+    * switch input range: x2's hold node against col2, 39 ns after each step
     meas tran c06 find v(col2) at=79n
     meas tran h06 find v(hs2) at=79n
     meas tran c12 find v(col2) at=159n
@@ -304,12 +347,13 @@ foreach mode 0 1
     echo "sw_err_1v5_mv = $&e15"
     echo "sw_err_1v8_mv = $&e18"
   else
-    let tau_ns = tau_s*1e9
     echo "alpha_s_slow = $&alpha_s"
     echo "hold_tau_slow_ns = $&tau_ns"
     echo "pedestal_s_slow_mv = $&ped_s"
     echo "pedestal_r_slow_mv = $&ped_r"
     echo "held_error_slow_mv = $&he"
+    echo "held_error_up_slow_mv = $&he_up"
+    echo "held_error_s_slow_mv = $&he_s"
     echo "track_lag_slow_mv = $&lag_s"
     echo "track_lag_r_slow_mv = $&lag_r"
     echo "settle_slow_mv = $&st"
