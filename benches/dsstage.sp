@@ -204,13 +204,13 @@ foreach mode 0 1
   let offs = 1000*(os_s_$mode - os_r_$mode)
 
   * tracking lag: hs just before shs opens (r5, after the step down) against the settled col;
-  * hr just before shr opens (r5) against col at the end of r6's tracking (same input)
+  * hr just before shr opens (r5) against the same settled col (the R level is the S level in r5)
   let ta = r5 + tw - 0.01*tph
   let tb = r5 + tw + 0.95*tph
   meas tran lg_h_$mode find v(hs) at=$&ta
   meas tran lg_c_$mode find v(col) at=$&tb
   let ta = r5 + tw + 1.99*tph
-  let tb = r6 + tw - 0.05*tph
+  let tb = r5 + tw + 0.95*tph
   meas tran lgr_h_$mode find v(hr) at=$&ta
   meas tran lgr_c_$mode find v(col) at=$&tb
   let lag_s = 1000*(lg_h_$mode - lg_c_$mode)

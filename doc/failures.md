@@ -237,3 +237,61 @@
   Seen on the way: after power-up the outputs take more than the one frame that the sequencer
   marks invalid to stop drifting at ss_cold (about 0.13 mV a read after 16 reads); listed in the
   datasheet's open points.
+
+## dsstage + outbuf: output wells, tracking window and crossings (2026-12-23)
+
+### dsstage bench: the col stand-in was not the column's
+- What failed: track_lag_fast was judged with a bench follower (W/L 10/0.5, gate through 2 kOhm),
+  a 40 uA 1:1 sink, 0.3 pF of bus and col driven at all times. The column has the pixel's Msf and
+  Msel (6/0.5 each), a 60 uA sink behind its steering switch, fifteen idle pixels with 54 fF of
+  wire, and col floating between reads.
+- Cause: the stand-in came before the pixel and colbias were sized.
+- Fix: the bench now reads col from the pixel cell itself (rst, clamp and csen held high, g_sf
+  stepped through the clamp from vclamp), the colbias cell (sink, vbp, vrst) with rsel and bias_en
+  switched as the sequencer does, fifteen idle pixel cells and the core's and periphery's wire
+  estimates on col, hs, hr and vbp. Seen with it: col falls 164 mV in 0.1 ns when rsel and bias_en
+  fall (tt), so every read starts by re-tracking about 21 mV on Cs; the pedestal figures, which
+  compare the held node with the steady col, now carry that residue (-0.10 to -0.13 mV at the
+  three corners, against -0.04 to -0.07 before).
+- Run: benches/dsstage.sp, tt / ss_cold / ff_hot, schematic.
+
+### settle_fast missed at ff_hot once the follower wells were in outbuf
+- What failed: with each follower's n-well as a kit pd2nw junction (well 28.55 x 52.46 um, about
+  0.11 to 0.15 pF) and the 0.15 pF estimates out of the bench, error_fast read 0.508 mV at ff_hot
+  (limit 0.5); 0.180 at tt, 0.171 at ss_cold; error_slow 0.295 / 0.191 / 0.073 mV. The worst read
+  is the S sample of the 0 -> 2000 e- step, 0.51 mV above the stretched run; the 2000 -> 0 step
+  leaves -0.33 mV.
+- Cause: Cs's tracking over P0 + P1 rings. The follower's gate (about 1.2 pF) ties hs to an output
+  that follows through the follower's gm into 1.1 pF; with the pixel follower driving col and Cs,
+  the pair has a complex pole pair that decays with about 2.8 ns at ff_hot, and 20 ns of tracking
+  ends near its first overshoot (col 0.7 mV under its final level at 18 ns after the 170 mV step
+  down of the dsstage bench). The decay is set by the followers (gate capacitance, output load,
+  gm); the well adds to the load.
+- Fix: the tracking window (next note). In these cells, only more follower current shortens the
+  decay, and power_fast has about 37 uW left.
+- Run: settling bench, ff_hot / tt / ss_cold, schematic; dsstage bench, ff_hot, schematic.
+
+### track_lag_fast: three attempts in the cells, then the tracking window, open
+- What failed: hs at hold against the settled col after the 170 mV step down, P0 + P1 = 20 ns:
+  -0.42 mV tt, -0.05 ss_cold, -0.89 ff_hot (limit 0.05); at the crossings +0.76 (ss, 60 C, 3.0 V),
+  -0.86 (ff, 60 C, 3.0 V), -0.31 (ff, -20 C, 3.6 V) (dsstage bench, schematic).
+- Attempt 1, Cs and Cr: square units of 14, 16.5, 17, 18 and 19 um (0.79 to 1.47 pF a pair)
+  against 15.6 um: -1.13, -0.42, -0.05, +0.93, +2.26 mV at ff_hot; at 17 um +0.62 tt and +0.93
+  ss_cold. The size moves the phase of the ringing, not its decay, and costs slow mode: the held
+  error of the slow S step at ff_hot grows from 0.41 to 0.60 mV at 17 um.
+- Attempt 2, switches: W 8 and 16 (dummies at half width): -0.83 and -0.72 mV at ff_hot, with S
+  pedestals of -0.51 and -1.65 mV (limit 1 mV). Ron is not the slow part.
+- Attempt 3, followers: W/L 2000/0.5 (two instances, the same W L for the offset): +0.21 mV, held
+  S error 1.57 mV (1.44 at W/L 1000/1), read tau 3.06 ns at ff_hot: gm/ID rises little and the
+  gate capacitance stays. A smaller W L is barred by the offset: the hold network's own offset is
+  0.63 mV fast, 0.66 mV slow (dsstage bench, tt, 30 seeds).
+- Seen on the way, outside these cells (scratch copies, ff_hot): one more source unit a follower
+  (100 uA): -0.63 mV for about 66 uW; the column sink at 100 uA: -0.84 mV; the pixel's Msf and
+  Msel at W 12: -0.73 mV, with the held S error of the step up 0.48 mV (from 1.44).
+- Fix: a longer P0 + P1 in fast mode (the bench's tsh_fast): 37.5 ns gives +0.014 / +0.008 /
+  +0.010 mV at ff_hot / tt / ss_cold and -0.029 / +0.010 / +0.014 mV at the three crossings;
+  35 ns leaves -0.051 mV at ss, 60 C, 3.0 V; 32.5 ns -0.081 there. At 25 ns the held S errors of
+  the dsstage bench fall to 0.20 / -0.12 mV at ff_hot (1.44 / -0.90 at 20 ns), which is the
+  window settle_fast needs. Open until the sequencer's P0 + P1 grows.
+- Run: dsstage bench (scratch copies with the cells or tsh_fast changed), tt / ss_cold / ff_hot
+  and the three crossings, schematic.
