@@ -301,10 +301,10 @@
   read 0.599 / 0.670 mV against 0.550 / 0.630 mV before the wells (offset bench, tt, 30 seeds,
   schematic).
 - Cause: each pd2nw instance takes random draws of its own, so every device after it drew other
-  values: seed by seed the offsets differed by up to 1.3 mV. The wells themselves do not move the
+  values: seed by seed the offsets differed by up to 2.0 mV. The wells themselves do not move the
   offset: with them last in outbuf, the dsstage bench's two seeds read 0.446 / -0.298 mV against
   0.447 / -0.296 mV without them (dsstage bench, tt, 2 seeds, schematic).
 - Fix: the wells are outbuf's last instances, so its devices keep their draws; the level
   shifters after it in the column still draw anew: 0.593 / 0.579 mV (offset bench, tt, 30 seeds,
   schematic). Seen on the way: the shifters' draws alone move single seeds by up to 0.9 mV
-  (seeds 5 and 7 against the earlier run), so the offset depends on their mismatch too.
+  (seed 5 against the run without the wells), so the offset depends on their mismatch too.
