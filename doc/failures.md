@@ -257,10 +257,10 @@
 
 ### settle_fast missed at ff_hot once the follower wells were in outbuf
 - What failed: with each follower's n-well as a kit pd2nw junction (well 28.55 x 52.46 um, about
-  0.11 to 0.15 pF) and the 0.15 pF estimates out of the bench, error_fast read 0.508 mV at ff_hot
-  (limit 0.5); 0.180 at tt, 0.171 at ss_cold; error_slow 0.295 / 0.191 / 0.073 mV. The worst read
-  is the S sample of the 0 -> 2000 e- step, 0.51 mV above the stretched run; the 2000 -> 0 step
-  leaves -0.33 mV.
+  0.11 to 0.15 pF) and the 0.15 pF estimates out of the bench, error_fast read 0.514 mV at ff_hot
+  (limit 0.5); 0.182 at tt, 0.174 at ss_cold; error_slow 0.292 / 0.191 / 0.073 mV. The worst read
+  is the S sample of the 0 -> 2000 e- step, about 0.51 mV above the stretched run; the 2000 -> 0
+  step leaves about -0.33 mV.
 - Cause: Cs's tracking over P0 + P1 rings. The follower's gate (about 1.2 pF) ties hs to an output
   that follows through the follower's gm into 1.1 pF; with the pixel follower driving col and Cs,
   the pair has a complex pole pair that decays with about 2.8 ns at ff_hot, and 20 ns of tracking
@@ -288,11 +288,13 @@
 - Seen on the way, outside these cells (scratch copies, ff_hot): one more source unit a follower
   (100 uA): -0.63 mV for about 66 uW; the column sink at 100 uA: -0.84 mV; the pixel's Msf and
   Msel at W 12: -0.73 mV, with the held S error of the step up 0.48 mV (from 1.44).
-- Fix: a longer P0 + P1 in fast mode (the bench's tsh_fast): 37.5 ns gives +0.014 / +0.008 /
-  +0.010 mV at ff_hot / tt / ss_cold and -0.029 / +0.010 / +0.014 mV at the three crossings;
+- Fix: a longer P0 + P1 in fast mode (the bench's tsh_fast): 37.5 ns gives +0.015 / +0.008 /
+  +0.010 mV at ff_hot / tt / ss_cold and -0.030 / +0.010 / +0.014 mV at the three crossings;
   35 ns leaves -0.051 mV at ss, 60 C, 3.0 V; 32.5 ns -0.081 there. At 25 ns the held S errors of
-  the dsstage bench fall to 0.20 / -0.12 mV at ff_hot (1.44 / -0.90 at 20 ns), which is the
-  window settle_fast needs. Open until the sequencer's P0 + P1 grows.
+  the dsstage bench fall to 0.19 / -0.12 mV at ff_hot (1.44 / -0.90 at 20 ns) and 0.47 mV at
+  most over the corners and crossings; at 20 ns the settling bench reads about 0.36 times the
+  dsstage bench's worst held error (0.514 against 1.437 mV at ff_hot), so 25 ns is the window
+  settle_fast needs. Open until the sequencer's P0 + P1 grows.
 - Run: dsstage bench (scratch copies with the cells or tsh_fast changed), tt / ss_cold / ff_hot
   and the three crossings, schematic.
 
