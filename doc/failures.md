@@ -274,7 +274,7 @@
 ### track_lag_fast: three attempts in the cells, then the tracking window, open
 - What failed: hs at hold against the settled col after the 170 mV step down, P0 + P1 = 20 ns:
   -0.42 mV tt, -0.05 ss_cold, -0.89 ff_hot (limit 0.05); at the crossings +0.76 (ss, 60 C, 3.0 V),
-  -0.86 (ff, 60 C, 3.0 V), -0.31 (ff, -20 C, 3.6 V) (dsstage bench, schematic).
+  -0.87 (ff, 60 C, 3.0 V), -0.31 (ff, -20 C, 3.6 V) (dsstage bench, schematic).
 - Attempt 1, Cs and Cr: square units of 14, 16.5, 17, 18 and 19 um (0.79 to 1.47 pF a pair)
   against 15.6 um: -1.13, -0.42, -0.05, +0.93, +2.26 mV at ff_hot; at 17 um +0.62 tt and +0.93
   ss_cold. The size moves the phase of the ringing, not its decay, and costs slow mode: the held
