@@ -10,8 +10,8 @@ dsstage bench: hold network (dsstage, outbuf) on the column bus
 * mode 0 fast, 1 slow (the control block runs both)
 .param mode = 0
 .param tT = {mode > 0.5 ? 25n : 10n}
-* P0 + P1, where Cs tracks col; the sequencer's is 2T in both modes
-.param tsh_fast = 20n
+* P0 + P1, where Cs tracks col: the sequencer's 40 ns fast, 2T slow
+.param tsh_fast = 40n
 .param tsh_slow = 50n
 .param tshf = {tsh_fast}
 .param tshs = {tsh_slow}
