@@ -5,7 +5,7 @@
 * Line loads (out / outb): the gates they drive in cells/pixel.sp, dsstage.sp and colbias.sp as
 * they stand (W/L in um), plus a wire estimate: 100 fF for a line that runs up the column (the
 * row lines and the sampling lines), 30 fF for a local one, 5 fF for an unused output.
-*   rst      Mrst 0.42/1 + 100 fF               / rstb: dummy 0.42/0.5 + 100 fF
+*   rst      Mrst 0.42/1 + rstbdrv + 100 fF     / 5 fF (rstb comes from rstbdrv, on rst)
 *   clamp    Mclamp (native) 0.42/0.9 + 100 fF  / 5 fF
 *   csen     Men 6/0.5 + 100 fF                 / 5 fF
 *   rsel     Msel 6/0.5 + 100 fF                / 5 fF
@@ -26,6 +26,8 @@
 *   slew_ns       worst 10-90% transition time of a line
 *   i_rest_na     current of the eight shifters from vdd and vdd18 at rest, worst of both states
 *   rest_err_mv   worst distance of any out or outb from its rail at rest (t = 0+, 14.9, 24.9 ns)
+*   rstb_delay_ns rstbdrv: rst falling through vdd/2 to rstb rising through vdd/2 (rstb loaded by
+*                 the dummy 0.42/0.5 + 100 fF); the edge order against Mrst is the pixel bench's
 
 Vdd vdd 0 {vdd}
 Vddls vddls 0 {vdd}
@@ -44,8 +46,10 @@ Rs_rst s_rst a_rst 200
 Xls_rst in_rst out_rst outb_rst vd18ls vddls vss lvlshift
 XLrst_o0 vss out_rst vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
 CWrst_o out_rst vss 100f
-XLrst_ob0 vss outb_rst vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
-CWrst_ob outb_rst vss 100f
+CWrst_ob outb_rst vss 5f
+Xrstb out_rst rstb vdd vss rstbdrv
+XLrstb0 vss rstb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+CWrstb rstb vss 100f
 * clamp
 Vs_clamp s_clamp vss PWL(0 0 5n 0 5.1n {vdd18} 15n {vdd18} 15.1n 0)
 Rs_clamp s_clamp a_clamp 200
@@ -108,7 +112,7 @@ CWmode_ob outb_mode vss 30f
 + v(in_rst) v(out_rst) v(outb_rst) v(in_clamp) v(out_clamp) v(outb_clamp)
 + v(in_csen) v(out_csen) v(outb_csen) v(in_rsel) v(out_rsel) v(outb_rsel)
 + v(in_bias_en) v(out_bias_en) v(outb_bias_en) v(in_shs) v(out_shs) v(outb_shs)
-+ v(in_shr) v(out_shr) v(outb_shr) v(in_mode) v(out_mode) v(outb_mode)
++ v(in_shr) v(out_shr) v(outb_shr) v(in_mode) v(out_mode) v(outb_mode) v(rstb)
 
 .control
 set num_threads=1
@@ -245,6 +249,8 @@ let skew_edge_ns = maximum(ske)*1e9
 let slew_ns = slew*1e9
 let i_rest_na = irest*1e9
 let rest_err_mv = resterr*1e3
-print t_rise_ns t_fall_ns skew_ns skew_edge_ns slew_ns i_rest_na rest_err_mv
+meas tran drstb trig v(out_rst) val=$&h33 fall=1 targ v(rstb) val=$&h33 rise=1
+let rstb_delay_ns = drstb*1e9
+print t_rise_ns t_fall_ns skew_ns skew_edge_ns slew_ns i_rest_na rest_err_mv rstb_delay_ns
 .endc
 .end

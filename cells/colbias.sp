@@ -70,12 +70,10 @@ XMpr0  pr    pr    vdd   vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.1
 XMpr1  rg    pr    vdd   vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 * replica of Mcs (W/L 1/0.5 = half of 2/0.5) and of Men (W/L 3/0.5 = half of 6/0.5, gate at vdd as csen):
 * at 10 uA its gate rg sits where the pixel's Mcs carries 20 uA.
-* Reset pedestal: with the half-size dummy, pd ends 30..42 mV ABOVE vrst when rst falls (pixel
-* bench), so vrst is taken 10 uA x Rped below the replica's gate: vrst = V(rg) - 10 uA x Rped.
-* Rped l=1 (about 1.75 kOhm, 17.5 mV) covers the pedestal less the replica's higher Vds (about 1 V
-* against 0.5 V for the pixel's Mcs); set at tt: pixel CS current 19.2 / 17.5 / 21.1 uA at
-* tt / ss_cold / ff_hot (pixel bench).
-XRped  rg    vrst  vss   sky130_fd_pr__res_high_po w=0.35 l=1
+* Reset pedestal: the dummy turns on after Mrst is off and pd ends 27..47 mV ABOVE vrst (pixel bench),
+* so vrst is taken 10 uA x Rped below the replica's gate. Rped l=3.8 is trimmed at tt against that
+* pedestal, less the replica's Vds difference: CS current 19.9 uA at tt (pixel bench, schematic).
+XRped  rg    vrst  vss   sky130_fd_pr__res_high_po w=0.35 l=3.8
 XMcsr  vrst  rg    rs    vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 XMenr  rs    vdd   vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967
 * vrst decoupling, about 0.25 pF NMOS gate capacitor: the reset of one pd (about 10 fF) moves it < 2 mV

@@ -20,8 +20,8 @@ Xpix15 pd15 col vss vss vss vss vss vrst vclamp vdd vss pixel
 * output followers
 Xbuf hs hr out_s out_r vbp vdd vss outbuf
 
-* level shifters; rstb is the rst shifter's outb
-Xls_rst rst_i rst rstb vdd18 vdd vss lvlshift
+* level shifters
+Xls_rst rst_i rst rst_ob vdd18 vdd vss lvlshift
 Xls_clamp clamp_i clamp clampb vdd18 vdd vss lvlshift
 Xls_csen csen_i csen csenb vdd18 vdd vss lvlshift
 Xls_rsel rsel_i rsel rselb vdd18 vdd vss lvlshift
@@ -29,6 +29,9 @@ Xls_bias bias_en_i bias_en bias_enb vdd18 vdd vss lvlshift
 Xls_shs shs_i shs shsb vdd18 vdd vss lvlshift
 Xls_shr shr_i shr shrb vdd18 vdd vss lvlshift
 Xls_mode mode_i mode modeb vdd18 vdd vss lvlshift
+
+* the reset dummy's line follows rst, not the shifter's outb
+Xrstb rst rstb vdd vss rstbdrv
 
 * wire estimate: col along twelve 25 um pixel pitches, ~300 um of met2
 Cw_col col vss 36f
