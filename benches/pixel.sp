@@ -210,8 +210,8 @@ let cf = col_s2 - col_r2
 let cm1 = col_s3 - col_r3
 let inl_mid_col_pct = 100*((cm1 - cz) - 0.5*(cf - cz))/(cf - cz)
 * over-range: the 0 e- read after 5000 e- against the reference 0 e- read, in electrons by this
-* bench's own conversion factor (col, and the outputs); and what the over-range read left at its
-* clamp instant
+* bench's own conversion factor at the outputs (the row), at col, and on g_sf (the front end's own
+* share, without the bus); and what the over-range read left on pd and cs at its clamp instant
 let over_zero_e = 1e6*((col_s5 - col_r5) - cz)/col_uv_per_e
 let over_zero_out_e = 1e6*((out_s5 - out_r5) - (out_s1 - out_r1))/out_uv_per_e
 let over_zero_gsf_e = 2000*((g_s5 - g_r5) - gz)/(gf - gz)

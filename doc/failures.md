@@ -237,3 +237,99 @@
   Seen on the way: after power-up the outputs take more than the one frame that the sequencer
   marks invalid to stop drifting at ss_cold (about 0.13 mV a read after 16 reads); listed in the
   datasheet's open points.
+
+## front end (pixel, vrst replica, rstb driver)
+
+### Reset pedestal of the opposite sign in the column (review C2)
+- What failed: with rstb taken from the rst shifter's outb, the dummy turned on about 0.27 ns
+  before rst fell, so its charge reached vrst through the still-open Mrst: pd ended 44 mV below
+  vrst in the column at tt, where the pixel bench (both edges at one instant) put it 35 mV above.
+- Cause: the shifter's pull-down side is the fast one, so outb rises before out falls.
+- Fix: rstb comes from a thick-oxide inverter on the rst line itself (cells/rstbdrv.sp, NMOS
+  stronger than PMOS, trip point under mid-rail), so rstb can only rise once rst has fallen past
+  the trip point. The pixel bench, now driven through the shifters, reads rst below Mrst's
+  threshold 0.25..0.55 ns before rstb reaches the dummy's, and pd 27..47 mV above vrst, at the
+  three corners and the ten crossings (pixel bench, schematic).
+
+### pixel bench: the cs tail read from the fast part of the settling
+- What failed: tau_cs_tail_ns read 0.42 ns at tt with its three points 1.5..2.5 ns after rst.
+- Cause: there the cs step of the dummy's turn-on still dominates; the slow mode (the clamp's and
+  the load's resistance with Mcap) shows only later, at about 0.9 ns.
+- Fix: the three points end at the clamp instant, as the row asks (0.91 ns at tt with the first
+  cut's sizes; pixel bench, schematic).
+
+### pixel bench: three warm-up reads left vclamp drifting
+- What failed: the 0 e- read after 5000 e- read 47.6 e- off at col (tt), with vclamp still rising
+  by about 1 mV a read.
+- Cause: the bias DAC's vclamp (about 0.23 us) had not reached its running level under the clamp's
+  charge draw after three reads.
+- Fix: a frame of sixteen warm-up reads (record pixel:6:w16): 29.2 e- at col, 10.9 e- at the
+  outputs, first cut's sizes (pixel bench, tt, schematic).
+
+### CS stage out of headroom at ss, 60 C, 3.0 V (review C1)
+- What failed: H3 -35.5 mV, CS current 15.3 uA, CVF at col 18.3 uV/e-, the 0 e- read after
+  5000 e- 77.8 e- off at the outputs (pixel bench through the shifters, ss_cold at 60 C and 3.0 V,
+  schematic, first cut's sizes).
+- Cause: the diode load (nfet_g5v0d10v5 0.42/3) takes 2.77 V at 20 uA, so cs sits at 0.24 V and
+  Mcs enters triode; its L of 0.5 um also gives it an output conductance of about a quarter of
+  the load's at low Vds, so the gain falls fastest where cs is lowest. Shorter loads lift cs
+  only by giving up gain (Vth + Vov with Vov setting the gain).
+- Fix: a native load (nfet_05v0_nvt 0.42/3): the same gain from a Vgs about 0.6 V lower, cs at
+  0.81..1.52 V over the corners and crossings, H3 556 mV at that crossing, CS gain 4.4..5.3
+  (pixel bench, schematic). H2, which the higher cs spends, keeps 230 mV at ff, -20 C, 3.6 V.
+- Tried and left: a cascode on Mcs (gate on vrst or vclamp) would take the Miller term off pd, but
+  at 3.0 V and 60 C it leaves the cascode in triode with cs where the load puts it, and at 3.6 V
+  the higher cs takes Mcap out of inversion (scratch .op/.ac deck of the pixel and colbias, ss
+  and ff, schematic).
+
+### CVF at col under the plan's floor once the pixel carries wire estimates (review C4)
+- What failed: with 1 fF on pd and cs, 1.5 fF on g_sf and 0.1 fF pd to cs, the first cut gave
+  27.5 uV/e- at col at tt and 11.9 at ss, 60 C, 3.0 V (scratch .op/.ac deck, small signal),
+  against the 31.6 that leaves 30 at the outputs over outbuf 0.95.
+- Cause: the Miller term of Mcs (about 4 fF of pd's 14 fF) and the g_sf estimate on a 15 fF Mcap.
+- Fix: the native load (gain 4.4..5.3 with Mcs saturated), Mcap W 5 -> 8 (coupling 0.79..0.81),
+  Msf W 6 -> 7, Mclamp W 0.42 -> 1.5, and the estimates derived from the pixel drawn at 20 um
+  (g_sf 1.2 fF with Mcap's gate poly run on to Msf's gate, pd to cs 0.05 fF): 33.1 uV/e- at
+  ss, 60 C, 3.0 V and 37.9 at tt (pixel bench, schematic).
+- Seen on the way: Msf W 4 (coupling 0.84) left col 3 mV high at the S sample after an
+  over-range read (49.8 e- at the outputs, tt): the follower pulls the bus down only near its
+  final level, so W was raised, not lowered.
+
+### Over-range recovery (review C6)
+- What failed: the 0 e- read after 5000 e- read 77.8 e- off at the outputs at ss, 60 C, 3.0 V
+  with the first cut's sizes (pixel bench, schematic).
+- Cause: two parts, read apart on g_sf and on col. The bus: Cs holds the over-range S level and
+  dumps it on col when shs closes, and col then falls with a time constant of about 4 ns (sink
+  and follower), 2.5 mV high at the next S sample. The front end: the 2.5 ns reset leaves cs
+  higher at rst's fall after an over-range read, and what is left of it at the clamp grows as
+  exp(-t/tau(cs)); pd ending its reset a few mV short cancels (the next S sees the same pd).
+- Fix: Msf W 7 (bus) and Mclamp W 1.5 (tau(cs)); with Mcap W 12 the front-end share reached
+  -45 e- (tail 1.8 ns), with W 8 -10 e-. Outputs -18..+25 e- at the corners and crossings
+  (pixel bench, schematic).
+
+### reset_tau_cs: the cs tail stays over 0.5 ns (F3), three attempts
+- What failed: the tail of cs before the clamp opens is 1.02..1.11 ns at the three corners with
+  the sizes above (0.79..1.37 ns at the crossings), against 0.5 ns (pixel bench, schematic).
+- Cause: the slow mode is the load's resistance (the CS gain over gm(Mcs)) plus the clamp's, times
+  Mcap: the coupling that the CVF floor needs sets Mcap, and the gain sets the load.
+- Attempt 1, Mclamp W 0.42 / 1.5 / 3 with Mcap W 8: 1.54 / 1.09 / 1.02 ns, CVF at col 38.8 /
+  37.9 / 36.9 uV/e- (tt).
+- Attempt 2, Mcap W 5 with Mclamp W 1.5: 0.72 ns tt, 0.91 ns at ss, 60 C, 3.0 V, where CVF at col
+  falls to 29.2 (bound 31.6); Mcap W 4 with Mclamp W 3: 0.57 / 0.71 ns, CVF 30.2 / 26.5.
+- Attempt 3, CS current 22.9 uA (Rped l=1) against 19.9 uA (l=3.8): 1.03 against 1.09 ns at tt;
+  the current would have to triple for 0.5 ns at the same gain, past power_fast (1.186 mW at
+  20 uA against 1.2).
+- Runs: scratch copies of the pixel bench deck with the sizes swapped, tt and ss_cold at 60 C and
+  3.0 V, schematic. Best figure at the three corners: 1.02 ns (ff_hot). Stays open.
+
+### Settling with the native load's gate on vdd
+- What failed: settle_fast 0.583 mV and settle_slow 0.686 mV at ss_cold, settle_slow 0.637 mV at
+  ff_hot (settling bench, schematic), against 0.5 mV; the same sizes with the load's gate on vdd.
+- Cause: with csen low the native load lifted cs by about 1.7 V and g_sf above vdd in every read;
+  the zero read after a full-scale one then came out low against the stretched run, by an amount
+  that moved with the simulator's step (slow-mode copy of the pixel bench at ss_cold, out_s of
+  that read against an earlier zero read: -0.37 mV at 0.5 ns steps, -0.13 mV at 0.1 ns).
+- Fix: Mld's gate on csen, at vdd while the stage is enabled, so that the load switches off with
+  the stage and cs holds its level: -0.13 / -0.12 mV at 0.5 / 0.1 ns steps in the same copy;
+  settle_fast 0.19 / 0.37 mV and settle_slow 0.11 / 0.43 mV at ss_cold / ff_hot (settling bench,
+  schematic).
