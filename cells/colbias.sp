@@ -15,7 +15,7 @@
 * from the kit tables build/gmid/*_CORNER.csv (Vds = 1 V).
 * colbias bench, schematic, tt / ss_cold / ff_hot, first cut (leg B 25 uA): sink 39.9 uA fast,
 * 15.0 uA slow;
-* vrst 1.032 / 1.125 / 0.945 V; worst sink current error at a sampling or read instant under
+* vrst 1.005 / 1.096 / 0.920 V (Rped l=3.8, colbias bench, schematic); worst sink current error at a sampling or read instant under
 * 0.1% (figures in the bench's log); supply current 35.8 uA fast, 26.5 uA slow (tt).
 .subckt colbias col ibias bias_en bias_enb mode modeb vbp vrst vdd vss
 

@@ -248,7 +248,7 @@
 - Fix: rstb comes from a thick-oxide inverter on the rst line itself (cells/rstbdrv.sp, NMOS
   stronger than PMOS, trip point under mid-rail), so rstb can only rise once rst has fallen past
   the trip point. The pixel bench, now driven through the shifters, reads rst below Mrst's
-  threshold 0.25..0.55 ns before rstb reaches the dummy's, and pd 27..47 mV above vrst, at the
+  threshold 0.24..0.55 ns before rstb reaches the dummy's, and pd 27..47 mV above vrst, at the
   three corners and the ten crossings (pixel bench, schematic).
 
 ### pixel bench: the cs tail read from the fast part of the settling
@@ -275,8 +275,8 @@
   the load's at low Vds, so the gain falls fastest where cs is lowest. Shorter loads lift cs
   only by giving up gain (Vth + Vov with Vov setting the gain).
 - Fix: a native load (nfet_05v0_nvt 0.42/3): the same gain from a Vgs about 0.6 V lower, cs at
-  0.81..1.52 V over the corners and crossings, H3 556 mV at that crossing, CS gain 4.4..5.3
-  (pixel bench, schematic). H2, which the higher cs spends, keeps 230 mV at ff, -20 C, 3.6 V.
+  0.81..1.52 V over the corners and crossings, H3 551 mV at that crossing, CS gain 4.4..5.3
+  (pixel bench, schematic). H2, which the higher cs spends, keeps 222 mV at ff, -20 C, 3.6 V.
 - Tried and left: a cascode on Mcs (gate on vrst or vclamp) would take the Miller term off pd, but
   at 3.0 V and 60 C it leaves the cascode in triode with cs where the load puts it, and at 3.6 V
   the higher cs takes Mcap out of inversion (scratch .op/.ac deck of the pixel and colbias, ss
@@ -289,7 +289,7 @@
 - Cause: the Miller term of Mcs (about 4 fF of pd's 14 fF) and the g_sf estimate on a 15 fF Mcap.
 - Fix: the native load (gain 4.4..5.3 with Mcs saturated), Mcap W 5 -> 8 (coupling 0.79..0.81),
   Msf W 6 -> 7, Mclamp W 0.42 -> 1.5, and the estimates derived from the pixel drawn at 20 um
-  (g_sf 1.2 fF with Mcap's gate poly run on to Msf's gate, pd to cs 0.05 fF): 33.1 uV/e- at
+  (g_sf 1.2 fF with Mcap's gate poly run on to Msf's gate, pd to cs 0.05 fF): 33.0 uV/e- at
   ss, 60 C, 3.0 V and 37.9 at tt (pixel bench, schematic).
 - Seen on the way: Msf W 4 (coupling 0.84) left col 3 mV high at the S sample after an
   over-range read (49.8 e- at the outputs, tt): the follower pulls the bus down only near its
@@ -304,12 +304,12 @@
   higher at rst's fall after an over-range read, and what is left of it at the clamp grows as
   exp(-t/tau(cs)); pd ending its reset a few mV short cancels (the next S sees the same pd).
 - Fix: Msf W 7 (bus) and Mclamp W 1.5 (tau(cs)); with Mcap W 12 the front-end share reached
-  -45 e- (tail 1.8 ns), with W 8 -10 e-. Outputs -18..+25 e- at the corners and crossings
-  (pixel bench, schematic).
+  -45 e- (tail 1.8 ns), with W 8 -10 e- (ss, 60 C, 3.0 V). At the outputs -25.7..+10.2 e- at the
+  corners and crossings (pixel bench, schematic).
 
 ### reset_tau_cs: the cs tail stays over 0.5 ns (F3), three attempts
-- What failed: the tail of cs before the clamp opens is 1.02..1.11 ns at the three corners with
-  the sizes above (0.79..1.37 ns at the crossings), against 0.5 ns (pixel bench, schematic).
+- What failed: the tail of cs before the clamp opens is 1.02..1.10 ns at the three corners with
+  the sizes above (0.79..1.36 ns at the crossings), against 0.5 ns (pixel bench, schematic).
 - Cause: the slow mode is the load's resistance (the CS gain over gm(Mcs)) plus the clamp's, times
   Mcap: the coupling that the CVF floor needs sets Mcap, and the gain sets the load.
 - Attempt 1, Mclamp W 0.42 / 1.5 / 3 with Mcap W 8: 1.54 / 1.09 / 1.02 ns, CVF at col 38.8 /
@@ -320,7 +320,8 @@
   the current would have to triple for 0.5 ns at the same gain, past power_fast (1.186 mW at
   20 uA against 1.2).
 - Runs: scratch copies of the pixel bench deck with the sizes swapped, tt and ss_cold at 60 C and
-  3.0 V, schematic. Best figure at the three corners: 1.02 ns (ff_hot). Stays open.
+  3.0 V, schematic, with the load's gate still on vdd (on csen the tail moved by under 0.01 ns).
+  Best figure at the three corners: 1.02 ns (ff_hot). Stays open.
 
 ### Settling with the native load's gate on vdd
 - What failed: settle_fast 0.583 mV and settle_slow 0.686 mV at ss_cold, settle_slow 0.637 mV at
@@ -333,3 +334,13 @@
   the stage and cs holds its level: -0.13 / -0.12 mV at 0.5 / 0.1 ns steps in the same copy;
   settle_fast 0.19 / 0.37 mV and settle_slow 0.11 / 0.43 mV at ss_cold / ff_hot (settling bench,
   schematic).
+
+### Settling margin at tt narrowed with the new front end
+- What failed (met, with less margin): settle_fast 0.074 -> 0.364 mV and settle_slow 0.135 ->
+  0.442 mV at tt (settling bench, schematic; limit 0.5).
+- Cause: at the real read rate the 2000 e- reads come out 0.4..0.6% smaller than in the stretched
+  run: pd's signal is 0.4% smaller and the CS gain 0.3% lower, with pd's operating point 4 mV
+  higher, from the kick that each reset gives vrst (2.6 mV) and from the reset left 4.5% short
+  after a 23 mV step (scratch copy of the settling deck with the inner nodes saved, tt).
+- Tried: vrst decoupling W 10 -> 40 (about 1 pF): 0.30 / 0.41 mV (same copy); not taken, as the
+  rows hold at every corner without it and the area goes to the core's capacitors.
