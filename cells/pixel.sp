@@ -34,13 +34,4 @@ XMsf   vdd   g_sf  ssf   vss sky130_fd_pr__nfet_g5v0d10v5 w=7 l=0.5 ad=2.03 as=2
 * Msel: as wide as Msf, in triode; its drop adds to the follower's Vgs (H5)
 XMsel  col   rsel  ssf   vss sky130_fd_pr__nfet_g5v0d10v5 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.0414 nrs=0.0414
 
-* wire estimates for a 20 um pitch (met1 about 0.085 fF/um, poly about 0.16 fF/um with fringe)
-* pd: about 10 um of met1 from the n-well's tap to Mrst, the dummy and Mcs's gate
-Cw_pd  pd    vss   1f
-* cs: about 10 um of met1 joining Mcs's drain, Mld's source and both sides of Mcap
-Cw_cs  cs    vss   1f
-* g_sf: Mcap's gate poly run on to Msf's gate (about 5 um), li to Mclamp, two row-line crossings
-Cw_g   g_sf  vss   1.2f
-* pd to cs: the two leave Mcs on opposite sides; about 1 um side by side at its gate contact
-Cw_pdcs pd   cs    0.05f
 .ends pixel

@@ -70,9 +70,9 @@ def build(lib, schematic=SCHEMATIC, name="pixel"):
     block = max(reset, s["XMld"][1] + 2 * SD)
     rst = mos(c, LEFT + block - reset, y, *s["XMrst"], gate="top")
     dum = mos(c, rst["diff"][2] + NEAR, y, *s["XMdum"], gate="top")
-    # Mld [vdd | cs] over them, gate under it tied to vdd, at the vdd line
+    # Mld [vdd | cs] over them, native, at the vdd line; its gate goes to csen
     y_ld = lines["vdd"] - wf["XMld"] / 2
-    ld = mos(c, LEFT, y_ld, *s["XMld"], gate="bottom")
+    ld = mos(c, LEFT, y_ld, *s["XMld"], kind="nvt", gate="bottom")
     low_top = max(rst["g"][0][3], dum["g"][0][3]) + 0.32
     if ld["g"][0][1] - 0.14 < low_top:
         raise ValueError("pixel: the load's gate runs into the reset risers")
@@ -124,11 +124,6 @@ def build(lib, schematic=SCHEMATIC, name="pixel"):
     box(c, "met1", gs[0], gs[1], d[2], gs[3])
     box(c, "met1", d[0], gs[1], d[2], d[1] + 0.01)
 
-    # ---- load: gate bar to its vdd strip
-    g, r = ld["g"][0], ld["sd"][0]
-    box(c, "met1", r[0], g[1], g[0] + 0.3, g[3])
-    box(c, "met1", r[0], g[1], r[2], r[1] + 0.01)
-
     # ---- cs: strips up to one met1 line over the row
     en_pad = en["g"][0][1] + 0.32
     tops = [m["diff"][3] for m in (cs, en, sel, sf, cap, ld)]
@@ -158,6 +153,7 @@ def build(lib, schematic=SCHEMATIC, name="pixel"):
     riser(c, max(mid(rst["g"][0]), mid(rst["sd"][0]) + RISERS), *up(rst["g"][0]), lines["rst"])
     riser(c, mid(dum["g"][0]), *up(dum["g"][0]), lines["rstb"])
     riser(c, mid(en["g"][0]), *up(en["g"][0]), lines["csen"])
+    riser(c, mid(ld["g"][0]), *down(ld["g"][0]), lines["csen"])
     g = sel["g"][0]
     riser(c, max(mid(g), XC + 0.15 + 0.14 + 0.19), *down(g), lines["rsel"])
     riser(c, min(mid(cl["g"][0]), mid(cl["sd"][1]) - RISERS), *up(cl["g"][0]), lines["clamp"])
