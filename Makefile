@@ -32,7 +32,7 @@ build/gmid/.done: scripts/gmid.py
 	touch $@
 
 benchtiming: build/timing/.done
-build/timing/.done: rtl/sequencer.sv tb/sequencer_timing_tb.sv scripts/timing.py scripts/benchtiming.py
+build/timing/.done: rtl/sequencer.sv tb/sequencer_timing_tb.sv scripts/timing.py scripts/benchtiming.py Makefile
 	$(PYTHON) scripts/benchtiming.py --out build/timing $(BENCH_TIMING)
 	touch $@
 

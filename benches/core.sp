@@ -10,6 +10,7 @@ core: conversion factor of the core at its hold nodes, fast mode
 .include cells/pixel.sp
 .include cells/outbuf.sp
 .include cells/lvlshift.sp
+.include cells/rstbdrv.sp
 .include benches/lib/sensor.sp
 .include benches/lib/bias.sp
 .include benches/lib/digital.sp
@@ -17,7 +18,7 @@ core: conversion factor of the core at its hold nodes, fast mode
 .include build/timing/short.sp
 
 * ---- parameters
-.param qe=1.602176634e-19 pf=63e-9
+.param qe=1.602176634e-19 pf={tb_f_shr+3e-9}
 .csparam t_end={tb_fast0+3*tb_rf+5e-9}
 
 * ---- supplies

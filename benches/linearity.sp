@@ -15,7 +15,7 @@ linearity: conversion factor and nonlinearity from 0 to 2000 e-, both modes, the
 .include benches/lib/digital.sp
 .include benches/lib/colbench.sp
 .include build/timing/both.sp
-.param qe=1.602176634e-19 pf=63e-9 ps=105e-9
+.param qe=1.602176634e-19 pf={tb_f_shr+3e-9} ps={tb_s_shr+5e-9}
 
 Vdd vdd 0 {vdd}
 Vdd18 vdd18 0 {vdd18}

@@ -2,8 +2,8 @@ pixel bench: pixel 0 of the core, driven through the level shifters by the seque
 * Reads (fast mode, after a frame of sixteen warm-up reads): 0: 0 e- (settles), 1: 0 e- (the reference read),
 * 2: 2000 e-, 3: 1000 e-, 4: 5000 e- (over-range), 5: 0 e- (recovery). Each charge is a 2 ns pulse
 * into pd0 in P4 of the read before. Instants, ns from a read's start, each 0.1 ns before the
-* sequencer's edge: S sample 19.9 (shs falls), reset level 24.9 (rst falls at 25), clamp 29.9 (clamp
-* falls), R sample 39.9 (shr falls), out_s and out_r at the ends of their read phases (29.9, 49.9).
+* sequencer's edge (tb_f_* of the timing record): S sample (shs falls), reset level (rst falls),
+* clamp (clamp falls), R sample (shr falls), out_s and out_r at the ends of their read phases.
 * The core sits at the deck's top level, so that its inner nets keep their paths once it is
 * extracted; nothing is inserted inside it. The CS current and the margins come from probe devices
 * at the transient's node voltages, in an operating point after the transient.
@@ -15,7 +15,7 @@ pixel bench: pixel 0 of the core, driven through the level shifters by the seque
 .include benches/lib/bias.sp
 .include benches/lib/digital.sp
 .include build/timing/pixel.sp
-.param qe=1.602176634e-19 tq=43n
+.param qe=1.602176634e-19 tq={tb_f_shr+3n}
 .csparam qe=1.602176634e-19
 
 * ---- supplies
@@ -108,30 +108,30 @@ let t2 = tb_fast0 + 2*tb_rf
 let t3 = tb_fast0 + 3*tb_rf
 let t4 = tb_fast0 + 4*tb_rf
 let t5 = tb_fast0 + 5*tb_rf
-let s1 = t1 + 19.9n
-let s2 = t2 + 19.9n
-let s3 = t3 + 19.9n
-let s4 = t4 + 19.9n
-let s5 = t5 + 19.9n
-let c1 = t1 + 29.9n
-let c4 = t4 + 29.9n
-let b1 = t1 + 24.9n
-let f1 = t1 + 25n
-let r1 = t1 + 39.9n
-let r2 = t2 + 39.9n
-let r3 = t3 + 39.9n
-let r4 = t4 + 39.9n
-let r5 = t5 + 39.9n
-let os1 = t1 + 29.9n
-let os2 = t2 + 29.9n
-let os5 = t5 + 29.9n
-let or1 = t1 + 49.9n
-let or2 = t2 + 49.9n
-let or5 = t5 + 49.9n
+let s1 = t1 + tb_f_shs - 0.1n
+let s2 = t2 + tb_f_shs - 0.1n
+let s3 = t3 + tb_f_shs - 0.1n
+let s4 = t4 + tb_f_shs - 0.1n
+let s5 = t5 + tb_f_shs - 0.1n
+let c1 = t1 + tb_f_clamp - 0.1n
+let c4 = t4 + tb_f_clamp - 0.1n
+let b1 = t1 + tb_f_rst - 0.1n
+let f1 = t1 + tb_f_rst
+let r1 = t1 + tb_f_shr - 0.1n
+let r2 = t2 + tb_f_shr - 0.1n
+let r3 = t3 + tb_f_shr - 0.1n
+let r4 = t4 + tb_f_shr - 0.1n
+let r5 = t5 + tb_f_shr - 0.1n
+let os1 = t1 + tb_f_shs + 9.9n
+let os2 = t2 + tb_f_shs + 9.9n
+let os5 = t5 + tb_f_shs + 9.9n
+let or1 = t1 + tb_f_shr + 9.9n
+let or2 = t2 + tb_f_shr + 9.9n
+let or5 = t5 + tb_f_shr + 9.9n
 * the cs tail: three points 0.5 ns apart, ending at the clamp instant
-let k1 = t1 + 28.9n
-let k2 = t1 + 29.4n
-let k3 = t1 + 29.9n
+let k1 = t1 + tb_f_clamp - 1.1n
+let k2 = t1 + tb_f_clamp - 0.6n
+let k3 = t1 + tb_f_clamp - 0.1n
 
 * ---- levels at the instants
 meas tran pd_c1 find v(pd0) at=$&c1

@@ -18,7 +18,7 @@ settling: output error at the end of each read phase against the same read with 
 .include benches/lib/colbench.sp
 .include build/timing/settle.sp
 .include build/timing/settle_x10.sp
-.param qe=1.602176634e-19 pf=63e-9 ps=105e-9 pf10=630e-9 ps10=1050e-9
+.param qe=1.602176634e-19 pf={tb_f_shr+3e-9} ps={tb_s_shr+5e-9} pf10={tb_f_shr_x10+30e-9} ps10={tb_s_shr_x10+50e-9}
 
 Vdd vdd 0 {vdd}
 Vdd18 vdd18 0 {vdd18}
