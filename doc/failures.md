@@ -530,3 +530,57 @@ blocks as schematics.
   after a 23 mV step (scratch copy of the settling deck with the inner nodes saved, tt).
 - Tried: vrst decoupling W 10 -> 40 (about 1 pF): 0.30 / 0.41 mV (same copy); not taken, as the
   rows hold at every corner without it and the area goes to the core's capacitors.
+
+## Benches, measurements and sequencer (2026-12-23)
+
+### noise bench: the slow mode's operating point read the fast mode's levels
+- What failed: pin_err_slow_mv read 129.7 mV (col and hs 0.13 V off) while the fast mode read
+  0.74 mV.
+- Cause: the measures that took A's levels were named a_col and a_hs, the names of copy A's
+  nodes; ngspice's meas writes its result as a vector of that name, so in the second pass v(a_col)
+  was the fast mode's scalar and the measure found nothing, keeping its old value.
+- Fix: the level measures are named l_*; pin_err_slow_mv 0.31 mV (noise bench, tt, schematic).
+
+### noise estimate left out the noise held at the clamp openings (review C5)
+- What failed: the estimate weighted every device by the S and R samples alone: 19.0 e- rms fast
+  at tt, against 25.1 e- when the devices ahead of the clamp are weighted at their four instants
+  (both clamp openings a frame apart, S and R) with a 16-read frame (noise bench, tt, schematic).
+- Cause: the noise at cs when a clamp opens is held on Mcap until the next sample, so it does not
+  cancel in S - R the way the follower's does; its 1/f part grows with the frame time.
+- Fix: the noise bench splits the output noise at cs (cs's own spectrum times its transfer to
+  out_s) and weights that part at the four instants, with the frame time a parameter of the post;
+  the hold and clamp gains are read at 1 MHz, above the pins' corners (at 100 Hz the hold gain
+  read low through its 1 GOhm pin). On the extracted core with the 70 ns fast read: 26.7 to
+  27.9 e- rms against 30 (noise bench, three corners, an estimate).
+
+### settle_fast and track_lag_fast: Cs tracked for 20 ns (sequencer)
+- What failed: with the output followers' wells in outbuf, error_fast read 0.51 mV at ff_hot
+  (limit 0.5) and track_lag_fast -0.89 mV (budget 0.05 mV), both in the held S value (settling and
+  dsstage benches, schematic).
+- Cause: Cs's tracking rings with a decay of about 2.8 ns that the output followers set; 20 ns of
+  P0 + P1 ends near its first overshoot. The cells give no other lever inside the power margin.
+- Fix: the sequencer's fast P0 + P1 is 40 ns (read 70 ns; the read phases stay 10 ns):
+  track_lag_fast +0.014 mV and its hot, low-supply crossing +0.011 mV at ff_hot; error_fast
+  0.15 mV at ff_hot (dsstage and settling benches, ff_hot, schematic).
+
+### sequencer cases bench: a read cut off at the end of a scenario failed
+- What failed: after the read length changed, two checks of the mode-pulse scenario failed:
+  sample_r with one edge in the last read.
+- Cause: the scenario stopped between the rise and the fall of that read's sample_r pulse.
+- Fix: a read whose sample_r pulse has not ended when a scenario stops is not judged; 16247 checks
+  pass (tb/sequencer_cases_tb.sv, Icarus).
+
+### pixel bench: instants written for the 50 ns read
+- What failed: on the 70 ns read, cvf_col read -0.0003 uV/e- and over_range -3000 e- (pixel bench,
+  tt, extracted core).
+- Cause: the bench's sampling instants and its charge times were constants of the 50 ns read.
+- Fix: the timing records carry each mode's edge instants (tb_f_shs, tb_f_rst, tb_f_clamp,
+  tb_f_shr and their slow twins, from the recorded RTL run), and the pixel, linearity, settling
+  and core benches take their instants and charge times from them.
+
+### timing records went stale after a change of their list
+- What failed: a record added to BENCH_TIMING was missing (`there is no file
+  build/timing/pixel.sp`) until build/timing was removed by hand.
+- Cause: build/timing/.done depended on the sequencer and the scripts, not on the Makefile that
+  names the records.
+- Fix: the rule depends on the Makefile too.
