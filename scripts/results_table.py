@@ -1,25 +1,40 @@
 #!/usr/bin/env python3
-"""The table of results for the README and the datasheet, from a signoff run.
+"""Results table for the README and the datasheet, from a signoff run of the column.
 
     python3 scripts/results_table.py [build/signoff/column/spec]
 
-Reads the run's spec/values.csv (a figure per row and corner) and spec/table.md (each row's limit
-and signoff's status, in the order of the configuration's rows) and prints a Markdown table with
-one line a row: the limit, the figure at each corner, the netlist it came from and the status.
-It judges nothing: the status is signoff's. Exits non-zero if either file is missing or does not
+Reads the run's spec/values.csv (a figure per row and place) and spec/table.md (each row's limit,
+worst figure, its place and signoff's status, in the order of the configuration's rows) and
+prints a Markdown table: the row, its limit, the figure at typical, the worst figure with its
+place, the unit, the netlist and the status. The netlist is the core extracted (C only, with the
+rest of the column schematic) where the row's bench includes the drawn core, else schematic. It
+judges nothing: worst and status are signoff's. Exits non-zero if a file is missing or does not
 read as expected.
 """
 import csv
 import os
+import re
 import sys
 import tomllib
 
-CORNERS = ["tt", "ss_cold", "ff_hot"]
+CONFIG = "signoff/column.toml"
 
 
 def fail(msg):
     sys.stderr.write("results_table: " + msg + "\n")
     sys.exit(1)
+
+
+def benches_with_core():
+    """Benches whose deck includes the drawn core (signoff then simulates it extracted)."""
+    with open(CONFIG, "rb") as f:
+        cfg = tomllib.load(f)
+    out = set()
+    for b in cfg.get("bench", []):
+        deck = b.get("deck")
+        if deck and re.search(r"^\.include\s+cells/core\.sp", open(deck).read(), re.M):
+            out.add(b["name"])
+    return out
 
 
 def main(argv):
@@ -28,42 +43,42 @@ def main(argv):
     for p in (vpath, tpath):
         if not os.path.exists(p):
             fail(f"{p} is missing (run signoff first)")
-    values = {}
+    typical = {}
     with open(vpath) as f:
         rd = csv.DictReader(f)
         if rd.fieldnames[:4] != ["row", "where", "value", "unit"]:
             fail(f"{vpath}: unexpected columns {rd.fieldnames}")
         for r in rd:
-            if r["row"] not in values:
-                values[r["row"]] = {"unit": r["unit"], "netlist": r.get("netlist", "")}
-            # "tt", "tt, sigma of 30 samples" or "ss_cold vdd=3.6" (a row's own supply)
-            corner = r["where"].split(",")[0].strip().split(" ")[0]
-            values[r["row"]][corner] = r["value"]
+            # "tt", "tt, sigma of 30 samples"; a crossing "tt temp=60 vdd=3.0" is not typical
+            if r["where"].split(",")[0].strip() == "tt":
+                typical[r["row"]] = r["value"]
     with open(tpath) as f:
         lines = [ln for ln in f.read().split("\n") if ln.startswith("| ") and "---" not in ln]
     rows = [[c.strip() for c in ln.strip("|").split("|")] for ln in lines[1:]]
-    # table.md has every row, measured or not, in the configuration's order; values.csv only the
-    # measured ones, by name
+    if any(len(r) != 8 for r in rows):
+        fail(f"{tpath}: a line without the eight columns")
     spec = []
-    for cfg in ("signoff/column.limits.toml", "signoff/column.toml"):
+    for cfg in ("signoff/column.limits.toml", CONFIG):
         with open(cfg, "rb") as f:
-            spec += [s["name"] for s in tomllib.load(f).get("spec", [])]
+            spec += tomllib.load(f).get("spec", [])
     if len(spec) != len(rows):
         fail(f"{tpath}: {len(rows)} rows against {len(spec)} in the configuration")
-    print("| row | limit | " + " | ".join(CORNERS) + " | unit | status |")
-    print("|---|---|" + "---|" * len(CORNERS) + "---|---|")
-    for name, r in zip(spec, rows):
-        limit, status = r[1], r[7]
-        v = values.get(name, {})
-        cells = []
-        for c in CORNERS:
-            x = v.get(c, "")
-            try:
-                x = "%.4g" % float(x)
-            except ValueError:
-                pass
-            cells.append(x or "-")
-        print(f"| {name} | {limit} | " + " | ".join(cells) + f" | {r[3]} | {status} |")
+    core = benches_with_core()
+    print("| row | limit | typical | worst | where | unit | netlist | status |")
+    print("|---|---|---|---|---|---|---|---|")
+    for s, r in zip(spec, rows):
+        limit, worst, unit, where, status = r[1], r[2], r[3], r[4], r[7]
+        tt = typical.get(s["name"], "")
+        try:
+            tt = "%.4g" % float(tt)
+        except ValueError:
+            pass
+        bench = s["figure"].split(".")[0]
+        netlist = "extracted core" if bench in core else "schematic"
+        if "not measured" in status or "not built" in status:
+            netlist = "-"
+        print(f"| {s['name']} | {limit} | {tt or '-'} | {worst} | {where} | {unit} | {netlist} | "
+              f"{status} |")
     return 0
 
 
