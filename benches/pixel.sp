@@ -70,8 +70,8 @@ Vps3 ps3 0 DC 1
 Ip3 0 pg3 DC {100n*5/1}
 XP3 pg3 pg3 ps3 0 sky130_fd_pr__nfet_05v0_nvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
 Vps5 ps5 0 DC 1
-Ip5 0 pg5 DC {100n*0.42/1}
-XP5 pg5 pg5 ps5 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+Ip5 0 pg5 DC {100n*0.42/1.5}
+XP5 pg5 pg5 ps5 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 Vps7 ps7 0 DC 1
 Ip7 0 pg7 DC {100n*0.42/0.5}
 XP7 pg7 pg7 ps7 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69

@@ -15,8 +15,9 @@
 * from the kit tables build/gmid/*_CORNER.csv (Vds = 1 V).
 * colbias bench, schematic, tt / ss_cold / ff_hot, first cut (leg B 25 uA): sink 39.9 uA fast,
 * 15.0 uA slow;
-* vrst 1.005 / 1.096 / 0.920 V (Rped l=3.8, colbias bench, schematic); worst sink current error at a sampling or read instant under
-* 0.1% (figures in the bench's log); supply current 35.8 uA fast, 26.5 uA slow (tt).
+* worst sink current error at a sampling or read instant under 0.1% (figures in the bench's log);
+* supply current 35.8 uA fast, 26.5 uA slow (tt).
+* vrst 1.015 / 1.108 / 0.929 V at tt / ss_cold / ff_hot (Rped l=2.2, pixel bench, extracted core).
 .subckt colbias col ibias bias_en bias_enb mode modeb vbp vrst vdd vss
 
 * ---- reference: unit is nfet W/L 2/4 at 2.5 uA (gm/ID 6.0, gm/gds 430, tt table, L=4); the long
@@ -74,10 +75,11 @@ XMpr0  pr    pr    vdd   vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.1
 XMpr1  rg    pr    vdd   vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 * replica of Mcs (W/L 1/0.5 = half of 2/0.5) and of Men (W/L 3/0.5 = half of 6/0.5, gate at vdd as csen):
 * at 10 uA its gate rg sits where the pixel's Mcs carries 20 uA.
-* Reset pedestal: the dummy turns on after Mrst is off and pd ends 27..47 mV ABOVE vrst (pixel bench),
-* so vrst is taken 10 uA x Rped below the replica's gate. Rped l=3.8 is trimmed at tt against that
-* pedestal, less the replica's Vds difference: CS current 19.9 uA at tt (pixel bench, schematic).
-XRped  rg    vrst  vss   sky130_fd_pr__res_high_po w=0.35 l=3.8
+* Reset pedestal: the dummy turns on after Mrst is off and pd ends 25..30 mV ABOVE vrst (pixel bench,
+* extracted core), so vrst is taken 10 uA x Rped below the replica's gate. Rped l=2.2 is trimmed at
+* tt against that pedestal, less the replica's Vds difference: CS current 20.2 uA at tt, 18.5..22.9 uA
+* over the corners and crossings (pixel bench, extracted core).
+XRped  rg    vrst  vss   sky130_fd_pr__res_high_po w=0.35 l=2.2
 XMcsr  vrst  rg    rs    vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 XMenr  rs    vdd   vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967
 * vrst decoupling, about 0.25 pF NMOS gate capacitor: the reset of one pd (about 10 fF) moves it < 2 mV

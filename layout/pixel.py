@@ -13,7 +13,6 @@ XC = WIDTH / 2    # col on met2 up the centre line (the core's col runs over it)
 LEFT = 0.6        # slot edge to the first diffusion
 RIGHT_END = 18.8  # last diffusion's end: the met1 steps of the right edge lie past it
 GAP = 0.6         # between diffusions joined on met1
-NEAR = 0.35       # between the reset switch and its dummy, both pd: the diffusion spacing and a bit
 CLEAR = 0.9       # between diffusions of unrelated nets (pd against cs)
 RAIL = (0.3, 0.71)    # substrate tap and vss rail (met1) along the bottom edge
 ROW_Y = 1.4       # diffusion bottom of the device row, over the bars under it
@@ -64,12 +63,12 @@ def build(lib, schematic=SCHEMATIC, name="pixel"):
     lines = {n: y + 0.95 + PITCH * i for i, n in enumerate(LINES)}
 
     # ---- left: reset and its dummy under the load, then the CS stage
-    # Mrst [vrst | pd] and Mdum [pd | pd], gates on top, next to the CS gate: pd strips down to
-    # a short pd line
-    reset = s["XMrst"][1] + s["XMdum"][1] + 4 * SD + NEAR
+    # Mrst [vrst | pd] and Mdum [pd | pd] on one diffusion that shares their pd strip, gates on
+    # top, next to the CS gate: pd strips down to a short pd line
+    reset = s["XMrst"][1] + s["XMdum"][1] + 3 * SD
     block = max(reset, s["XMld"][1] + 2 * SD)
     rst = mos(c, LEFT + block - reset, y, *s["XMrst"], gate="top")
-    dum = mos(c, rst["diff"][2] + NEAR, y, *s["XMdum"], gate="top")
+    dum = mos(c, rst["diff"][2] - SD, y, *s["XMdum"], gate="top")
     # Mld [vdd | cs] over them, native, at the vdd line; its gate goes to csen
     y_ld = lines["vdd"] - wf["XMld"] / 2
     ld = mos(c, LEFT, y_ld, *s["XMld"], kind="nvt", gate="bottom")
@@ -105,7 +104,7 @@ def build(lib, schematic=SCHEMATIC, name="pixel"):
     # ---- pd: strips down to one li line through the CS gate's contact row
     g = cs["g"][0]
     li0, li1 = g[1] + 0.03, g[3] - 0.03
-    for r in (rst["sd"][1], dum["sd"][0], dum["sd"][1]):
+    for r in (dum["sd"][0], dum["sd"][1]):
         box(c, "li", r[0], li0, r[2], r[1] + 0.1)
     box(c, "li", rst["sd"][1][0], li0, g[0] + 0.1, li1)
     pd = ("met1", mid(g), (g[1] + g[3]) / 2)
