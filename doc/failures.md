@@ -530,3 +530,65 @@ blocks as schematics.
   after a 23 mV step (scratch copy of the settling deck with the inner nodes saved, tt).
 - Tried: vrst decoupling W 10 -> 40 (about 1 pF): 0.30 / 0.41 mV (same copy); not taken, as the
   rows hold at every corner without it and the area goes to the core's capacitors.
+
+## front end on the extracted core (pixel, vrst replica)
+
+Runs are the pixel bench on the extracted core (`signoff sim signoff/column.toml pixel`, C-only
+extraction of the drawn core), or scratch copies of one of its decks with the extracted netlist
+edited where said, or `signoff extract` of the pixel alone.
+
+### Reset pedestal over 70 mV and CS current over 25 uA at the high supply
+- What failed: pd - vrst 60.1 mV at tt and 73.9 mV at ff_hot (limit 70); CS current 22.3 uA at
+  tt, 25.17 uA at ff_hot and 27.15 uA at ff, -20 C, 3.6 V (limit 25); Mrst W/L 0.42/1 and the
+  dummy on diffusions of their own, Rped l=3.8 (pixel bench, extracted core).
+- Cause: the drawing adds 80 aF from rstb to pd and 34 aF from rst (about 20 mV of pedestal at
+  3.6 V), and the pedestal grows with vdd, since the dummy's channel and overlap charge follow the
+  rstb swing; vrst was trimmed against the schematic's smaller pedestal, so every corner ran high
+  and the high supply highest. The rstb coupling lies along the dummy's own gate: the gate bar
+  moved from 0.19 to 0.8 um off the diffusion took it from 80 to 75 aF, and the dummy's strips
+  without metal 1 to 74 aF (extraction of the pixel alone).
+- Fix: Mrst L 1 -> 1.5, so that its own channel charge at turn-off takes back more of the
+  dummy's; Rped l=3.8 -> 2.2 for the smaller pedestal. With Rped unchanged the pedestal fell to
+  26.2 mV at tt and the current to 18.5 uA at tt and 20.9 uA at ff, -20 C, 3.6 V. With Rped
+  l=2.2: pedestal 25.6..29.6 mV and current 18.5..22.9 uA over the three corners and twelve
+  crossings, 20.2 uA at tt (pixel bench, extracted core).
+- Tried: Mrst W 0.6 (L 1.5), for a faster reset: pedestal -12.6 mV at ss, 60 C, 3.0 V (scratch
+  copy, extracted netlist edited), below the row's floor.
+
+### CVF at col under 31.6 uV/e- at ss, 60 C, 3.0 V
+- What failed: 30.17 uV/e- (pixel bench, extracted core), with pd at 14.8 fF and the CS gain at
+  4.34 there.
+- Cause: Magic gives a device whose drain and source share a net the whole net's diffusion once
+  more: the dummy's source carried 0.365 um2 of pd junction against 0.122 drawn, pd in all
+  0.609 um2 against 0.365; and the wiring adds 1.04 fF on pd, of which 124 aF to cs counts
+  (1 + gain) times. On g_sf the follower's gate overlap is the largest load after Mcap.
+- Fix: Mrst and its dummy on one diffusion that shares their pd strip (pd junction 0.365 um2
+  extracted, 0.244 drawn; pd wiring 0.94 fF), and Msf and Msel W 7 -> 6 (coupling 0.792 -> 0.807,
+  CVF at col 31.94 -> 32.51 at that crossing, scratch copy with Rped l=2.2). The smaller pedestal
+  also lifted cs there and with it the gain (4.34 -> 4.55 at 17 uA). CVF at col 32.36 uV/e- at
+  ss, 60 C, 3.0 V and 32.4..40.0 over the corners and crossings (pixel bench, extracted core).
+- Tried: Mcap in two fingers of 4 um: Mcap's extracted junction 7.66 -> 5.92 um2 (cs), but g_sf
+  to vss 0.96 -> 1.38 fF; the vss rail's metal 1 cut under g_sf: -45 aF (extraction of the pixel
+  alone). Neither taken.
+
+### Over-range recovery past 40 e- at ss, 60 C, 3.0 V
+- What failed: the 0 e- read after 5000 e- read -41.9 e- at the outputs (pixel bench, extracted
+  core); with the new reset and Rped l=3.8, -43.0 e- at 17.0 uA.
+- Cause: the front end (-46.8 e- on g_sf). At the clamp instant cs is still 22 mV from its level
+  at the R sample in every read, and after the over-range read pd also ends its reset 5.9 mV short
+  (Mrst, about 74 kOhm there, against pd's 14 fF in the 2.5 ns reset) and cs is 33 mV higher
+  (scratch copy with extra measures). What the clamp leaves of that settling moves with the CS
+  current: -43.4, -38.7, -37.3 e- at 16.9, 18.1, 18.6 uA (Rped l=3.8, 2.5, 2.0). vclamp itself
+  moves 0.5 mV.
+- Fix: the current from the trim above and Msf W 6: -36.0 e- at that crossing, -3.9..-36.0 e-
+  over the corners and crossings (pixel bench, extracted core). The CVF row at the same crossing
+  loses what the current gains here (31.84 uV/e- at 18.6 uA against 32.10 at 18.1, scratch
+  copies), which sets Rped at l=2.2.
+
+### reset_tau_cs on the extracted core, open
+- The cs tail before the clamp opens is 1.17 / 1.24 / 1.24 ns at ff_hot / tt / ss_cold and
+  0.90..1.54 ns at the crossings (pixel bench, extracted core), against 0.5 ns; it was 1.02..1.10 ns
+  on the schematic. The extraction adds about 5.3 fF of wiring on cs and counts Mcap's cs
+  junction twice (7.66 um2 against 4.64 drawn). The three attempts on the schematic stand
+  (previous section); at ss, 60 C, 3.0 V the tail was 1.53 ns before the changes above and is
+  1.54 ns after them.
