@@ -20,9 +20,11 @@ settling: output error at the end of each read phase against the same read with 
 .include build/timing/settle_x10.sp
 
 * ---- options
-* The figure is a fraction of a mV between two runs of a floating pd: at the default reltol
-* (1e-3) the integration error alone read 1.26 mV (slow, tt); 1e-4 reads the circuit.
-.options reltol=1e-4
+* The figure is a fraction of a mV between two copies of the column with floating pd and hold
+* nodes: at the default reltol (1e-3) the integration error alone read 1.26 mV (slow, tt), and with
+* the trapezoidal rule the real-rate copy read 0.3 mV away from itself run alone; gear at reltol
+* 1e-4 agrees with the copy alone and with a ten times finer step.
+.options reltol=1e-4 method=gear
 .param qe=1.602176634e-19 pf={tb_f_shr+3e-9} ps={tb_s_shr+5e-9} pf10={tb_f_shr_x10+30e-9} ps10={tb_s_shr_x10+50e-9}
 
 Vdd vdd 0 {vdd}

@@ -4,11 +4,12 @@
     python3 scripts/crossings.py [--out build/crossings] [--doc doc/crossings.rst] [-j N]
 
 Runs `signoff sim` for every block bench at every crossing of the architecture plan's section 5,
-each into its own folder under --out, and writes --doc: signoff's own table of each run, failed
-runs too (generated; do not edit). Exits non-zero when a run could not be made.
+each into its own folder under --out, and writes --doc: signoff's own table of each run, missed
+rows and failed runs too (generated; do not edit). Exits non-zero when a run could not be made.
 """
 import argparse
 import os
+import shutil
 import subprocess
 import sys
 
@@ -26,6 +27,7 @@ CROSSINGS = [
 
 
 def run(bench, corner, settings, out, cores):
+    shutil.rmtree(out, ignore_errors=True)  # no table of an earlier run is read as this one's
     cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", out, "-j", str(cores)]
     for s in settings:
         cmd += ["--at", s]
@@ -71,7 +73,9 @@ def main(argv=None):
         for bench in BENCHES:
             out = os.path.join(a.out, name, bench)
             code, text = run(bench, corner, settings, out, a.j)
-            if code != 0 or not os.path.exists(os.path.join(out, "spec", "table.md")):
+            # a missed row ends `signoff sim` with 1 and still writes its table; no table (or any
+            # other exit) is a run that could not be made
+            if code not in (0, 1) or not os.path.exists(os.path.join(out, "spec", "table.md")):
                 failed += 1
                 last = [t for t in text.strip().splitlines() if t.strip()][-1:] or ["no output"]
                 lines += ["   * - " + bench, "     - (run failed)", "     - ", "     - ",

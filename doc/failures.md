@@ -646,3 +646,27 @@ edited where said, or `signoff extract` of the pixel alone.
   junction twice (7.66 um2 against 4.64 drawn). The three attempts on the schematic stand
   (previous section); at ss, 60 C, 3.0 V the tail was 1.53 ns before the changes above and is
   1.54 ns after them.
+
+## settling on the extracted core
+
+### settle_fast and settle_slow read the simulator's integration error
+- What failed: error_fast 0.97 mV at tt, error_slow 0.84 mV at ff_hot (settling bench, extracted
+  core, ngspice's default reltol of 1e-3), against 0.5 mV; 0.36 / 0.44 mV at tt on the schematic.
+- Cause: the figure is a fraction of a mV between two runs of a floating pd and floating hold
+  nodes; at reltol 1e-3 the integration error alone read 1.26 mV (slow, tt, schematic).
+- Fix: the settling deck sets reltol 1e-4: 0.25 / 0.38 mV fast / slow (tt, schematic) and
+  0.36 / 0.54 mV (tt, extracted core). The fast figure still moves by about 0.3 mV when the
+  stretched copy is left out of the same run (scratch copy of the extracted deck, tt), which is
+  the size of the figure's numerical uncertainty at 1e-4.
+
+### settle_slow: the slow reads started from an idle gap
+- What failed: error_slow 0.543 mV at tt (settling bench, extracted core, reltol 1e-4).
+- Cause: the recorded edges put 2 us with every line low between the fast and the slow reads, where
+  the sequencer reads the invalid frame after a mode change. vclamp (the bias DAC's divider, about
+  113 kOhm against 2 pF) relaxed to its idle level in that gap and then drifted by 0.06 to 0.3 mV a
+  read over the seven measured slow reads (tau about 230 ns); the stretched reference settles
+  within each of its reads. The whole S and R levels moved with it, read by read: the zero read
+  after a full-scale one came out 0.41 and 0.54 mV low, while g_sf moved 0.05 mV from R to the
+  next S (scratch copy of the extracted deck with pd, cs, g_sf, vrst, vclamp and col saved, tt).
+- Fix: the recorded edges play the invalid frame as the sequencer does, 16 slow reads with no
+  sample markers (two for the stretched record, whose reads each outlast the bias's settling).
