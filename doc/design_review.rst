@@ -3,13 +3,287 @@ Design review
 
 This table keeps the result of each design review of latent-column: for every finding, the case
 that fails, how severe it is, the fix (or why there is none), the test or run that covers it, and
-what that run gave. You find the runs' own tables in the README (the whole run on a clean clone),
-in signoff's report (build/signoff/NAME/report.json) and, for the crossings, at the end of this
-file. A row named in the last column gates CI through signoff/column.toml or signoff/core.toml at
-every corner; "pending" means that it stands in signoff/pending with its reason.
+what that run gave. A row named in the "covered by" column gates CI through signoff/column.toml or
+signoff/core.toml at every corner (tt, ss_cold, ff_hot); "pending" means that it stands in
+signoff/pending with its reason, and CI prints it.
+
+Unless a line says otherwise, a figure comes from the release run: `signoff run
+signoff/column.toml` on a clean clone, the run whose table is in the README. In that run the four
+pixels of the core, the column bias and the sampling stage are the drawn core, extracted (C only);
+the other twelve pixels, the output followers, the level shifters and the rstb driver are
+schematic. The crossings come from `make crossings` (section "Crossings" at the end).
 
 Severity: **high**, a locked row or the column's function fails; **medium**, a margin, a budget or
 a figure's meaning is wrong, so that a row could pass on a case the circuit does not have;
 **low**, a result cannot be reproduced or read.
 
-RESULTS
+Review of the architecture (F1 to F10)
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 6 24 22 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - result
+   * - F1
+     - headroom stack does not close with g5v0d10v5 alone (ss_cold, 3.0 V: vclamp needs 1.53 V
+       and vdd 3.11 V before margins)
+     - high
+     - Mcap and Mclamp native (nfet_05v0_nvt); the CS load native too, its gate on csen
+       (cells/pixel.sp)
+     - pixel bench, margins H1..H5 at the clamp instant and at S with 2000 e-; H6 in the dsstage
+       bench; rows headroom_h1..h6 and headroom_h1_x..h5_x
+     - met at every corner and at -20 / 60 C with 3.0 / 3.6 V: worst margins XXH
+   * - F2
+     - reset pedestal missing from the level plan (pd 70..90 mV below vrst at tt)
+     - high
+     - operating point taken at pd after rst falls; a dummy on pd driven by rstb, which rises
+       only after Mrst is off (rstbdrv); vrst set below the replica by the pedestal
+     - pixel bench through the real level shifters: rows reset_pedestal(_x), reset_order(_x)
+     - met: pd - vrst XXPED mV; rstb XXORD ns after Mrst is off
+   * - F3
+     - CS current has no reference (1 uA at ss_cold, 3.5x at ff_hot); rst must fall 5 tau(cs)
+       before the clamp opens
+     - high
+     - vrst from a replica of Mcs + Men in colbias; the clamp opens 5 ns after rst falls in fast
+       mode, 10 ns in slow
+     - rows cs_current(_x); reset_tau_cs
+     - CS current XXCS uA (limit 15..25) at every corner and crossing. The cs tail is
+       XXTAU ns against 0.5 ns: **pending** after three recorded attempts (failure notes,
+       "reset_tau_cs"); what the tail leaves at the clamp is judged by over_range and settling,
+       which are met
+   * - F4
+     - CVF chain under the plan's own 30 uV/e- floor (gain 3, follower 0.74)
+     - high
+     - pd capacitance and CS gain budgeted with the wire estimates, then the drawn core; CVF at
+       col as its own row
+     - rows cvf_col(_x) (pixel bench), cvf_fast, cvf_slow (linearity bench), cvf_core
+       (signoff/core.toml)
+     - CVF at col XXCVFCOL uV/e- (floor 31.6); at the outputs XXCVF uV/e- (limit 20)
+   * - F5
+     - output followers' gate capacitance against the hold capacitors (alpha 0.8, read tau
+       8..11 ns)
+     - high
+     - dsstage and outbuf sized as one network: Cs = Cr about 1 pF, half-size dummies on both
+       sides of each switch
+     - rows hold_alpha_*, hold_tau_*, hold_pedestal_* (dsstage bench); settling and linearity
+     - met: XXHOLD
+   * - F6
+     - offset share per device, not per pair: RSS 0.72 mV, 0.8 mV read one run in five
+     - medium
+     - followers of W L = 1000 um2; current-source units and the colbias diode enlarged
+     - offset bench, 30 fixed seeds in both modes at every corner: rows offset_fast,
+       offset_slow and their means (C8)
+     - sigma XXOFF mV (limit 0.8); the 0.5 mV stretch row is missed (stretch)
+   * - F7
+     - switching the sink's gate kicks the shared bias lines (vbp ripple, out_s 1..3 mV off)
+     - high
+     - the sink's gate stays on its bias and its current is steered; vbp from its own decoupled
+       branch (cells/colbias.sp)
+     - colbias bench on the sequencer's edges: rows bias_vbp, bias_sink
+     - XXBIAS
+   * - F8
+     - the noise bench had no valid operating point (estimate near zero and passing)
+     - high
+     - pd and g_sf pinned at their transient levels through 1 GOhm paths that make no noise; the
+       bench fails on a node more than 5 mV off
+     - rows noise_pin_fast, noise_pin_slow; noise_fast, noise_slow
+     - pin error XXPIN mV; noise estimate XXNOISE e- rms with a 16-read frame (an estimate from
+       .noise, kT/C added)
+   * - F9
+     - level shifter at vdd 3.6 V with vdd18 1.6 V at ss, -20 C: skew beyond the 2.5 ns gap
+     - high
+     - shifter sized at that pairing; the sequencer's gaps of 2.5 ns
+     - lvlshift bench: rows shifter_skew, shifter_skew_f9
+     - skew XXSKEW ns (limit 1.5)
+   * - F10
+     - Cs tracked only in P1 (lag up to 8 e-)
+     - high
+     - shs rises with rsel at P0; P0 + P1 is 40 ns in fast mode (the fast read 70 ns)
+     - dsstage bench: rows track_lag_fast, track_lag_fast_hot_low; settling bench
+     - lag XXLAG mV (budget 0.05 mV) at every corner and at ss / ff, 60 C, 3.0 V
+
+Second review of the plan (cases 1 to 3)
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 28 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by, result
+   * - 1
+     - a mode change switched the bias at once but the timing only at the next frame, with valid
+       still high
+     - high
+     - the mode level shifter is driven by the sequencer's registered mode (mode_q): the bias
+       changes at a frame start, and valid is low for the frame after a mode change
+     - tb/sequencer_cases_tb.sv (mode change mid-frame both ways, a pulse inside a frame): passes
+       in `make unit`; the column bench turns the mode pin mid-frame both ways and counts every
+       read marked valid: rows function_fast, function_slow, 0 misreads
+   * - 2
+     - settling and offset proved with deck timing that nothing ties to the sequencer
+     - high
+     - every plain deck takes its edges from a recorded Icarus run of rtl/sequencer.sv
+       (scripts/timing.py, scripts/benchtiming.py); the settling reference is the same RTL with
+       its clock stretched 10x; between the modes the record plays the invalid frame that the
+       sequencer reads after a mode change
+     - scripts/timing.py fails on any recorded read that differs from the timing table; the
+       linearity, offset, settling, noise, power, pixel and core decks read those records
+   * - 3
+     - after a pause on run, the first frame was marked valid
+     - medium
+     - run low stops the sequencer at the end of the frame with every line low; valid is low for
+       the first frame after run rises
+     - tb/sequencer_cases_tb.sv: passes in `make unit`
+
+Review of the first column (C1 to C9)
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 6 24 22 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - result
+   * - C1
+     - ss, 60 C, 3.0 V: H3 -35.7 mV, CS gain 2.25, CVF at col 19.0 uV/e-
+     - high
+     - native CS load with its gate on csen (cs at 0.76..1.56 V), Mcs W/L 2/0.5, enable W 6;
+       failure notes "CS stage out of headroom"
+     - rows headroom_h1_x..h5_x, cvf_col_x at -20 / 60 C with 3.0 / 3.6 V at every corner;
+       `make crossings`
+     - H3 at least XXH3X mV; CVF at col XXCVFX uV/e- at ss, 60 C, 3.0 V
+   * - C2
+     - the column put pd 44 mV below vrst (rstb rose before Mrst was off), the pixel bench 35 mV
+       above
+     - high
+     - rstbdrv: rstb rises only after rst has fallen below Mrst's threshold; the pixel bench
+       drives through the real level shifters and rstbdrv; vrst re-trimmed (Rped) against the
+       pedestal of the extracted core
+     - rows reset_pedestal(_x), reset_order(_x), cs_current(_x) on the pixel bench through the
+       shifters
+     - met at every corner and crossing (F2, F3 above)
+   * - C3
+     - the outputs missed the followers' n-well capacitance (0.11 pF): error_fast 0.574 mV at
+       ff_hot
+     - high
+     - the well junction inside outbuf (pd2nw, from the drawn well 28.55 x 52.46 um); Cs tracks
+       over 40 ns in fast mode
+     - rows settle_fast, settle_slow (settling bench, 1 pF per output)
+     - XXSETTLE
+   * - C4
+     - no wire estimates inside the pixel: coupling 0.81 -> 0.76, INL 0.8 -> 3.1 % at ss, 60 C,
+       3.0 V
+     - high
+     - estimates on pd, cs, g_sf until the pixel was drawn; now the extracted core carries the
+       real wiring (924 fF in the core); Msf and Msel W 6, Mrst and its dummy on one pd strip
+     - pixel, linearity and core benches on the extracted core
+     - CVF at col XXCVFX uV/e- at the worst crossing; INL XXINL % FS (limit 2)
+   * - C5
+     - the noise estimate left out the CS noise held at the two clamp openings (19.0 printed
+       against 21.8..25 e-)
+     - medium
+     - the pre-clamp noise is weighted at its four instants with a 16-read frame (a parameter of
+       the post, --frame-reads); hold and clamp gains read at 1 MHz
+     - rows noise_fast, noise_slow; tests/test_measure.py (instant weights, integration)
+     - XXNOISE e- rms (limit 30), an estimate with a 16-read frame
+   * - C6
+     - ss, 60 C, 3.0 V: the zero read after over-range read +70 e- off
+     - high
+     - the CS current from the trimmed replica, Msf W 6, the clamp 5 ns after rst in fast mode
+     - rows over_range, over_range_x (pixel bench: 5000 e-, then 0 e-)
+     - XXOVER e- (bound 40) at every corner and crossing; reset_tau_cs stays pending (F3)
+   * - C7
+     - the settling measure's tests could not catch an out_r slip, a sign slip or a wrong instant
+     - medium
+     - synthetic outputs that ramp inside each phase, errors on out_r, negative errors, unequal
+       values in both orders
+     - tests/test_measure.py, with four slips kept as patches (tests/faults/measure_*.patch) that
+       the tests apply to a copy
+     - each slip fails a test; 27 tests pass on the measure as it is
+   * - C8
+     - a fixed S - R offset was invisible to every row
+     - medium
+     - rows on the mean of out_s - out_r over the 30 seeds, bounded by the hold pedestal budget
+       (1 mV)
+     - rows offset_mean_fast, offset_mean_slow
+     - XXMEAN mV
+   * - C9
+     - `make crossings` had no rule; the plot script's matplotlib was not installed
+     - low
+     - the target (scripts/crossings.py, scripts/crossings.toml with the two corners that put the
+       kit's resistors and capacitors opposite to the transistors); `.ci/run` installs pytest,
+       gdstk and matplotlib
+     - `make crossings` (section "Crossings"); tests/test_crossings.py; `.ci/run` on a clean clone
+       with an empty HOME
+     - XXCROSS
+
+Review of the plan for the drawn core (D1 to D5)
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 6 24 22 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - result
+   * - D1
+     - probes of pixel 0's inner nets make loose nodes once the core is extracted; a listed
+       cell without layout fails cvf_core
+     - high
+     - the noise, pixel and core decks instantiate core at their top level and probe through it;
+       signoff/core.toml lists core alone; the CS current is read on a probe copy of Mcs
+     - noise, pixel and core benches on the extracted core at every corner
+     - the rows of those benches are judged on the extracted core; cvf_core XXCORE uV/e- (at
+       least 20)
+   * - D2
+     - the model's gain chain held a (1 - alpha) loss the circuit does not have
+     - high
+     - not built yet: the real-number model comes next
+     - model_cvf
+     - **pending** (model)
+   * - D3
+     - a fault that moves the model's figure cannot fail the agreement row
+     - medium
+     - not built yet: the model's own rows and its fault come with the model
+     - fault_model
+     - **pending** (model)
+   * - D4
+     - the sequencer misses 200 MHz at the slow Liberty on a stand-in flow
+     - high
+     - not built yet: the flow comes next
+     - flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast
+     - **pending** (flow)
+   * - D5
+     - the 40 x 40 um vbp MIM and the hold MIMs squeeze the met3 rails
+     - medium
+     - vbp capacitor split into four units of 14.45 x 27.68 um; no unrelated met3 over or near a
+       plate; the core 34.4 um wide
+     - DRC of the core, Magic and KLayout (signoff/core.toml)
+     - no violation; LVS 71 devices and 26 ports match (signoff run signoff/core.toml)
+
+Crossings
+---------
+
+`make crossings` runs each block's shortest bench once at each crossing of the architecture
+plan's section 5 and writes doc/crossings.rst (generated; its rows are signoff's own tables, missed
+rows included). XXCROSSDETAIL
+
+.. include:: crossings.rst

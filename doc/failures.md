@@ -652,12 +652,15 @@ edited where said, or `signoff extract` of the pixel alone.
 ### settle_fast and settle_slow read the simulator's integration error
 - What failed: error_fast 0.97 mV at tt, error_slow 0.84 mV at ff_hot (settling bench, extracted
   core, ngspice's default reltol of 1e-3), against 0.5 mV; 0.36 / 0.44 mV at tt on the schematic.
-- Cause: the figure is a fraction of a mV between two runs of a floating pd and floating hold
-  nodes; at reltol 1e-3 the integration error alone read 1.26 mV (slow, tt, schematic).
-- Fix: the settling deck sets reltol 1e-4: 0.25 / 0.38 mV fast / slow (tt, schematic) and
-  0.36 / 0.54 mV (tt, extracted core). The fast figure still moves by about 0.3 mV when the
-  stretched copy is left out of the same run (scratch copy of the extracted deck, tt), which is
-  the size of the figure's numerical uncertainty at 1e-4.
+- Cause: the figure is a fraction of a mV between two copies of the column whose pd and hold nodes
+  float; at reltol 1e-3 the integration error alone read 1.26 mV (slow, tt, schematic). At 1e-4
+  with the trapezoidal rule the bench read 0.36 mV fast at tt (extracted core), but the real-rate
+  copy run alone read 0.67 mV at 1e-4, 0.65 at 1e-5, 0.64 with a ten times finer step and 0.69
+  with gear: the two copies together had put 0.3 mV of error into the real-rate copy (scratch
+  copies of the extracted deck, tt).
+- Fix: the settling deck runs gear at reltol 1e-4: the whole bench then reads 0.68 mV fast and
+  0.21 mV slow at tt (scratch copy of the extracted deck), in line with the copy alone. The fast
+  figure is then a real miss (next notes).
 
 ### settle_slow: the slow reads started from an idle gap
 - What failed: error_slow 0.543 mV at tt (settling bench, extracted core, reltol 1e-4).
@@ -670,3 +673,5 @@ edited where said, or `signoff extract` of the pixel alone.
   next S (scratch copy of the extracted deck with pd, cs, g_sf, vrst, vclamp and col saved, tt).
 - Fix: the recorded edges play the invalid frame as the sequencer does, 16 slow reads with no
   sample markers (two for the stretched record, whose reads each outlast the bias's settling).
+  Settling bench, extracted core, tt: error_slow 0.223 mV; ff_hot 0.436 mV (trapezoidal rule,
+  reltol 1e-4).
