@@ -30,85 +30,46 @@ mode set at its pin. It runs from 3.3 V (3.0 to 3.6 V) with 1.8 V logic, at -20 
  signal = out_s - out_r (reset level, pedestal, CS offset and follower offset cancel)
 ```
 
-Files: cells/ (one block a file; core.sp is the four-pixel slice to be drawn, column.sp the top),
-benches/ (ngspice decks, lib/ for the sensor, bias DAC and digital drive, post/ for the
-measurements), rtl/ and tb/ (sequencer and its tests), scripts/ (gm/ID tables, the sequencer's
-recorded edges for the decks), signoff/ (configuration, locked limits, open items), tests/,
-doc/ (datasheet, design review table, failure notes).
+Files: cells/ (one block a file; core.sp is the drawn four-pixel slice, periphery.sp the twelve
+other pixels, the output followers, the level shifters and the rstb driver, column.sp the top),
+layout/ (gdstk scripts that draw the core), benches/ (ngspice decks, lib/ for the sensor, bias DAC
+and digital drive, post/ for the measurements), rtl/ and tb/ (sequencer and its tests), scripts/
+(gm/ID tables, the sequencer's recorded edges for the decks, crossings, tables and plots),
+signoff/ (configurations, locked limits, open items), tests/, doc/ (datasheet, design review
+table, crossings, failure notes).
 
 ## Results
 
-Schematic figures (no layout is drawn yet), from the CI run of 2026-12-22 on a clean clone
-(`.ci/run`, which ends in `signoff run signoff/column.toml`: SIGNOFF OPEN), turned into this
-table from that run's spec/values.csv and table.md by scripts/results_table.py; at the locked
-corners tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C) and ff_hot (ff, 3.6 V, 60 C). Offset rows
-are the sigma of 30 fixed mismatch seeds. Noise is an estimate from .noise plus kT/C, not a
-periodic noise analysis. The rows after flow_hold_fast are the project's own (the design
-review's findings); "-" is a corner that a row does not name, or a part not built yet.
+RESULTS_INTRO
 
-| row | limit | tt | ss_cold | ff_hot | unit | status |
-|---|---|---|---|---|---|---|
-| function_fast_tt | at most 0 | 0 | - | - | reads | met on the schematic |
-| function_slow_tt | at most 0 | 0 | - | - | reads | met on the schematic |
-| function_fast | at most 0 | 0 | 0 | 0 | reads | met on the schematic |
-| function_slow | at most 0 | 0 | 0 | 0 | reads | met on the schematic |
-| cvf_fast | at least 20 | 38.48 | 35.8 | 41.02 | uV/e- | met on the schematic |
-| cvf_slow | at least 20 | 39.47 | 36.82 | 41.8 | uV/e- | met on the schematic |
-| inl_fast | at most 2 | 0.1247 | 0.4482 | 0.1122 | % FS | met on the schematic |
-| inl_slow | at most 2 | 0.1773 | 0.392 | 0.1457 | % FS | met on the schematic |
-| offset_fast | at most 0.8 | 0.5496 | 0.5123 | 0.5649 | mV | met on the schematic |
-| offset_slow | at most 0.8 | 0.6299 | 0.5413 | 0.5869 | mV | met on the schematic |
-| offset_fast_stretch | at most 0.5 | 0.5496 | 0.5123 | 0.5649 | mV | missed on the schematic (stretch) |
-| offset_slow_stretch | at most 0.5 | 0.6299 | 0.5413 | 0.5869 | mV | missed on the schematic (stretch) |
-| settle_fast | at most 0.5 | 0.07387 | 0.2652 | 0.328 | mV | met on the schematic |
-| settle_slow | at most 0.5 | 0.1354 | 0.08421 | 0.2516 | mV | met on the schematic |
-| noise_fast | at most 30 | 19.04 | 18.41 | 19.18 | e- rms | met on the schematic |
-| noise_slow | at most 30 | 18.41 | 17.91 | 18.44 | e- rms | met on the schematic |
-| noise_fast_stretch | at most 15 | 19.04 | 18.41 | 19.18 | e- rms | missed on the schematic (stretch) |
-| noise_slow_stretch | at most 15 | 18.41 | 17.91 | 18.44 | e- rms | missed on the schematic (stretch) |
-| power_fast | at most 1.2 | 1.163 | - | - | mW | met on the schematic |
-| power_slow | at most 0.55 | 0.5154 | - | - | mW | met on the schematic |
-| model_cvf | at most 5 | - | - | - | % | not measured |
-| sequencer_bench | at most 0 | - | - | - | failures | not measured |
-| sequencer_reset | at most 0 | - | - | - | outputs | not measured |
-| flow_routed | at most 0 | - | - | - | violations | not measured |
-| flow_setup_slow | at least 0 | - | - | - | ns | not measured |
-| flow_hold_slow | at least 0 | - | - | - | ns | not measured |
-| flow_setup_fast | at least 0 | - | - | - | ns | not measured |
-| flow_hold_fast | at least 0 | - | - | - | ns | not measured |
-| hold_alpha_fast | at most 0.67 | 0.5515 | 0.5236 | 0.5779 |  | met on the schematic |
-| hold_alpha_slow | at most 0.67 | 0.5355 | 0.5071 | 0.5628 |  | met on the schematic |
-| hold_pedestal_s_fast | at least -1, at most 1 | -0.047 | -0.035 | -0.067 | mV | met on the schematic |
-| hold_pedestal_r_fast | at least -1, at most 1 | -0.04 | -0.029 | -0.06 | mV | met on the schematic |
-| hold_pedestal_s_slow | at least -1, at most 1 | -0.041 | -0.032 | -0.058 | mV | met on the schematic |
-| hold_pedestal_r_slow | at least -1, at most 1 | -0.041 | -0.032 | -0.057 | mV | met on the schematic |
-| hold_tau_fast | at most 3.33 | 2.597 | 2.201 | 2.924 | ns | met on the schematic |
-| hold_tau_slow | at most 8.33 | 5.903 | 4.933 | 6.701 | ns | met on the schematic |
-| track_lag_fast | at least -0.05, at most 0.05 | -0.469 | -0.078 | -0.816 | mV | missed on the schematic |
-| headroom_h6 | at least 0 | 412.1 | 118.5 | 703.1 | mV | met on the schematic |
-| shifter_skew | at most 1.5 | 0.4936 | 0.5528 | 0.4476 | ns | met on the schematic |
-| shifter_skew_f9 | at most 1.5 | - | 0.4704 | - | ns | met on the schematic |
-| noise_pin_fast | at most 5 | 0.8841 | 0.8603 | 0.6683 | mV | met on the schematic |
-| noise_pin_slow | at most 5 | 0.1566 | 0.08957 | 0.2544 | mV | met on the schematic |
-| headroom_h1 | at least 0 | 428 | 277.4 | 571.1 | mV | met on the schematic |
-| headroom_h2 | at least 0 | 1262 | 1183 | 1294 | mV | met on the schematic |
-| headroom_h3 | at least 0 | 256.5 | 119.7 | 432.5 | mV | met on the schematic |
-| headroom_h4 | at least 0 | 906.6 | 378.7 | 1413 | mV | met on the schematic |
-| headroom_h5 | at least 0 | 583.1 | 376.9 | 806.2 | mV | met on the schematic |
-| reset_tau_cs | at most 0.5 | 1.026 | 1.02 | 0.9538 | ns | missed on the schematic |
-| bias_vbp | at most 0.1 | 0.0141 | 0.01794 | 0.01262 | % | met on the schematic |
-| bias_sink | at most 0.1 | 0.05208 | 0.05498 | 0.02383 | % | met on the schematic |
+RESULTS_TABLE
 
-Rows not met, and parts not built yet, stand in signoff/pending with their reasons; CI prints
-that list. The column bench's reads at tt (same run, schematic; made by scripts/plot_column.py):
+Rows not met, and parts not built yet (the real-number model, the sequencer's self-checking bench
+and reset test, the flow, and their faults), stand in signoff/pending with their reasons; CI
+prints that list. The column bench's reads at tt (RESULTS_PLOTRUN; made by scripts/plot_column.py):
 
 ![reads against charge](doc/column_reads.png)
 ![outputs over four reads](doc/column_outputs.png)
 
+## The drawn core
+
+layout/core.py draws the core with gdstk at build time (build/gds/core.gds; no GDS is committed):
+pixel 0 once and placed four times at a 20 x 10.5 um pitch, the sampling stage (Cs and Cr as
+common-centroid MIM pairs) and the column bias below, every port of `core` labelled on metal.
+`signoff run signoff/core.toml` judges it alone: Magic and KLayout DRC, netgen LVS, C-only
+extraction, and the row cvf_core on the extracted netlist at every corner.
+
+| figure | value | run |
+|---|---|---|
+CORE_TABLE
+
+![the drawn core](doc/core_layout.png)
+
 ## On a fresh machine
 
-The EDA tools (ngspice 45 with its Icarus bridge, Icarus Verilog, Yosys, the SKY130 kit under
-$PDK_ROOT) come with the machine; `.ci/run` installs the Python packages.
+The EDA tools (ngspice 45 with its Icarus bridge, Icarus Verilog, Yosys, Magic, netgen, KLayout,
+the SKY130 kit under $PDK_ROOT) and `signoff` come with the machine; `.ci/run` installs the Python
+packages (pytest, gdstk, matplotlib).
 
     make column     # the main job: the whole column at typical, both modes, prints every read
     make check      # the tests: build, unit and sequencer tests, then signoff run (what CI runs)
@@ -116,15 +77,20 @@ $PDK_ROOT) come with the machine; `.ci/run` installs the Python packages.
 `make column` builds the gm/ID tables and the sequencer, runs the column bench at tt (the
 sequencer in ngspice through d_cosim, a charge pattern in both modes, mode changes mid-frame) and
 prints each read: its time, mode, valid flag, injected charge and signal, then the misread counts.
-`make sim BENCH=linearity CORNER=ss_cold` runs one bench at one corner.
+`make sim BENCH=linearity CORNER=ss_cold` runs one bench at one corner (add
+`AT="temp=60 vdd=3.0"` for a crossing), `make layout` draws the core, and `make crossings` runs
+each block's shortest bench at each crossing of the specification's ranges into doc/crossings.rst.
 
 ## Sign-off
 
 The project needs `signoff` (installed on the machine, with its help: `signoff help`). It judges
 every row of the specification on ngspice runs of the project's benches at each corner and over
-30 fixed mismatch seeds where matching matters. Its last line is the verdict, and only
-`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed stands in signoff/pending.
-The project writes no runner, parser or judge of its own for what signoff checks.
+30 fixed mismatch seeds where matching matters, and the drawn core's DRC, LVS and extraction. Its
+last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that
+failed stands in signoff/pending. The project writes no runner, parser or judge of its own for
+what signoff checks. Two configurations: signoff/core.toml (the drawn core alone; it ends SIGNOFF
+PASS) and signoff/column.toml (the whole column, with the core extracted; it ends SIGNOFF OPEN
+until the model, the sequencer's bench and reset test and the flow are built).
 
 signoff's kind "models" does not check that the corners are there, that the blocks are
 transistors, or that a script's figure comes from a simulation. The project makes each true and
@@ -135,15 +101,15 @@ own; each figure is printed by ngspice or computed by benches/post/figures.py fr
 that the same run wrote in its run folder, and that script fails, with no figure, on a missing or
 garbled file.
 
-CI (`.ci/run`) runs `make check` on a clean clone with an empty HOME. A whole run took 890 s
-(about 15 minutes) on this machine's 8 cores, against the 30 minutes it aims at.
+CI (`.ci/run`) runs `make check` on a clean clone with an empty HOME. CI_TIME
 
 ## Design notes
 
 - The technique that sets the IP apart, the all-NMOS pixel with in-pixel amplification and the
   clamped reset, is in cells/pixel.sp; each size carries its reason beside it.
-- doc/design-review.md names, for each finding of the design review and each case of the second
-  review, the test or run that answers it. doc/failures.md keeps each design failure met on the
+- doc/design_review.rst names, for each finding of the design reviews (F1..F10, the second
+  review's cases, C1..C9, D1..D5), the failing case, its severity, the fix, the test or run that
+  covers it and its result. doc/failures.md keeps each design failure met on the
   way: what failed, its cause, its fix, the run that showed it.
 - The sequencer's edges reach the plain decks through a recorded Icarus run of the RTL
   (scripts/timing.py, scripts/benchtiming.py), so the decks' timing is the RTL's own; the column

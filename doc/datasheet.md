@@ -1,10 +1,11 @@
-# latent-column datasheet (first cut, schematic)
+# latent-column datasheet
 
 A 16-pixel readout column for a monolithic charged-particle tracking sensor in SKY130: all-NMOS
 pixels with in-pixel amplification and a clamped reset, a two-setting column bias, double
 sampling on MIM capacitor pairs, two matched PMOS output followers, eight level shifters and a
-SystemVerilog sequencer. Every figure here is from a schematic simulation (no layout is drawn
-yet) and names its run.
+SystemVerilog sequencer. Every figure here names its run and its netlist: "extracted" is the drawn
+core (four pixels, column bias, sampling stage; C-only extraction) with the rest of the column
+schematic, "schematic" is the hand-written netlist alone.
 
 ## Pins (cells/column.sp, `column`)
 
@@ -28,63 +29,57 @@ stops at the end of the frame with every line low.
 
 ## Read timing (ns from a read's start; fast / slow)
 
+The sequencer's own edges (rtl/sequencer.sv at 200 MHz, as scripts/timing.py records and checks
+them):
+
 | line | rise | fall |
 |---|---|---|
-| rsel, csen, bias_en | 0 / 0 | 42.5 / 102.5 |
-| shs | 0 / 0 | 20 / 50 |
-| rst | 22.5 / 52.5 | 25 / 60 |
-| clamp | 22.5 / 52.5 | 30 / 70 |
-| shr | 30 / 75 | 40 / 100 |
-| sample_s (end of out_s read phase) | 30 / 75 | one clock |
-| sample_r (end of out_r read phase) | 50 / 125 | one clock |
+| rsel, csen, bias_en | 0 / 0 | 62.5 / 102.5 |
+| shs | 0 / 0 | 40 / 50 |
+| rst | 42.5 / 52.5 | 45 / 60 |
+| clamp | 42.5 / 52.5 | 50 / 70 |
+| shr | 50 / 75 | 60 / 100 |
+| sample_s (end of out_s read phase) | 50 / 75 | one clock |
+| sample_r (end of out_r read phase) | 70 / 125 (the next read's start) | one clock |
 
-A read lasts 50 ns (fast) or 125 ns (slow). Charge collected between a read's R sample and the
-next read's S sample is read by the next read.
+A read lasts 70 ns (fast) or 125 ns (slow); a frame is 16 reads. Charge collected between a
+read's R sample and the next read's S sample is read by the next read. Cs tracks col for the
+40 ns of P0 + P1 in fast mode; rst falls 5 ns before the clamp opens in fast mode, 10 ns in slow.
 
 ## Blocks
 
 | cell | devices | job |
 |---|---|---|
-| pixel | 7 nfet_g5v0d10v5, 2 nfet_05v0_nvt | reset with half-size dummy, CS stage (Mcs 2/0.5 over a 0.42/3 diode load, 20 uA), native Mcap 5/1 and Mclamp, follower 6/0.5 with select |
-| colbias | mirrors, steered sink (60 uA fast, 15 uA slow), vbp branch (10 / 3.9 uA into a W/L 8/4 PMOS unit), vrst replica of Mcs + Men, MOS and MIM decoupling | bias for the bus, the followers and the reset level |
-| dsstage | 2 switches W/L 4/0.5, 4 half-size dummies, Cs = Cr = 2 x 0.496 pF cap_mim_m3_1 | double sampling |
-| outbuf | 2 PMOS followers W/L 1000/1 (20 fingers, body at source), 9 + 9 source units W/L 8/4 | output drive into 1 pF; 90 uA (fast) / 35 uA (slow) each |
+| pixel | 6 nfet_g5v0d10v5, 3 nfet_05v0_nvt | reset Mrst 0.42/1.5 with a dummy 0.42/0.5 on rstb, CS stage (Mcs 2/0.5, native load 0.42/3 with its gate on csen, enable 6/0.5, 20 uA), native Mcap 8/1 and Mclamp 1.5/0.9, follower and select 6/0.5 |
+| colbias | mirrors, steered sink (60 uA fast, 15 uA slow), vbp branch into W/L 8/4 PMOS units with four MIM units of decoupling, vrst replica of Mcs + Men with its pedestal offset and decoupling | bias for the bus, the followers and the reset level |
+| dsstage | 2 switches W/L 4/0.5, 4 half-size dummies, Cs = Cr = 2 x 8.5 x 28.5 um cap_mim_m3_1 (common centroid) | double sampling |
+| outbuf | 2 PMOS followers W/L 1000/1 (body at source, n-well junction as pd2nw), 9 + 9 source units W/L 8/4 | output drive into 1 pF |
 | lvlshift | 1.8 V inverter, thick-oxide cross-coupled pair, output inverters | 1.8 V to 3.3 V, out and outb |
+| rstbdrv | thick-oxide inverter on rst | rstb rises only after rst has turned Mrst off |
 
 ## Results
 
-The table of the README (same run) holds every row of the specification with its figure at each
-corner. Block figures at typical (schematic):
+The README's table (the release run) holds every row of the specification with its typical and
+worst figure. Block figures at typical:
 
-| figure | value | run |
-|---|---|---|
-| pd capacitance (with Miller) | 11.8 fF | pixel bench, tt |
-| CS gain / Mcap coupling / follower gain | 3.8 / 0.81 / 0.83 | pixel bench, tt |
-| reset pedestal at pd | -35 mV (pd above vrst) | pixel bench, tt |
-| hold alpha / hold tau fast / hold tau slow | 0.55 / 2.6 ns / 6.0 ns | dsstage bench, tt |
-| hold pedestals | under 0.05 mV | dsstage bench, tt |
-| input noise (estimate): chain / clamp kT/C / hold kT/C / Men | 12.7 / 14.1 / 1.7 / 1.5 e- rms, 19.0 total (fast) | noise bench, tt |
-| shifter delay rise / fall, skew | 0.42 / 0.71 ns, 0.49 ns | lvlshift bench, tt |
-| sink current fast / slow | 59.8 / 15.0 uA | colbias bench, tt |
+DATASHEET_TABLE
 
 Noise is an estimate: ngspice has no periodic noise analysis. The noise bench pins pd and the
-follower gate at their transient levels through 1 GOhm paths that make no noise, runs .noise at
-out_s from a current into pd, weights the output spectrum by the double sampling's transfer
-4 sin^2(pi f dt), adds the clamp's kT/C twice and the kT/C of Cs and Cr, and refers the sum to
-the input by the bench's own conversion factor. The kit's fully-on nfet_g5v0d10v5 gives negative
-thermal noise in .noise: for the pixel's enable Men (fully on, in series with Mcs's source)
-ngspice gives nan and leaves it out of the total, so the bench adds Men's share as 4kT/Ron
-through the transfer from a current at its drain to out_s (1.5 e- rms of 19.0 at tt). Msel, the
-sink's steering switch and the S switch read positive values and stay as ngspice gives them.
+follower gate at their transient levels through 1 GOhm paths that make no noise and runs .noise
+at out_s from a current into pd. It splits the output noise at cs: the devices ahead of the clamp
+are held on Mcap when each clamp opens, so their noise is weighted at four instants (both clamp
+openings, a frame of 16 reads apart, and the S and R samples); the rest is weighted by the double
+sampling's transfer between S and R. It adds the clamp's kT/C twice and the kT/C of Cs and Cr,
+adds the enable Men's thermal noise as 4kT/Ron (the kit's fully-on nfet_g5v0d10v5 gives nan in
+.noise), and refers the sum to the input by the bench's own conversion factor. The frame time is
+a parameter of the post (`--frame-reads 16`); the figure holds for that frame.
 
 ## Open points
 
-- After power-up (from the DC point), the outputs at ss_cold still drift by about 0.13 mV a read
-  after the one frame that the sequencer marks invalid, and settle within about three frames
-  (settling bench records, schematic); the benches that judge steady figures warm up for one
-  frame (three for settling). A longer invalid period after reset is a sequencer option not yet
-  built.
+- reset_tau_cs: the cs tail before the clamp opens is over the 0.5 ns that F3 budgets (pixel
+  bench, extracted core); the over-range and settling rows, which see what it leaves, are met.
+  Three attempts are in the failure notes.
+- The stretch rows (offset 0.5 mV, noise 15 e- rms) are missed; they are goals beyond the limits.
 
 signoff/pending lists every row not met and every part not built (the real-number model, the
-sequencer's self-checking bench and reset test, the flow, the drawn core and its faults), each
-with its reason.
+sequencer's self-checking bench and reset test, the flow, and their faults), each with its reason.
