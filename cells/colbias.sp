@@ -79,9 +79,16 @@ XMpr1  rg    pr    vdd   vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.1
 * extracted core), so vrst is taken 10 uA x Rped below the replica's gate. Rped l=2.2 is trimmed at
 * tt against that pedestal, less the replica's Vds difference: CS current 20.2 uA at tt, 18.5..22.9 uA
 * over the corners and crossings (pixel bench, extracted core).
-XRped  rg    vrst  vss   sky130_fd_pr__res_high_po w=0.35 l=2.2
+XRped  rg    vrst  vss   sky130_fd_pr__res_high_po w=0.35 l=1.1
 XMcsr  vrst  rg    rs    vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 XMenr  rs    vdd   vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967
-* vrst decoupling, about 0.25 pF NMOS gate capacitor: the reset of one pd (about 10 fF) moves it < 2 mV
+* vrst decoupling, about 2.9 pF to vss. Each reset kicks vrst up as pd's charge dumps into it; with
+* the gate alone (about 0.25 pF) the kick was about 20 mV and took about 8 ns to recover, against a
+* 2.5 ns fast reset, so pd reset to a higher vrst at the real rate than 10x stretched: settle_fast
+* 0.68 mV (settling bench, tt, extracted core). Gate capacitor, W/L 10/10:
 XCvr   vss   vrst  vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
+* two cap_mim_m3_1 units of 25.2 x 26 um (about 1.33 pF each), over the vbp gate and the PMOS rows
+* on a vss bottom plate joined to the vss rail, vrst on the top plate
+XCvrm1 vrst  vss   sky130_fd_pr__cap_mim_m3_1 w=25.2 l=26
+XCvrm2 vrst  vss   sky130_fd_pr__cap_mim_m3_1 w=25.2 l=26
 .ends colbias

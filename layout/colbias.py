@@ -17,6 +17,8 @@ ROW_FINGERS = 6   # fingers of one long-channel row
 TRACK_X0, TRACK_PITCH = 28.6, 0.7
 TRACKS = ["sdb", "v2", "ibias", "pr", "vbp", "rg", "vrst"]     # met3, left to right
 MIM_UNITS = 4     # the vbp capacitor, split into equal units (2 x 2)
+VRST_UNITS = 2    # the vrst capacitor, equal units stacked up the column over the vbp gate
+VRST_CLEAR = 1.34 # capm to met3 of another net (its plate's 0.14 and the plates' 1.2 apart)
 MIM_X = (2.5, 1.5)    # capm from the left edge and to the right edge: 1.34 um clear of the vss
                       # rail and of the next column's
 LINE = 0.6        # pitch of horizontal met1 lines and met2 bands
@@ -328,6 +330,34 @@ def build(lib, schematic=SCHEMATIC, width=WIDTH):
 
     # ---- col: up the left side, over to the centre of the top edge
     height = ty + 0.41 + 1.4
+
+    # ---- vrst capacitor over the vbp gate and the PMOS rows, above the vbp capacitor: its vss
+    # bottom plate joins the vss rail on the left; the tracks on the right keep their clearance
+    units = sorted(v for k, v in s.items() if k.startswith("XCvrm"))
+    if len(units) != VRST_UNITS or len(set(units)) != 1:
+        raise ValueError(f"colbias: the vrst capacitor needs {VRST_UNITS} equal units, has {units}")
+    vw, vl = units[0]
+    vx1 = TRACK_X0 - 0.2 - VRST_CLEAR - 0.05
+    vx0 = snap(vx1 - vw)
+    vy0 = snap(mtop + 0.2 + VRST_CLEAR + 0.05)
+    if vx0 < RAIL + 0.5:
+        raise ValueError(f"colbias: vrst units {vw} um wide do not fit left of the tracks")
+    for j in range(VRST_UNITS):
+        mim(c, vx0, vy0 + j * (vl + 1.5), vw, vl, plate=False)
+    vtop = vy0 + VRST_UNITS * vl + (VRST_UNITS - 1) * 1.5
+    if vtop + VRST_CLEAR > height - 1.0:
+        raise ValueError(f"colbias: vrst capacitor ends at {vtop:.2f} um, the block at {height:.2f}")
+    # the plate reaches past the next vss stack on the rail above (Magic checks capm.11 by edges)
+    box(c, "met3", 0.5, vy0 - 0.2, vx0 + vw + 0.2, vtop + 0.2 + VRST_CLEAR)
+    vxr = track("vrst")
+    for j in range(VRST_UNITS - 1):
+        gap = vy0 + (j + 1) * vl + j * 1.5
+        box(c, "met4", vx0 + 0.5, gap - 0.5, vx0 + vw - 0.5, gap + 2.0)
+    # top plate over the tracks to the vrst track (met4), via3 down to it
+    sy = vy0 + vl + 0.75 if VRST_UNITS > 1 else vy0 + vl / 2
+    box(c, "met4", vx0 + vw - 1.0, sy - 0.5, vxr + 0.2, sy + 0.5)
+    via(c, vxr - 0.2, sy - 0.2, vxr + 0.2, sy + 0.2, "met3", "met4")
+    tr.ys["vrst"].append(sy)
     box(c, "met2", COL_X - 0.15, 0.3, COL_X + 0.15, height - 0.6)
     box(c, "met2", COL_X - 0.15, height - 0.9, xc + 0.15, height - 0.6)
     pin(c, "met2", "col", (xc - 0.15, height - 0.9, xc + 0.15, height))
@@ -340,7 +370,7 @@ def build(lib, schematic=SCHEMATIC, width=WIDTH):
     label(c, "met3", "vdd", width - RAIL / 2, height - 0.5)
     box(c, "hvi", 1.2, 0.8, width - 1.2, height - 0.8)
     box(c, "boundary", 0, 0, width, height)
-    return c, {"mim_unit": (uw, ul)}
+    return c, {"mim_unit": (uw, ul), "vrst_unit": (vw, vl)}
 
 
 if __name__ == "__main__":

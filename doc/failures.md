@@ -675,3 +675,25 @@ edited where said, or `signoff extract` of the pixel alone.
   sample markers (two for the stretched record, whose reads each outlast the bias's settling).
   Settling bench, extracted core, tt: error_slow 0.223 mV; ff_hot 0.436 mV (trapezoidal rule,
   reltol 1e-4).
+
+## vrst decoupling against the reset's kick
+
+### settle_fast 0.68 mV at tt on the extracted core
+- What failed: error_fast 0.68 mV at tt (settling bench with gear at reltol 1e-4, scratch copy of
+  the extracted deck), against 0.5 mV; the 2000 e- reads came out 1.4 mV (2%) smaller at the real
+  read rate than stretched.
+- Cause: at each reset the channel charge of Mrst (W/L 0.42/1.5) kicks vrst up by about 20 mV
+  (rst rising: pd jumps about 100 mV and dumps into vrst); vrst, the replica node with its 0.25 pF
+  gate, recovers with about 8 ns, and the fast reset lasts 2.5 ns. At the real rate pd reset to a
+  vrst still about 15 mV high: pd sat 15 mV higher and cs 70 mV lower than in the stretched run,
+  where vrst recovers within the 25 ns reset, and the CS gain was about 1% lower (scratch copies
+  of the extracted deck with pd, cs, g_sf, vrst and col saved, both records, tt).
+- Tried: 2 pF of thin-oxide gate capacitance added on vrst in the extracted netlist: 0.32 mV fast,
+  0.30 mV slow (scratch copy, tt).
+- Fix: two cap_mim_m3_1 units of 25.2 x 26 um (about 2.7 pF) on vrst, drawn over the vbp gate and
+  the PMOS rows of the column bias, so the core keeps its size; with the smaller kick pd ends
+  about 11 mV above vrst instead of 27, and Rped is retrimmed for the CS current. Settling bench,
+  tt, extracted core (Rped l=0.7): error_fast 0.295 mV, error_slow 0.220 mV; pixel bench, tt,
+  extracted core: CS current 20.6 uA, every row but reset_tau_cs met at tt and its four crossings.
+  With Rped l=0.7 the pixel bench read over_range_x -42.7 e- at ss, 60 C, 3.0 V (extracted core);
+  Rped l=1.1 is the trim that the release run judges.
