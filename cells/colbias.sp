@@ -17,7 +17,7 @@
 * 15.0 uA slow;
 * worst sink current error at a sampling or read instant under 0.1% (figures in the bench's log);
 * supply current 35.8 uA fast, 26.5 uA slow (tt).
-* vrst 1.015 / 1.108 / 0.929 V at tt / ss_cold / ff_hot (Rped l=2.2, pixel bench, extracted core).
+* vrst 1.029 / 1.122 / 0.943 V at tt / ss_cold / ff_hot (Rped l=1.1, pixel bench, extracted core).
 .subckt colbias col ibias bias_en bias_enb mode modeb vbp vrst vdd vss
 
 * ---- reference: unit is nfet W/L 2/4 at 2.5 uA (gm/ID 6.0, gm/gds 430, tt table, L=4); the long
@@ -75,20 +75,21 @@ XMpr0  pr    pr    vdd   vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.1
 XMpr1  rg    pr    vdd   vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 * replica of Mcs (W/L 1/0.5 = half of 2/0.5) and of Men (W/L 3/0.5 = half of 6/0.5, gate at vdd as csen):
 * at 10 uA its gate rg sits where the pixel's Mcs carries 20 uA.
-* Reset pedestal: the dummy turns on after Mrst is off and pd ends 25..30 mV ABOVE vrst (pixel bench,
-* extracted core), so vrst is taken 10 uA x Rped below the replica's gate. Rped l=2.2 is trimmed at
-* tt against that pedestal, less the replica's Vds difference: CS current 20.2 uA at tt, 18.5..22.9 uA
-* over the corners and crossings (pixel bench, extracted core).
+* Reset pedestal: the dummy turns on after Mrst is off and pd ends 7.7..15.9 mV ABOVE vrst (pixel
+* bench, extracted core), so vrst is taken 10 uA x Rped (about 2.0 kOhm at tt) below the replica's
+* gate. Rped l=1.1 is trimmed at ss, 60 C, 3.0 V, where cvf_col_x falls and over_range_x rises with
+* the CS current: 18.5 uA there (32.35 uV/e-, -37.5 e-), 20.1 uA at tt, 18.5..22.6 uA over the
+* corners and crossings (pixel bench, extracted core).
 XRped  rg    vrst  vss   sky130_fd_pr__res_high_po w=0.35 l=1.1
 XMcsr  vrst  rg    rs    vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 XMenr  rs    vdd   vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967
-* vrst decoupling, about 2.9 pF to vss. Each reset kicks vrst up as pd's charge dumps into it; with
-* the gate alone (about 0.25 pF) the kick was about 20 mV and took about 8 ns to recover, against a
-* 2.5 ns fast reset, so pd reset to a higher vrst at the real rate than 10x stretched: settle_fast
-* 0.68 mV (settling bench, tt, extracted core). Gate capacitor, W/L 10/10:
+* vrst decoupling, about 2.9 pF to vss: each rising rst dumps pd's charge into vrst, which must hold
+* through the 2.5 ns fast reset. With the gate alone (0.25 pF) the kick was about 20 mV and took
+* about 8 ns to recover (scratch copy of the settling deck, tt, extracted core): settle_fast 0.68 mV;
+* with the MIM units 0.27 mV (settling bench, tt, extracted core). Gate capacitor, W/L 10/10:
 XCvr   vss   vrst  vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
-* two cap_mim_m3_1 units of 25.2 x 26 um (about 1.33 pF each), over the vbp gate and the PMOS rows
-* on a vss bottom plate joined to the vss rail, vrst on the top plate
+* two cap_mim_m3_1 units of 25.2 x 26 um (about 1.33 pF each), as wide as the column leaves left of
+* its met3 tracks: over the vbp gate and the PMOS rows, vss bottom plate on the vss rail
 XCvrm1 vrst  vss   sky130_fd_pr__cap_mim_m3_1 w=25.2 l=26
 XCvrm2 vrst  vss   sky130_fd_pr__cap_mim_m3_1 w=25.2 l=26
 .ends colbias

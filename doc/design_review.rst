@@ -132,12 +132,13 @@ Second review of the plan (cases 1 to 3)
    * - 2
      - settling and offset proved with deck timing that nothing ties to the sequencer
      - high
-     - every plain deck takes its edges from a recorded Icarus run of rtl/sequencer.sv
+     - the column's plain decks take their edges from a recorded Icarus run of rtl/sequencer.sv
        (scripts/timing.py, scripts/benchtiming.py); the settling reference is the same RTL with
        its clock stretched 10x; between the modes the record plays the invalid frame that the
        sequencer reads after a mode change
      - scripts/timing.py fails on any recorded read that differs from the timing table; the
-       linearity, offset, settling, noise, power, pixel and core decks read those records
+       linearity, offset, settling, noise, power, pixel and core decks read those records; the
+       colbias, dsstage and lvlshift block benches still run their own edges
    * - 3
      - after a pause on run, the first frame was marked valid
      - medium
@@ -229,7 +230,8 @@ Review of the first column (C1 to C9)
        gdstk and matplotlib
      - `make crossings` (section "Crossings"); tests/test_crossings.py; `.ci/run` on a clean clone
        with an empty HOME
-     - XXCROSS
+     - the plots and tests run on a clean clone; `make crossings` is built but not yet run on the
+       released design: **pending**
 
 Review of the plan for the drawn core (D1 to D5)
 ------------------------------------------------
@@ -284,6 +286,14 @@ Crossings
 
 `make crossings` runs each block's shortest bench once at each crossing of the architecture
 plan's section 5 and writes doc/crossings.rst (generated; its rows are signoff's own tables, missed
-rows included). XXCROSSDETAIL
+rows included). It has not been run on the released design: doc/crossings.rst is not written yet,
+and the item stands in signoff/pending. A first run, stopped after its first two crossings and
+made on the design before the vrst decoupling, read:
 
-.. include:: crossings.rst
+- ss, 60 C, 3.0 V: pixel rows met but reset_tau_cs (1.54 ns); bias_sink **missed**, 0.424 %
+  against 0.1 % (colbias bench, schematic); dsstage and lvlshift rows met.
+- ff, 60 C, 3.0 V: pixel rows met but reset_tau_cs (1.23 ns); bias_sink **missed**, 0.167 %
+  (colbias bench, schematic); dsstage and lvlshift rows met.
+
+The colbias bench still runs its own 10 ns / 25 ns reads, faster than the sequencer's; moving it
+onto the recorded edges, and the sink's margin at the low supply, are open.

@@ -330,6 +330,9 @@ def build(lib, schematic=SCHEMATIC, width=WIDTH):
 
     # ---- col: up the left side, over to the centre of the top edge
     height = ty + 0.41 + 1.4
+    box(c, "met2", COL_X - 0.15, 0.3, COL_X + 0.15, height - 0.6)
+    box(c, "met2", COL_X - 0.15, height - 0.9, xc + 0.15, height - 0.6)
+    pin(c, "met2", "col", (xc - 0.15, height - 0.9, xc + 0.15, height))
 
     # ---- vrst capacitor over the vbp gate and the PMOS rows, above the vbp capacitor: its vss
     # bottom plate joins the vss rail on the left; the tracks on the right keep their clearance
@@ -346,7 +349,7 @@ def build(lib, schematic=SCHEMATIC, width=WIDTH):
         mim(c, vx0, vy0 + j * (vl + 1.5), vw, vl, plate=False)
     vtop = vy0 + VRST_UNITS * vl + (VRST_UNITS - 1) * 1.5
     if vtop + VRST_CLEAR > height - 1.0:
-        raise ValueError(f"colbias: vrst capacitor ends at {vtop:.2f} um, the block at {height:.2f}")
+        raise ValueError(f"colbias: vrst capacitor ends at {vtop:.2f} um, past {height - 2.34:.2f}")
     # the plate reaches past the next vss stack on the rail above (Magic checks capm.11 by edges)
     box(c, "met3", 0.5, vy0 - 0.2, vx0 + vw + 0.2, vtop + 0.2 + VRST_CLEAR)
     vxr = track("vrst")
@@ -358,9 +361,6 @@ def build(lib, schematic=SCHEMATIC, width=WIDTH):
     box(c, "met4", vx0 + vw - 1.0, sy - 0.5, vxr + 0.2, sy + 0.5)
     via(c, vxr - 0.2, sy - 0.2, vxr + 0.2, sy + 0.2, "met3", "met4")
     tr.ys["vrst"].append(sy)
-    box(c, "met2", COL_X - 0.15, 0.3, COL_X + 0.15, height - 0.6)
-    box(c, "met2", COL_X - 0.15, height - 0.9, xc + 0.15, height - 0.6)
-    pin(c, "met2", "col", (xc - 0.15, height - 0.9, xc + 0.15, height))
 
     # ---- tracks, rails, labels, thick-oxide marker
     tr.draw(top=height, ports=("vbp", "vrst", "ibias"))

@@ -678,22 +678,52 @@ edited where said, or `signoff extract` of the pixel alone.
 
 ## vrst decoupling against the reset's kick
 
-### settle_fast 0.68 mV at tt on the extracted core
-- What failed: error_fast 0.68 mV at tt (settling bench with gear at reltol 1e-4, scratch copy of
-  the extracted deck), against 0.5 mV; the 2000 e- reads came out 1.4 mV (2%) smaller at the real
-  read rate than stretched.
-- Cause: at each reset the channel charge of Mrst (W/L 0.42/1.5) kicks vrst up by about 20 mV
-  (rst rising: pd jumps about 100 mV and dumps into vrst); vrst, the replica node with its 0.25 pF
-  gate, recovers with about 8 ns, and the fast reset lasts 2.5 ns. At the real rate pd reset to a
-  vrst still about 15 mV high: pd sat 15 mV higher and cs 70 mV lower than in the stretched run,
-  where vrst recovers within the 25 ns reset, and the CS gain was about 1% lower (scratch copies
-  of the extracted deck with pd, cs, g_sf, vrst and col saved, both records, tt).
-- Tried: 2 pF of thin-oxide gate capacitance added on vrst in the extracted netlist: 0.32 mV fast,
-  0.30 mV slow (scratch copy, tt).
-- Fix: two cap_mim_m3_1 units of 25.2 x 26 um (about 2.7 pF) on vrst, drawn over the vbp gate and
-  the PMOS rows of the column bias, so the core keeps its size; with the smaller kick pd ends
-  about 11 mV above vrst instead of 27, and Rped is retrimmed for the CS current. Settling bench,
-  tt, extracted core (Rped l=0.7): error_fast 0.295 mV, error_slow 0.220 mV; pixel bench, tt,
-  extracted core: CS current 20.6 uA, every row but reset_tau_cs met at tt and its four crossings.
-  With Rped l=0.7 the pixel bench read over_range_x -42.7 e- at ss, 60 C, 3.0 V (extracted core);
-  Rped l=1.1 is the trim that the release run judges.
+Runs are the settling and pixel benches on the extracted core (`signoff sim signoff/column.toml
+settling|pixel`), `signoff run signoff/core.toml --only drc,lvs,pex`, or scratch copies of one pixel
+run's deck with the extracted netlist edited where said (ss, 60 C, 3.0 V).
+
+### settle_fast over 0.5 mV: vrst still high at the end of the fast reset
+- What failed: settle_fast 0.68 mV at tt (settling bench, extracted core, gear at reltol 1e-4).
+- Cause: each rising rst lifts pd by about 100 mV, and pd dumps that charge into vrst, which rose by
+  about 20 mV and recovered in about 8 ns (about 30 kOhm against XCvr's 0.25 pF); the fast reset
+  lasts 2.5 ns. So at the real rate pd reset to a vrst still about 15 mV high (cs 70 mV lower, CS
+  gain about 1% lower), while the 10x stretched run's 25 ns reset let vrst recover: the 2000 e-
+  reads came out about 0.65 mV small (scratch copies of the settling deck with inner nodes saved,
+  tt). A copy with 2 pF more on vrst (five nfet_01v8 gates, extracted netlist edited) read 0.32 /
+  0.30 mV fast / slow.
+- Fix: two cap_mim_m3_1 units of 25.2 x 26 um (about 2.7 pF) from vrst to vss, over the vbp gate and
+  the PMOS rows, on a vss bottom plate that joins the vss rail; the core keeps its height. A MIM
+  costs no area there, where the thick gate (2.5 fF/um2) would need about 1000 um2 more and the thin
+  one a gap in the thick-oxide marker. settle_fast 0.27 mV, settle_slow 0.22 mV at tt (settling
+  bench, extracted core, Rped l=1.1); 0.29 / 0.22 mV with Rped l=0.7.
+
+### Magic capm.11 at the vss stack above the vrst capacitor
+- What failed: 2 of 'MiM cap spacing to unrelated metal3 < 1.34um (capm.11)' at the capacitor's top
+  left corner (`signoff run signoff/core.toml --only drc`), with the bottom plate 0.2 um past capm.
+- Cause: the vss rail's met1 to met3 stack of the first NMOS row stood 0.7 um above capm and stuck
+  out of the rail; the plate and the rail are one net, but Magic checks the spacing by edges.
+- Fix: the bottom plate runs 1.34 um further up, over that stack. KLayout and Magic clean.
+
+### Reset pedestal halved: the CS current rose, over_range_x missed
+- What failed: with the decoupling, pd ends 7.7..15.9 mV above vrst against 25.6..29.6 before (the
+  rest of the old pedestal was the kick still on vrst when rst fell). Rped l=0.7, a first trim for
+  the smaller pedestal: CS current 20.6 uA at tt, but over_range_x -42.7 e- at ss, 60 C, 3.0 V
+  (18.9 uA, cvf_col_x 32.03 uV/e-; pixel bench, extracted core).
+- Cause, in two parts (scratch copies, ss, 60 C, 3.0 V):
+  - The reference 0 e- read's g_sf (S less R) steps from -0.48 to -0.23 mV between 18.60 and
+    18.87 uA (between 18.18 and 19.11 uA without the MIM units); at reltol 1e-4 it reads
+    -0.251 mV at 18.60 and 18.79 uA, so the step is the pixel bench's integration error at
+    ngspice's default reltol: about 5 e- of the over-range figure (-42.7 e- at 1e-3 and -36.9 e- at
+    1e-4, Rped l=0.7). The other scratch figures here are at the bench's own reltol.
+  - The decoupling itself costs about 1.5 e- at equal current: the recovery read's g_sf (S less R)
+    is -2.25 mV at 18.18 uA without the units and -2.30 mV at 18.14 uA with them. With the small
+    vrst, the reset after the 5000 e- read took less charge into vrst, so pd ended about 0.8 mV
+    lower (over_pd_short_mv 5.59 against 4.83), which made up for part of the cs tail after the
+    clamp.
+  - Below the step, over_range_x improves with the current and cvf_col_x falls: -46.6, -42.5,
+    -40.0, -38.4, -37.4, -36.8 e- and 33.41, 33.11, 32.80, 32.56, 32.40, 32.30 uV/e- at 16.3, 17.0,
+    17.7, 18.1, 18.4, 18.6 uA (Rped l=3.4, 2.6, 1.9, 1.4, 1.1, 0.9).
+- Fix: Rped l=1.1, below the step: at ss, 60 C, 3.0 V 18.50 uA, -37.5 e-, 32.35 uV/e-; CS current
+  20.1 uA at tt and 18.5..22.6 uA over the corners and crossings; every pixel row holds at tt,
+  ss_cold and ff_hot but reset_tau_cs (pixel bench, extracted core). The margin on over_range_x,
+  2.5 e-, is half the step: the figure needs the pixel bench at reltol 1e-4 to be trusted closer.
