@@ -40,13 +40,83 @@ table, crossings, failure notes).
 
 ## Results
 
-RESULTS_INTRO
+Figures from the CI run of 2026-12-23 on a clean clone (`.ci/run`, which ends in `signoff run` on signoff/column.toml: SIGNOFF OPEN, and on signoff/core.toml: SIGNOFF PASS), turned into this table from that run's spec/values.csv and table.md by scripts/results_table.py. "typical" is tt (3.3 V, 27 C); "worst" is signoff's worst over the locked corners tt, ss_cold (ss, 3.0 V, -20 C) and ff_hot (ff, 3.6 V, 60 C), and, for rows named _x, over -20 / 60 C with 3.0 / 3.6 V at each corner. Offset rows are the sigma of 30 fixed mismatch seeds. Noise is an estimate from .noise with a 16-read frame plus kT/C, not a periodic noise analysis. "netlist" says where the figure comes from: "extracted core" is the drawn core (four pixels, column bias, sampling stage; C-only extraction) with the rest of the column schematic; "schematic" is a block bench on the hand-written netlist. The rows after flow_hold_fast are the project's own (the design reviews' findings). The status is signoff's own wording, which says "on the schematic" for every row of
+this configuration; the netlist column says what was simulated.
 
-RESULTS_TABLE
+| row | limit | typical | worst | where | unit | netlist | status |
+|---|---|---|---|---|---|---|---|
+| function_fast_tt | at most 0 | 0 | 0 | tt | reads | extracted core | met on the schematic |
+| function_slow_tt | at most 0 | 0 | 0 | tt | reads | extracted core | met on the schematic |
+| function_fast | at most 0 | 0 | 0 | tt | reads | extracted core | met on the schematic |
+| function_slow | at most 0 | 0 | 0 | tt | reads | extracted core | met on the schematic |
+| cvf_fast | at least 20 | 36.9 | 35.815 | ss_cold | uV/e- | extracted core | met on the schematic |
+| cvf_slow | at least 20 | 37.83 | 36.616 | ss_cold | uV/e- | extracted core | met on the schematic |
+| inl_fast | at most 2 | 0.1773 | 0.2696 | ss_cold | % FS | extracted core | met on the schematic |
+| inl_slow | at most 2 | 0.2247 | 0.26403 | ss_cold | % FS | extracted core | met on the schematic |
+| offset_fast | at most 0.8 | 0.6605 | 0.67675 | ss_cold, sigma of 30 samples | mV | extracted core | met on the schematic |
+| offset_slow | at most 0.8 | 0.7264 | 0.78612 | ss_cold, sigma of 30 samples | mV | extracted core | met on the schematic |
+| offset_fast_stretch | at most 0.5 | 0.6605 | 0.67675 | ss_cold, sigma of 30 samples | mV | extracted core | missed on the schematic (stretch) |
+| offset_slow_stretch | at most 0.5 | 0.7264 | 0.78612 | ss_cold, sigma of 30 samples | mV | extracted core | missed on the schematic (stretch) |
+| settle_fast | at most 0.5 | 0.2741 | 0.3246 | ss_cold | mV | extracted core | met on the schematic |
+| settle_slow | at most 0.5 | 0.2211 | 0.35069 | ff_hot | mV | extracted core | met on the schematic |
+| noise_fast | at most 30 | 26.34 | 26.603 | ff_hot | e- rms | extracted core | met on the schematic |
+| noise_slow | at most 30 | 25.76 | 25.962 | ff_hot | e- rms | extracted core | met on the schematic |
+| noise_fast_stretch | at most 15 | 26.34 | 26.603 | ff_hot | e- rms | extracted core | missed on the schematic (stretch) |
+| noise_slow_stretch | at most 15 | 25.76 | 25.962 | ff_hot | e- rms | extracted core | missed on the schematic (stretch) |
+| power_fast | at most 1.2 | 1.159 | 1.1585 | tt | mW | extracted core | met on the schematic |
+| power_slow | at most 0.55 | 0.5293 | 0.52927 | tt | mW | extracted core | met on the schematic |
+| model_cvf | at most 5 | - |  |  | % | - | not measured |
+| sequencer_bench | at most 0 | - |  |  | failures | - | not measured |
+| sequencer_reset | at most 0 | - |  |  | outputs | - | not measured |
+| flow_routed | at most 0 | - |  |  | violations | - | not measured |
+| flow_setup_slow | at least 0 | - |  |  | ns | - | not measured |
+| flow_hold_slow | at least 0 | - |  |  | ns | - | not measured |
+| flow_setup_fast | at least 0 | - |  |  | ns | - | not measured |
+| flow_hold_fast | at least 0 | - |  |  | ns | - | not measured |
+| hold_alpha_fast | at most 0.67 | 0.5486 | 0.57547 | ff_hot |  | schematic | met on the schematic |
+| hold_alpha_slow | at most 0.67 | 0.5327 | 0.5604 | ff_hot |  | schematic | met on the schematic |
+| hold_pedestal_s_fast | at least -1, at most 1 | -0.1306 | -0.146 | ff_hot | mV | schematic | met on the schematic |
+| hold_pedestal_r_fast | at least -1, at most 1 | -0.1123 | -0.127 | ff_hot | mV | schematic | met on the schematic |
+| hold_pedestal_s_slow | at least -1, at most 1 | -0.113 | -0.13 | ff_hot | mV | schematic | met on the schematic |
+| hold_pedestal_r_slow | at least -1, at most 1 | -0.098 | -0.107 | ff_hot | mV | schematic | met on the schematic |
+| hold_tau_fast | at most 3.33 | 2.69 | 2.9528 | ff_hot | ns | schematic | met on the schematic |
+| hold_tau_slow | at most 8.33 | 6.274 | 6.9068 | ff_hot | ns | schematic | met on the schematic |
+| track_lag_fast | at least -0.05, at most 0.05 | 0.0095 | 0.013 | ff_hot | mV | schematic | met on the schematic |
+| track_lag_fast_hot_low | at least -0.05, at most 0.05 | - | -0.016 | ss_cold temp=60 vdd=3.0 | mV | schematic | met on the schematic |
+| headroom_h6 | at least 0 | 538.6 | 405.72 | ss_cold | mV | schematic | met on the schematic |
+| shifter_skew | at most 1.5 | 0.4936 | 0.55279 | ss_cold | ns | schematic | met on the schematic |
+| shifter_skew_f9 | at most 1.5 | - | 0.47043 | ss_cold vdd=3.6 | ns | schematic | met on the schematic |
+| offset_mean_fast | at least -1, at most 1 | -0.5181 | -0.5645 | ss_cold, mean of 30 samples | mV | extracted core | met on the schematic |
+| offset_mean_slow | at least -1, at most 1 | 0.1351 | 0.18021 | ff_hot, mean of 30 samples | mV | extracted core | met on the schematic |
+| noise_pin_fast | at most 5 | 0.1395 | 0.14522 | ss_cold | mV | extracted core | met on the schematic |
+| noise_pin_slow | at most 5 | 0.1851 | 0.18508 | tt | mV | extracted core | met on the schematic |
+| headroom_h1 | at least 0 | 412.3 | 263.81 | ss_cold | mV | extracted core | met on the schematic |
+| headroom_h2 | at least 0 | 470.3 | 437.51 | ff_hot | mV | extracted core | met on the schematic |
+| headroom_h3 | at least 0 | 929 | 716.46 | ss_cold | mV | extracted core | met on the schematic |
+| headroom_h4 | at least 0 | 888.4 | 367.02 | ss_cold | mV | extracted core | met on the schematic |
+| headroom_h5 | at least 0 | 552.5 | 348.55 | ss_cold | mV | extracted core | met on the schematic |
+| headroom_h1_x | at least 0 | - | 263.81 | ss_cold temp=-20 vdd=3.0 | mV | extracted core | met on the schematic |
+| headroom_h2_x | at least 0 | - | 153.63 | ff_hot temp=-20 vdd=3.6 | mV | extracted core | met on the schematic |
+| headroom_h3_x | at least 0 | - | 500.94 | ss_cold temp=60 vdd=3.0 | mV | extracted core | met on the schematic |
+| headroom_h4_x | at least 0 | - | 367.02 | ss_cold temp=-20 vdd=3.0 | mV | extracted core | met on the schematic |
+| headroom_h5_x | at least 0 | - | 294.46 | ss_cold temp=60 vdd=3.0 | mV | extracted core | met on the schematic |
+| cvf_col | at least 31.6 | 37.1 | 35.923 | ss_cold | uV/e- | extracted core | met on the schematic |
+| cvf_col_x | at least 31.6 | - | 32.351 | ss_cold temp=60 vdd=3.0 | uV/e- | extracted core | met on the schematic |
+| cs_current | at least 15, at most 25 | 20.14 | 21.243 | ff_hot | uA | extracted core | met on the schematic |
+| cs_current_x | at least 15, at most 25 | - | 22.605 | ff_hot temp=-20 vdd=3.6 | uA | extracted core | met on the schematic |
+| reset_pedestal | at least 0, at most 70 | 11.09 | 11.093 | tt | mV | extracted core | met on the schematic |
+| reset_pedestal_x | at least 0, at most 70 | - | 7.689 | ss_cold temp=60 vdd=3.6 | mV | extracted core | met on the schematic |
+| reset_order | at least 0 | 0.471 | 0.326 | ff_hot | ns | extracted core | met on the schematic |
+| reset_order_x | at least 0 | - | 0.32 | ff_hot temp=-20 vdd=3.6 | ns | extracted core | met on the schematic |
+| over_range | at least -40, at most 40 | -12.21 | -13.695 | ss_cold | e- | extracted core | met on the schematic |
+| over_range_x | at least -40, at most 40 | - | -37.517 | ss_cold temp=60 vdd=3.0 | e- | extracted core | met on the schematic |
+| reset_tau_cs | at most 0.5 | 1.246 | 1.2456 | tt | ns | extracted core | missed on the schematic |
+| bias_vbp | at most 0.1 | 0.01348 | 0.017579 | ss_cold | % | schematic | met on the schematic |
+| bias_sink | at most 0.1 | 0.009013 | 0.020621 | ff_hot | % | schematic | met on the schematic |
 
 Rows not met, and parts not built yet (the real-number model, the sequencer's self-checking bench
 and reset test, the flow, and their faults), stand in signoff/pending with their reasons; CI
-prints that list. The column bench's reads at tt (RESULTS_PLOTRUN; made by scripts/plot_column.py):
+prints that list. The column bench's reads at tt (the column bench at tt in the same CI run, extracted core; made by scripts/plot_column.py):
 
 ![reads against charge](doc/column_reads.png)
 ![outputs over four reads](doc/column_outputs.png)
@@ -61,7 +131,12 @@ extraction, and the row cvf_core on the extracted netlist at every corner.
 
 | figure | value | run |
 |---|---|---|
-CORE_TABLE
+| width x height | 34.40 x 281.03 um (9667 um2) | `make layout` |
+| pixel pitch | 20.00 x 10.50 um | `make layout` |
+| DRC | no violation (Magic and KLayout) | signoff run signoff/core.toml, CI run |
+| LVS | 73 devices and 26 ports match (netgen) | same run |
+| extracted wiring | about 1.09 pF in all (C only) | same run |
+| cvf_core (hs - hr per electron, fast) | 37 uV/e- at tt (limit 20 at every corner) | same run |
 
 ![the drawn core](doc/core_layout.png)
 
@@ -101,7 +176,7 @@ own; each figure is printed by ngspice or computed by benches/post/figures.py fr
 that the same run wrote in its run folder, and that script fails, with no figure, on a missing or
 garbled file.
 
-CI (`.ci/run`) runs `make check` on a clean clone with an empty HOME. CI_TIME
+CI (`.ci/run`) runs `make check` on a clean clone with an empty HOME. The run of 2026-12-23 took 2458 s on this machine's 8 cores (the settling bench, two copies of the column with gear at reltol 1e-4, is the longest).
 
 ## Design notes
 

@@ -62,7 +62,18 @@ read's R sample and the next read's S sample is read by the next read. Cs tracks
 The README's table (the release run) holds every row of the specification with its typical and
 worst figure. Block figures at typical:
 
-DATASHEET_TABLE
+| figure | value | run |
+|---|---|---|
+| CVF at col | 37.1 uV/e- | pixel bench, tt, extracted core |
+| CS current / pd - vrst after reset | 20.1 uA / 11.1 mV | pixel bench, tt, extracted core |
+| cs tail before the clamp (tau) | 1.25 ns | pixel bench, tt, extracted core |
+| hold alpha / hold tau fast / slow | 0.549 / 2.69 ns / 6.27 ns | dsstage bench, tt, schematic |
+| CVF at the outputs fast / slow | 36.9 / 37.8 uV/e- | linearity bench, tt, extracted core |
+| input noise, fast / slow (estimate, 16-read frame) | 26.3 / 25.8 e- rms | noise bench, tt, extracted core |
+| power fast / slow | 1.16 / 0.529 mW | power bench, tt, extracted core |
+| shifter skew | 0.494 ns | lvlshift bench, tt, schematic |
+
+All from the CI run of 2026-12-23 (the README's table).
 
 Noise is an estimate: ngspice has no periodic noise analysis. The noise bench pins pd and the
 follower gate at their transient levels through 1 GOhm paths that make no noise and runs .noise
