@@ -190,7 +190,7 @@ Review of the first column (C1 to C9)
        3.0 V
      - high
      - estimates on pd, cs, g_sf until the pixel was drawn; now the extracted core carries the
-       real wiring (924 fF in the core); Msf and Msel W 6, Mrst and its dummy on one pd strip
+       real wiring (1089 fF in the core, signoff run signoff/core.toml in the CI run); Msf and Msel W 6, Mrst and its dummy on one pd strip
      - pixel, linearity and core benches on the extracted core
      - CVF at col 32.4 uV/e- at the worst crossing; INL at most 0.27 % FS (limit 2)
    * - C5
@@ -279,7 +279,7 @@ Review of the plan for the drawn core (D1 to D5)
      - vbp capacitor split into four units of 14.45 x 27.68 um; no unrelated met3 over or near a
        plate; the core 34.4 um wide
      - DRC of the core, Magic and KLayout (signoff/core.toml)
-     - no violation; LVS 71 devices and 26 ports match (signoff run signoff/core.toml)
+     - no violation; LVS 73 devices and 26 ports match (signoff run signoff/core.toml, CI run)
 
 Crossings
 ---------
