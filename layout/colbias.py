@@ -59,6 +59,14 @@ class Tracks:
                 label(self.c, "met3", net, tx, hi - 0.3)
 
 
+def equal_units(s, prefix, n, net):
+    """W and L of a capacitor drawn as n equal MIM units, the schematic's devices named prefix*."""
+    units = sorted(v for k, v in s.items() if k.startswith(prefix))
+    if len(units) != n or len(set(units)) != 1:
+        raise ValueError(f"colbias: the {net} capacitor needs {n} equal units, has {units}")
+    return units[0]
+
+
 def tie(c, strip, y, up=True):
     """Stretches a met1 source/drain strip to a met2 band centred at y, with a via there."""
     cx = (strip[0] + strip[2]) / 2
@@ -163,10 +171,7 @@ def build(lib, schematic=SCHEMATIC, width=WIDTH):
     tr.met1("ibias", g[0], d[3] - 1.0)
 
     # vbp capacitor: equal units, 2 x 2, on one vdd bottom plate joined to the vdd rail
-    units = sorted(v for k, v in s.items() if k.startswith("XCvbm"))
-    if len(units) != MIM_UNITS or len(set(units)) != 1:
-        raise ValueError(f"colbias: the vbp capacitor needs {MIM_UNITS} equal units, has {units}")
-    uw, ul = units[0]
+    uw, ul = equal_units(s, "XCvbm", MIM_UNITS, "vbp")
     mx0, mx1 = MIM_X[0], width - MIM_X[1]
     if 2 * uw + 1.5 > mx1 - mx0 + 1e-6:
         raise ValueError(f"colbias: vbp units {uw} um wide do not fit {mx1 - mx0:.2f} um")
@@ -336,10 +341,7 @@ def build(lib, schematic=SCHEMATIC, width=WIDTH):
 
     # ---- vrst capacitor over the vbp gate and the PMOS rows, above the vbp capacitor: its vss
     # bottom plate joins the vss rail on the left; the tracks on the right keep their clearance
-    units = sorted(v for k, v in s.items() if k.startswith("XCvrm"))
-    if len(units) != VRST_UNITS or len(set(units)) != 1:
-        raise ValueError(f"colbias: the vrst capacitor needs {VRST_UNITS} equal units, has {units}")
-    vw, vl = units[0]
+    vw, vl = equal_units(s, "XCvrm", VRST_UNITS, "vrst")
     vx1 = TRACK_X0 - 0.2 - VRST_CLEAR - 0.05
     vx0 = snap(vx1 - vw)
     vy0 = snap(mtop + 0.2 + VRST_CLEAR + 0.05)
