@@ -91,6 +91,8 @@ Vd6 d6 0 DC 1
 XP6 d6 g6 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0242 nrs=0.0242
 
 * ---- analysis
+* reltol 1e-5: the zero reads' S less R carried integration error of up to 6 e- at 1e-3 and 1e-4
+.options reltol=1e-5
 .tran 50p {tb_fast0+6*tb_rf} 0 50p
 .save v(pd0) v(xcore.xpix0.cs) v(xcore.xpix0.g_sf) v(xcore.xpix0.sen) v(col) v(vrst) v(vclamp)
 + v(vdd) v(xcore.xbias.sd) v(ibias) v(hs) v(hr) v(out_s) v(out_r) v(rst) v(rstb)

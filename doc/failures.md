@@ -727,3 +727,14 @@ run's deck with the extracted netlist edited where said (ss, 60 C, 3.0 V).
   20.1 uA at tt and 18.5..22.6 uA over the corners and crossings; every pixel row holds at tt,
   ss_cold and ff_hot but reset_tau_cs (pixel bench, extracted core). The margin on over_range_x,
   2.5 e-, is half the step: the figure needs the pixel bench at reltol 1e-4 to be trusted closer.
+
+### over_range_x read -43.7 e- with the pixel bench at reltol 1e-4
+- What failed: with `.options reltol=1e-4` in the pixel deck, over_range_x read -43.70 e- at ss,
+  60 C, 3.0 V (`signoff sim signoff/column.toml pixel --corner ss_cold --at temp=60`, extracted
+  core), against -37.5 e- at ngspice's default reltol of 1e-3.
+- Cause: integration error, not the circuit. Scratch copies of that run's deck read -37.79 e- at
+  reltol 1e-5 (50 ps step) and -37.93 e- at reltol 1e-4 with a 25 ps step; cvf_col 32.40 and
+  32.39 uV/e-, the cs tail 1.54 ns in all three. The figure is a few tenths of a mV of S less R on
+  a zero read, which the 50 ps step at 1e-4 and the default 1e-3 both move by several e-.
+- Fix: the pixel deck runs at reltol 1e-5 (as long a run as 1e-4: about 110 s a corner). The
+  converged figure, -37.8 e-, keeps 2.2 e- of margin to the 40 e- bound at that crossing.
