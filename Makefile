@@ -16,7 +16,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 # settle: three frames of warm-up at the real clock (at ss_cold the outputs still drift by about
 # 0.13 mV a read after one frame; the stretched record's one frame lasts 8 us)
-BENCH_TIMING := both:9 short:3 settle:7:x10:w48 long:11 pixel:6:w16
+BENCH_TIMING := both:9 short:3 settle:7:x10:w48 long:11 pixel:6:w16 colbias:20
 
 .PHONY: all build gmid benchtiming layout test unit check signoff column sim crossings clean
 

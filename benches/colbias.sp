@@ -1,250 +1,186 @@
-* colbias bench: column bias with its real loads, fast then slow mode
+* colbias bench: column bias with its real loads, driven by the sequencer's edges, fast then slow mode
 *
+* Lines: the sequencer's recorded edges (build/timing/colbias.sp: a frame of sixteen fast warm-up
+* reads, twenty fast reads, the invalid slow frame after the mode change, twenty slow reads) through
+* the kit's buffers on vdd18 (lines18) and one level shifter a line (lvlshift), with rstb from
+* rstbdrv, as in the column.
 * Loads: col carries one pixel (its follower is the column's source; 0 e-, sensor on pd), an
 * estimate of 50 fF of bus wire and the sampling stage estimate of the pixel bench (two nfet
-* switches W/L 4/0.5 into 1.02 pF cap_mim_m3_1 each, about 0.3 pF cap_mim_m3_1 for the follower
-* gates).
-* vbp carries 9 + 9 PMOS source units as outbuf's (pfet W/L 8/4, separate instances) feeding two
-* PMOS followers (pfet W/L 40/1, a bench model of outbuf) into 1 pF, whose gates step 100 mV at
-* the sampling edges, and one more unit, the probe, with its drain held at 2.0 V: its current
-* shows what vbp does to outbuf.
-* The sink's gate disturbance is read the same way on a probe copy of sink leg A (nfet W/L 12/4,
+* switches W/L 4/0.5 into 1.02 pF cap_mim_m3_1 each). hs and hr drive outbuf, whose 9 + 9 PMOS
+* sources load vbp, into 1 pF each. One more unit as outbuf's, the probe, has its drain held at
+* 2.0 V: its current shows what vbp does to outbuf.
+* The sink's gate disturbance is read the same way on a probe copy of sink leg A (nfet W/L 12.3/4,
 * gate on nbias, drain held at 1.0 V).
-* Sequence: twenty fast reads (T = 10 ns) from 5 ns; mode goes high (slow) at 1100 ns; 2 us of
-* quiet (a frame at 125 ns a read, which the sequencer marks not valid); twenty slow reads
-* (T = 25 ns) from 3100 ns. Control lines: 100 ps edges through 2 kOhm.
-* Errors: at the S sample (shs falls), R sample (shr falls) and the read instants sample_s and
-* sample_r of reads 19 and 20 of each mode, against the quiet value of the same mode (fast: the
-* operating point at t = 0, before any edge; slow: just before the first slow read). Printed: the
-* worst of the eight instants. vbp_err_pct is the error of vbp itself in % of vbp (the architecture
-* plan, section 4: vbp within 0.1%); ibp_err_pct is the stricter one, the probe unit's current in % of its quiet current;
-* sink_err_pct is the sink probe's current in % of its quiet current.
+* Errors: at the S sample (shs falls), the out_s read instant (end of its read phase), the R sample
+* (shr falls) and the read's end (sample_r) of reads 19 and 20 of each mode, each 0.1 ns before
+* the sequencer's edge (tb_* of the record), against the quiet value of the same mode: the
+* operating point with every line low (fast: t = 0; slow: the same with the mode line held high,
+* computed after the transient). Printed: the worst of the eight instants. vbp_err_pct is the error
+* of vbp itself in % of vbp (the architecture plan, section 4: vbp within 0.1%); ibp_err_pct is the
+* stricter one, the probe unit's current in % of its quiet current; sink_err_pct is the sink
+* probe's current in % of its quiet current.
 
 .include benches/lib/sensor.sp
 .include benches/lib/bias.sp
+.include benches/lib/digital.sp
+.include build/timing/colbias.sp
+.csparam vdd18c={vdd18}
 
+* ---- supplies
 vdd vdd 0 {vdd}
+Vdd18 vdd18 0 {vdd18}
 Vmcb vdd vddcb 0
 Xcb col ibias bias_en bias_enb mode modeb vbp vrst vddcb 0 colbias
 Xdac vclamp ibias vdd 0 biasdac
+
+* ---- sequencer edges through the kit's buffers and the level shifters; the mode line passes a
+* 0 V source that the slow quiet point raises to vdd18
+Xt rst_a clamp_a csen_a rsel_a bias_en_a shs_a shr_a mode_p sample_s sample_r 0 seqpwl
+Vmq mode_a mode_p DC 0
+Xd rst_a clamp_a csen_a rsel_a bias_en_a shs_a shr_a mode_a
++ rst_i clamp_i csen_i rsel_i bias_en_i shs_i shr_i mode_i vdd18 0 lines18
+Xls_rst rst_i rst rst_ob vdd18 vdd 0 lvlshift
+Xls_clamp clamp_i clamp clampb vdd18 vdd 0 lvlshift
+Xls_csen csen_i csen csenb vdd18 vdd 0 lvlshift
+Xls_rsel rsel_i rsel rselb vdd18 vdd 0 lvlshift
+Xls_bias bias_en_i bias_en bias_enb vdd18 vdd 0 lvlshift
+Xls_shs shs_i shs shsb vdd18 vdd 0 lvlshift
+Xls_shr shr_i shr shrb vdd18 vdd 0 lvlshift
+Xls_mode mode_i mode modeb vdd18 vdd 0 lvlshift
+Xrstb rst rstb vdd 0 rstbdrv
 
 * ---- the pixel on col, with an ammeter on its col pin
 Vmcol colp col 0
 Xp0 pd0 colp rst rstb clamp csen rsel vrst vclamp vdd 0 pixel
 Xs0 pd0 0 sensor
 
-* ---- col load
+* ---- col load: bus wire and the sampling stage estimate
 Cwire col 0 50f
 XSs col shs hs 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 XSr col shr hr 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 XCs hs 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XCr hr 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-XCgs hs 0 sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
-XCgr hr 0 sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 
-* ---- vbp load: 9 + 9 outbuf-like source units and the probe unit
-XUs1 os vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
-XUs2 os vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
-XUs3 os vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
-XUs4 os vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
-XUs5 os vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
-XUs6 os vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
-XUs7 os vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
-XUs8 os vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
-XUs9 os vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
-XUr1 or vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
-XUr2 or vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
-XUr3 or vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
-XUr4 or vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
-XUr5 or vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
-XUr6 or vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
-XUr7 or vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
-XUr8 or vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
-XUr9 or vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
+* ---- vbp load: outbuf on the held samples, into 1 pF each, and the probe unit
+Xob hs hr out_s out_r vbp vdd 0 outbuf
+Cls out_s 0 1p
+Clr out_r 0 1p
 XUp vp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
 Vvp vp 0 DC 2.0
-* the two output followers, as outbuf's (pfet in its own n-well tied to its source), into 1 pF;
-* their gates step by 100 mV at the sampling edges (hs at shs falling, hr at shr falling, both modes),
-* as the held samples do
-XFs 0 gs os os sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725
-XFr 0 gr or or sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.00725 nrs=0.00725
-Vgs gs_s gs_m PULSE(0.9 1.0 25n 0.1n 0.1n 24.9n 50n 20)
-Vgs2 gs_m 0 PULSE(0 0.1 3150n 0.1n 0.1n 62.4n 125n 20)
-Vgr gr_s gr_m PULSE(0.9 1.0 45n 0.1n 0.1n 24.9n 50n 20)
-Vgr2 gr_m 0 PULSE(0 0.1 3200n 0.1n 0.1n 62.4n 125n 20)
-Rgs gs_s gs 1k
-Rgr gr_s gr 1k
-Cos os 0 1p
-Cor or 0 1p
 
-* ---- sink gate probe: copy of leg A, gate on nbias (the ibias pin)
-XKp kp ibias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0242 nrs=0.0242
+* ---- sink gate probe: copy of leg A, gate on nbias
+XKp kp xcb.nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=12.3 l=4 ad=3.567 as=3.567 pd=25.18 ps=25.18 nrd=0.0236 nrs=0.0236
 Vkp kp 0 DC 1.0
 
-* ---- control lines: fast pulses (3 reads) in series with slow pulses (3 reads), 2 kOhm source
-Vfrsel rsel_s rsel_m PULSE(0 {vdd} 4.95n 0.1n 0.1n 42.4n 50n 20)
-Vsrsel rsel_m 0 PULSE(0 {vdd} 3099.95n 0.1n 0.1n 102.4n 125n 20)
-Vfcsen csen_s csen_m PULSE(0 {vdd} 4.95n 0.1n 0.1n 42.4n 50n 20)
-Vscsen csen_m 0 PULSE(0 {vdd} 3099.95n 0.1n 0.1n 102.4n 125n 20)
-Vfben ben_s ben_m PULSE(0 {vdd} 4.95n 0.1n 0.1n 42.4n 50n 20)
-Vsben ben_m 0 PULSE(0 {vdd} 3099.95n 0.1n 0.1n 102.4n 125n 20)
-Vfbenb benb_s benb_m PULSE({vdd} 0 4.95n 0.1n 0.1n 42.4n 50n 20)
-Vsbenb benb_m 0 PULSE(0 {-vdd} 3099.95n 0.1n 0.1n 102.4n 125n 20)
-Vfshs shs_s shs_m PULSE(0 {vdd} 4.95n 0.1n 0.1n 19.9n 50n 20)
-Vsshs shs_m 0 PULSE(0 {vdd} 3099.95n 0.1n 0.1n 49.9n 125n 20)
-Vfrst rst_s rst_m PULSE(0 {vdd} 27.45n 0.1n 0.1n 2.4n 50n 20)
-Vsrst rst_m 0 PULSE(0 {vdd} 3152.45n 0.1n 0.1n 7.4n 125n 20)
-Vfrstb rstb_s rstb_m PULSE({vdd} 0 27.45n 0.1n 0.1n 2.4n 50n 20)
-Vsrstb rstb_m 0 PULSE(0 {-vdd} 3152.45n 0.1n 0.1n 7.4n 125n 20)
-Vfclamp clamp_s clamp_m PULSE(0 {vdd} 27.45n 0.1n 0.1n 4.9n 50n 20)
-Vsclamp clamp_m 0 PULSE(0 {vdd} 3152.45n 0.1n 0.1n 17.4n 125n 20)
-Vfshr shr_s shr_m PULSE(0 {vdd} 34.95n 0.1n 0.1n 9.9n 50n 20)
-Vsshr shr_m 0 PULSE(0 {vdd} 3174.95n 0.1n 0.1n 24.9n 125n 20)
-Rrsel  rsel_s  rsel  2k
-Rcsen  csen_s  csen  2k
-Rben   ben_s   bias_en  2k
-Rbenb  benb_s  bias_enb 2k
-Rshs   shs_s   shs   2k
-Rrst   rst_s   rst   2k
-Rrstb  rstb_s  rstb  2k
-Rclamp clamp_s clamp 2k
-Rshr   shr_s   shr   2k
-Vmode  mode_s  0 PWL(0 0 1099.95n 0 1100.05n {vdd})
-Vmodeb modeb_s 0 PWL(0 {vdd} 1099.95n {vdd} 1100.05n 0)
-Rmode  mode_s  mode  2k
-Rmodeb modeb_s modeb 2k
+* gear: trapezoidal integration rang on nbias after each bias_en edge and put 0.5% of false
+* current into the sink probe (capacitive, through its gate-drain capacitance)
+.options method=gear
 
-.save v(vbp) v(vrst) v(ibias) v(col) i(vvp) i(vkp) i(vmcol) i(vmcb) v(xcb.sd)
+.save v(vbp) v(vrst) v(ibias) v(col) i(vvp) i(vkp) i(vmcol) i(vmcb) v(xcb.sd) v(xcb.sk)
++ v(xcb.nbias) v(xcb.vcas) v(bias_en) v(shs) v(shr) v(mode)
 .control
 set num_threads=1
 * 100 ps maximum step: with a free step the run stopped (timestep too small) at an output edge
-tran 20p 5600n 0 100p
-* quiet values
+tran 20p $&tb_end 0 100p
+* quiet values of fast mode: the operating point at t = 0, every line low
 meas tran ip_qf find i(vvp) at=0
 meas tran ik_qf find i(vkp) at=0
-meas tran ip_qs find i(vvp) at=3099n
-meas tran ik_qs find i(vkp) at=3099n
 meas tran vbp_fast find v(vbp) at=0
-meas tran vbp_slow find v(vbp) at=3099n
 meas tran vrst_fast find v(vrst) at=0
-meas tran vrst_slow find v(vrst) at=3099n
-* column current (sink) with col settled on the bus alone, just before shr rises, read 20
-meas tran isf find i(vmcol) at=984.9n
-meas tran iss find i(vmcol) at=5424.9n
-* instants of fast reads 19 and 20 (read k starts 5 + 50(k-1) ns): S +20, sample_s +30, R +40, sample_r +50
-meas tran pf1 find i(vvp) at=924.9n
-meas tran pf2 find i(vvp) at=934.9n
-meas tran pf3 find i(vvp) at=944.9n
-meas tran pf4 find i(vvp) at=954.9n
-meas tran pf5 find i(vvp) at=974.9n
-meas tran pf6 find i(vvp) at=984.9n
-meas tran pf7 find i(vvp) at=994.9n
-meas tran pf8 find i(vvp) at=1004.9n
-meas tran kf1 find i(vkp) at=924.9n
-meas tran kf2 find i(vkp) at=934.9n
-meas tran kf3 find i(vkp) at=944.9n
-meas tran kf4 find i(vkp) at=954.9n
-meas tran kf5 find i(vkp) at=974.9n
-meas tran kf6 find i(vkp) at=984.9n
-meas tran kf7 find i(vkp) at=994.9n
-meas tran kf8 find i(vkp) at=1004.9n
-* slow reads 19 and 20 (read k starts 3100 + 125(k-1) ns): S +50, sample_s +75, R +100, sample_r +125
-meas tran ps1 find i(vvp) at=5399.9n
-meas tran ps2 find i(vvp) at=5424.9n
-meas tran ps3 find i(vvp) at=5449.9n
-meas tran ps4 find i(vvp) at=5474.9n
-meas tran ps5 find i(vvp) at=5524.9n
-meas tran ps6 find i(vvp) at=5549.9n
-meas tran ps7 find i(vvp) at=5574.9n
-meas tran ps8 find i(vvp) at=5599.9n
-meas tran ks1 find i(vkp) at=5399.9n
-meas tran ks2 find i(vkp) at=5424.9n
-meas tran ks3 find i(vkp) at=5449.9n
-meas tran ks4 find i(vkp) at=5474.9n
-meas tran ks5 find i(vkp) at=5524.9n
-meas tran ks6 find i(vkp) at=5549.9n
-meas tran ks7 find i(vkp) at=5574.9n
-meas tran ks8 find i(vkp) at=5599.9n
-meas tran vf1 find v(vbp) at=924.9n
-meas tran vf2 find v(vbp) at=934.9n
-meas tran vf3 find v(vbp) at=944.9n
-meas tran vf4 find v(vbp) at=954.9n
-meas tran vf5 find v(vbp) at=974.9n
-meas tran vf6 find v(vbp) at=984.9n
-meas tran vf7 find v(vbp) at=994.9n
-meas tran vf8 find v(vbp) at=1004.9n
-meas tran vs1 find v(vbp) at=5399.9n
-meas tran vs2 find v(vbp) at=5424.9n
-meas tran vs3 find v(vbp) at=5449.9n
-meas tran vs4 find v(vbp) at=5474.9n
-meas tran vs5 find v(vbp) at=5524.9n
-meas tran vs6 find v(vbp) at=5549.9n
-meas tran vs7 find v(vbp) at=5574.9n
-meas tran vs8 find v(vbp) at=5599.9n
-* supply current of colbias, average over one read (fast read 20, slow read 20)
-meas tran icb_f avg i(vmcb) from=955n to=1005n
-meas tran icb_s avg i(vmcb) from=5475n to=5600n
-let ef = vector(8)
-let es = vector(8)
+
+* ---- instants of reads 19 and 20 of each mode (k = 18, 19 from the mode's first read):
+* S sample, out_s read instant, R sample, read end; each 0.1 ns before the sequencer's edge
+let phf = tb_rf - tb_f_shr
+let phs = tb_rs - tb_s_shr
+let tf = vector(8)
+let ts = vector(8)
+let k = 0
+while k < 2
+  let a = tb_fast0 + (18 + k)*tb_rf - 0.1n
+  let b = tb_slow0 + (18 + k)*tb_rs - 0.1n
+  let tf[4*k] = a + tb_f_shs
+  let tf[4*k+1] = a + tb_f_shs + phf
+  let tf[4*k+2] = a + tb_f_shr
+  let tf[4*k+3] = a + tb_rf
+  let ts[4*k] = b + tb_s_shs
+  let ts[4*k+1] = b + tb_s_shs + phs
+  let ts[4*k+2] = b + tb_s_shr
+  let ts[4*k+3] = b + tb_rs
+  let k = k + 1
+end
+let pf = vector(8)
 let kf = vector(8)
-let ks = vector(8)
-let ef[0] = abs(pf1/ip_qf - 1)
-let ef[1] = abs(pf2/ip_qf - 1)
-let ef[2] = abs(pf3/ip_qf - 1)
-let ef[3] = abs(pf4/ip_qf - 1)
-let ef[4] = abs(pf5/ip_qf - 1)
-let ef[5] = abs(pf6/ip_qf - 1)
-let ef[6] = abs(pf7/ip_qf - 1)
-let ef[7] = abs(pf8/ip_qf - 1)
-let es[0] = abs(ps1/ip_qs - 1)
-let es[1] = abs(ps2/ip_qs - 1)
-let es[2] = abs(ps3/ip_qs - 1)
-let es[3] = abs(ps4/ip_qs - 1)
-let es[4] = abs(ps5/ip_qs - 1)
-let es[5] = abs(ps6/ip_qs - 1)
-let es[6] = abs(ps7/ip_qs - 1)
-let es[7] = abs(ps8/ip_qs - 1)
-let kf[0] = abs(kf1/ik_qf - 1)
-let kf[1] = abs(kf2/ik_qf - 1)
-let kf[2] = abs(kf3/ik_qf - 1)
-let kf[3] = abs(kf4/ik_qf - 1)
-let kf[4] = abs(kf5/ik_qf - 1)
-let kf[5] = abs(kf6/ik_qf - 1)
-let kf[6] = abs(kf7/ik_qf - 1)
-let kf[7] = abs(kf8/ik_qf - 1)
-let ks[0] = abs(ks1/ik_qs - 1)
-let ks[1] = abs(ks2/ik_qs - 1)
-let ks[2] = abs(ks3/ik_qs - 1)
-let ks[3] = abs(ks4/ik_qs - 1)
-let ks[4] = abs(ks5/ik_qs - 1)
-let ks[5] = abs(ks6/ik_qs - 1)
-let ks[6] = abs(ks7/ik_qs - 1)
-let ks[7] = abs(ks8/ik_qs - 1)
 let vf = vector(8)
+let ps = vector(8)
+let ks = vector(8)
 let vs = vector(8)
-let vf[0] = abs(vf1/vbp_fast - 1)
-let vf[1] = abs(vf2/vbp_fast - 1)
-let vf[2] = abs(vf3/vbp_fast - 1)
-let vf[3] = abs(vf4/vbp_fast - 1)
-let vf[4] = abs(vf5/vbp_fast - 1)
-let vf[5] = abs(vf6/vbp_fast - 1)
-let vf[6] = abs(vf7/vbp_fast - 1)
-let vf[7] = abs(vf8/vbp_fast - 1)
-let vs[0] = abs(vs1/vbp_slow - 1)
-let vs[1] = abs(vs2/vbp_slow - 1)
-let vs[2] = abs(vs3/vbp_slow - 1)
-let vs[3] = abs(vs4/vbp_slow - 1)
-let vs[4] = abs(vs5/vbp_slow - 1)
-let vs[5] = abs(vs6/vbp_slow - 1)
-let vs[6] = abs(vs7/vbp_slow - 1)
-let vs[7] = abs(vs8/vbp_slow - 1)
-let vbp_err_fast_pct = 100*vecmax(vf)
-let vbp_err_slow_pct = 100*vecmax(vs)
+let j = 0
+while j < 8
+  let t = tf[j]
+  meas tran mp find i(vvp) at=$&t
+  meas tran mk find i(vkp) at=$&t
+  meas tran mv find v(vbp) at=$&t
+  let pf[j] = mp
+  let kf[j] = mk
+  let vf[j] = mv
+  let t = ts[j]
+  meas tran mp find i(vvp) at=$&t
+  meas tran mk find i(vkp) at=$&t
+  meas tran mv find v(vbp) at=$&t
+  let ps[j] = mp
+  let ks[j] = mk
+  let vs[j] = mv
+  let j = j + 1
+end
+* column current (sink) with the pixel clamped and the sampling switches open, read 20
+let tcf = tb_fast0 + 19*tb_rf + tb_f_clamp - 0.1n
+let tcs = tb_slow0 + 19*tb_rs + tb_s_clamp - 0.1n
+meas tran isf find i(vmcol) at=$&tcf
+meas tran iss find i(vmcol) at=$&tcs
+* supply current of colbias, average over read 20 of each mode
+let f0 = tb_fast0 + 19*tb_rf
+let f1 = f0 + tb_rf
+let s0 = tb_slow0 + 19*tb_rs
+let s1 = s0 + tb_rs
+meas tran icb_f avg i(vmcb) from=$&f0 to=$&f1
+meas tran icb_s avg i(vmcb) from=$&s0 to=$&s1
+* the sink's internal levels at fast read 20's R sample, for the headroom
+let tr20 = tf[6]
+meas tran sd_f find v(xcb.sd) at=$&tr20
+meas tran sk_f find v(xcb.sk) at=$&tr20
+meas tran vcas_f find v(xcb.vcas) at=$&tr20
+meas tran nb_f find v(xcb.nbias) at=$&tr20
+let tr20 = ts[6]
+meas tran sd_s find v(xcb.sd) at=$&tr20
+meas tran sk_s find v(xcb.sk) at=$&tr20
+set tranplot = $curplot
+
+* ---- quiet values of slow mode: the operating point with the mode line high
+alter vmq dc = $&vdd18c
+op
+set q_ip = $&i(vvp)
+set q_ik = $&i(vkp)
+set q_vbp = $&v(vbp)
+set q_vrst = $&v(vrst)
+setplot $tranplot
+let ip_qs = $q_ip
+let ik_qs = $q_ik
+let vbp_slow = $q_vbp
+let vrst_slow = $q_vrst
+
+let ef = abs(pf/ip_qf - 1)
+let es = abs(ps/ip_qs - 1)
+let kef = abs(kf/ik_qf - 1)
+let kes = abs(ks/ik_qs - 1)
+let vef = abs(vf/vbp_fast - 1)
+let ves = abs(vs/vbp_slow - 1)
+let vbp_err_fast_pct = 100*vecmax(vef)
+let vbp_err_slow_pct = 100*vecmax(ves)
 let ibp_err_fast_pct = 100*vecmax(ef)
 let ibp_err_slow_pct = 100*vecmax(es)
 let ibp_err_pct = max(ibp_err_fast_pct, ibp_err_slow_pct)
-let sink_err_fast_pct = 100*vecmax(kf)
-let sink_err_slow_pct = 100*vecmax(ks)
+let sink_err_fast_pct = 100*vecmax(kef)
+let sink_err_slow_pct = 100*vecmax(kes)
 let vbp_err_pct = max(vbp_err_fast_pct, vbp_err_slow_pct)
 let sink_err_pct = max(sink_err_fast_pct, sink_err_slow_pct)
 let sink_fast_ua = 1e6*isf
@@ -257,5 +193,6 @@ print sink_fast_ua sink_slow_ua ivbp_fast_ua ivbp_slow_ua vbp_fast vbp_slow vrst
 print vbp_err_fast_pct vbp_err_slow_pct ibp_err_fast_pct ibp_err_slow_pct sink_err_fast_pct sink_err_slow_pct
 print vbp_err_pct ibp_err_pct sink_err_pct
 print idd_fast_ua idd_slow_ua
+print sd_f sk_f vcas_f nb_f sd_s sk_s
 .endc
 .end

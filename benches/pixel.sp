@@ -85,20 +85,25 @@ Vg4b g4b 0 DC 1
 Vd4b d4b 0 DC 0.5
 Vs4b s4b 0 DC 0
 XP4b d4b g4b s4b 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-* copy of sink leg A at the lowest sink drain: its vdsat
+* copy of sink leg A (gate on nbias) at the lowest leg drain sk, and copy of the sink's cascode
+* (gate on vcas, source at sk) at the lowest drop sd - sk: their vdsat
 Vg6 g6 0 DC 1
 Vd6 d6 0 DC 1
-XP6 d6 g6 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0242 nrs=0.0242
+XP6 d6 g6 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=12.3 l=4 ad=3.567 as=3.567 pd=25.18 ps=25.18 nrd=0.0236 nrs=0.0236
+Vg8 g8 0 DC 1.5
+Vd8 d8 0 DC 1
+Vs8 s8 0 DC 0.5
+XP8 d8 g8 s8 0 sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nrd=0.003625 nrs=0.003625
 
 * ---- analysis
 * reltol 1e-5: the zero reads' S less R carried integration error of up to 6 e- at 1e-3 and 1e-4
 .options reltol=1e-5
 .tran 50p {tb_fast0+6*tb_rf} 0 50p
 .save v(pd0) v(xcore.xpix0.cs) v(xcore.xpix0.g_sf) v(xcore.xpix0.sen) v(col) v(vrst) v(vclamp)
-+ v(vdd) v(xcore.xbias.sd) v(ibias) v(hs) v(hr) v(out_s) v(out_r) v(rst) v(rstb)
++ v(vdd) v(xcore.xbias.sd) v(xcore.xbias.sk) v(xcore.xbias.nbias) v(xcore.xbias.vcas) v(ibias) v(hs) v(hr) v(out_s) v(out_r) v(rst) v(rstb)
 + v(pg1) v(ps1) v(pg2) v(ps2) v(pg3) v(ps3) v(pg5) v(ps5) v(pg7) v(ps7) i(vd4a) i(vd4b)
 + @m.xp4a.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xp4b.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-+ @m.xp6.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
++ @m.xp6.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xp8.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 
 .control
 set num_threads=1
@@ -181,9 +186,14 @@ meas tran sd_s1 find v(xcore.xbias.sd) at=$&s1
 meas tran sd_r1 find v(xcore.xbias.sd) at=$&r1
 meas tran sd_s2 find v(xcore.xbias.sd) at=$&s2
 meas tran sd_r2 find v(xcore.xbias.sd) at=$&r2
+meas tran sk_s1 find v(xcore.xbias.sk) at=$&s1
+meas tran sk_r1 find v(xcore.xbias.sk) at=$&r1
+meas tran sk_s2 find v(xcore.xbias.sk) at=$&s2
+meas tran sk_r2 find v(xcore.xbias.sk) at=$&r2
+meas tran vcas_c1 find v(xcore.xbias.vcas) at=$&c1
 meas tran vcl_c1 find v(vclamp) at=$&c1
 meas tran vdd_c1 find v(vdd) at=$&c1
-meas tran nb_c1 find v(ibias) at=$&c1
+meas tran nb_c1 find v(xcore.xbias.nbias) at=$&c1
 meas tran ck1 find v(xcore.xpix0.cs) at=$&k1
 meas tran ck2 find v(xcore.xpix0.cs) at=$&k2
 meas tran ck3 find v(xcore.xpix0.cs) at=$&k3
@@ -229,7 +239,8 @@ print tau_cs_ns tau_cs_tail_ns cs_settle_mv
 print pd_c1 vrst_c1 cs_c1 cs_s2 g_c1 g_s2 col_r1 col_s2 vcl_c1 nb_c1
 
 * ---- probes at the transient's node voltages
-let sdmin = min(min(sd_s1, sd_r1), min(sd_s2, sd_r2))
+let skmin = min(min(sk_s1, sk_r1), min(sk_s2, sk_r2))
+let dcmin = min(min(sd_s1 - sk_s1, sd_r1 - sk_r1), min(sd_s2 - sk_s2, sd_r2 - sk_r2))
 alter vps1 dc = vcl_c1
 alter vps2 dc = cs_c1
 alter vps3 dc = cs_s2
@@ -240,7 +251,10 @@ alter vg4b dc = pd_s2
 alter vd4b dc = cs_s2
 alter vs4b dc = sen_s2
 alter vg6 dc = nb_c1
-alter vd6 dc = sdmin
+alter vd6 dc = skmin
+alter vg8 dc = vcas_c1
+alter vs8 dc = skmin
+alter vd8 dc = skmin + dcmin
 alter vps5 dc = vrst_c1
 alter vps7 dc = pd_c1
 set s_vdd = $&vdd_c1
@@ -253,7 +267,8 @@ set s_sen_c1 = $&sen_c1
 set s_sen_s2 = $&sen_s2
 set s_vrst = $&vrst_c1
 set s_pd_c1 = $&pd_c1
-set s_sdmin = $&sdmin
+set s_skmin = $&skmin
+set s_dcmin = $&dcmin
 set s_f1 = $&f1
 op
 let vth_clamp = v(pg1) - v(ps1)
@@ -264,9 +279,10 @@ let vth_dum = v(pg7) - v(ps7)
 let vdsat_cs_c = @m.xp4a.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 let vdsat_cs_s = @m.xp4b.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 let vdsat_sink = @m.xp6.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let vdsat_casc = @m.xp8.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 let cs_current_ua = -1e6*i(vd4a)
 let cs_current_s2_ua = -1e6*i(vd4b)
-print vth_clamp vth_cap_c vth_cap_s vth_rst vth_dum vdsat_cs_c vdsat_cs_s vdsat_sink
+print vth_clamp vth_cap_c vth_cap_s vth_rst vth_dum vdsat_cs_c vdsat_cs_s vdsat_sink vdsat_casc
 print cs_current_ua cs_current_s2_ua
 
 * ---- margins in mV (>= 0 passes), each beyond the plan's own margin
@@ -278,8 +294,13 @@ let h3c = ($s_cs_c1 - $s_sen_c1) - vdsat_cs_c - 0.05
 let h3s = ($s_cs_s2 - $s_sen_s2) - vdsat_cs_s - 0.05
 let h3_mv = 1000*min(h3c, h3s)
 let h4_mv = 1000*(($s_vdd - $s_vrst) - vth_rst - 0.3)
-let h5_mv = 1000*($s_sdmin - vdsat_sink - 0.05)
-print h1_mv h2_mv h3_mv h4_mv h5_mv
+* H5: the sink legs' drain sk and the cascode's drop sd - sk, each beyond its vdsat by 50 mV
+let h5k = $s_skmin - vdsat_sink - 0.05
+let h5c = $s_dcmin - vdsat_casc - 0.05
+let h5_mv = 1000*min(h5k, h5c)
+let h5_legs_mv = 1000*h5k
+let h5_casc_mv = 1000*h5c
+print h1_mv h2_mv h3_mv h4_mv h5_mv h5_legs_mv h5_casc_mv
 
 * ---- edge order at reset: rst below Mrst's threshold (vrst + Vth) before rstb reaches the
 * dummy's (pd + Vth)

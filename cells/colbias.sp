@@ -21,40 +21,53 @@
 .subckt colbias col ibias bias_en bias_enb mode modeb vbp vrst vdd vss
 
 * ---- reference: unit is nfet W/L 2/4 at 2.5 uA (gm/ID 6.0, gm/gds 430, tt table, L=4); the long
-* channel gives the legs their output resistance and keeps the unit out of weak inversion
-XMn0   ibias ibias vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362
-* nbias decoupling, about 4.5 pF NMOS gate capacitor (W/L 80/20): with the ibias line's 1 pF it holds
-* nbias against the small drain steps of the sink legs (F7). At W=40 the worst sink error was 0.18%
-* at the crossing ff, 60 C, 3.0 V (colbias bench); at W=80 0.12%.
-XCnb   vss   ibias vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=20 ad=23.2 as=23.2 pd=160.6 ps=160.6 nrd=0.00363 nrs=0.00363
+* channel gives the legs their output resistance and keeps the unit out of weak inversion.
+* The ibias pin sits 10 uA x Rref above nbias (the diode's gate): Rref, 2 x res_high_po l=12.5
+* (about 23 kOhm), sets the cascode's gate above the legs' Vgs by their headroom.
+XRr1   ibias rr    vss   sky130_fd_pr__res_high_po w=0.35 l=12.5
+XRr2   rr    nbias vss   sky130_fd_pr__res_high_po w=0.35 l=12.5
+XMn0   nbias nbias vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362
+* nbias decoupling, about 4.5 pF NMOS gate capacitor (W/L 80/20): holds nbias against what is left
+* of the sink legs' drain steps (F7)
+XCnb   vss   nbias vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=20 ad=23.2 as=23.2 pd=160.6 ps=160.6 nrd=0.00363 nrs=0.00363
+* cascode gate vcas: the ibias pin's level through an RC filter, 4 x res_high_po l=12.5 (about
+* 46 kOhm) into 2 x cap_mim_m3_1 23.5 x 21 um (about 2 pF), tau about 90 ns: the cascode's Cgd kick
+* at each bias_en edge stays on vcas instead of reaching the ibias line
+XRf1   ibias rf1   vss   sky130_fd_pr__res_high_po w=0.35 l=12.5
+XRf2   rf1   rf2   vss   sky130_fd_pr__res_high_po w=0.35 l=12.5
+XRf3   rf2   rf3   vss   sky130_fd_pr__res_high_po w=0.35 l=12.5
+XRf4   rf3   vcas  vss   sky130_fd_pr__res_high_po w=0.35 l=12.5
+XCf1   vcas  vss   sky130_fd_pr__cap_mim_m3_1 w=23.5 l=21
+XCf2   vcas  vss   sky130_fd_pr__cap_mim_m3_1 w=23.5 l=21
 
 * ---- column sink: 24 units = 60 uA (fast), 6 units = 15 uA (slow). Fast mode first had 40 uA: the
 * column's settling against a 10x stretched read was 0.67 mV (limit 0.5); at 60 uA the follower's
 * gm tracks col onto Cs in time: 0.48 mV (settling bench, tt, schematic), for 0.06 mW more
-* leg A: 6 units (W 12) always on
-XMkA   sd    ibias vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0242 nrs=0.0242
-* leg B: 18 units (W 36), cut in slow mode by its series switch (gate modeb; static inside a frame)
-XMkB   sdb   ibias vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58 nrd=0.00806 nrs=0.00806
-XMmB   sd    modeb sdb   vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+* leg A: 6 units, W 12.3 (2.5% over 12: its drain sk sits below the diode's Vds)
+XMkA   sk    nbias vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=12.3 l=4 ad=3.567 as=3.567 pd=25.18 ps=25.18 nrd=0.0236 nrs=0.0236
+* leg B: 18 units, W 37.8 (5% over 36: sk and its series switch's drop), cut in slow mode by its
+* series switch (gate modeb; static inside a frame)
+XMkB   sdb   nbias vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=37.8 l=4 ad=10.962 as=10.962 pd=76.18 ps=76.18 nrd=0.00767 nrs=0.00767
+XMmB   sk    modeb sdb   vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+* cascode, W/L 80/1: near weak inversion at 60 uA, so sk sits about Rref x 10 uA below vcas + Vgs
+* differences; it holds sk (the legs' drains) still while sd steps at the bias_en edges
+XMc    sd    vcas  sk    vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nrd=0.003625 nrs=0.003625
 * steering pair: XMon (W/L 4/0.5, 34 mV drop at 40 uA, tt) connects the sink to col;
 * while bias_en is low the sink current flows instead from vdd through the dump followers (gate
-* bias_enb), which hold sd near the column level, so the sink's drain and gate barely move (F7).
+* bias_enb), which hold sd near the column level (F7).
 XMon   col   bias_en  sd  vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-* dump A, W/L 0.42/1.7: vdd - Vgs(15 uA, body effect) near the slow-mode column level: sd 1.055 V
-* dumped against 1.09 V while reading (slow, tt)
-XMoff  vdd   bias_enb sd  vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-* dump B, W/L 0.76/1.4, fast mode only (series switch below it, gate modeb, W/L 2/0.5): A+B hold sd
-* near the fast-mode column level. First cut at 40 uA with W 0.42: sd 0.94 / 0.68 / 1.22 V dumped
-* against 0.97 / 0.72 / 1.22 V while reading at tt / ss_cold / ff_hot (colbias bench); W scaled with
-* leg B's current for 60 uA
-XMoffB vdd   bias_enb ydb vss sky130_fd_pr__nfet_g5v0d10v5 w=0.76 l=1.4 ad=0.2204 as=0.2204 pd=2.1 ps=2.1 nrd=0.38 nrs=0.38
+* dump A, W/L 0.5/1.7: vdd - Vgs(15 uA, body effect) near the slow-mode column level
+XMoff  vdd   bias_enb sd  vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1.7 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+* dump B, W/L 0.9/1.4, fast mode only (series switch below it, gate modeb, W/L 2/0.5): A+B hold sd
+* near the fast-mode column level at 60 uA
+XMoffB vdd   bias_enb ydb vss sky130_fd_pr__nfet_g5v0d10v5 w=0.9 l=1.4 ad=0.261 as=0.261 pd=2.38 ps=2.38 nrd=0.322 nrs=0.322
 XMmD   ydb   modeb    sd  vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 
 * ---- vbp branch (unswitched): 3.9 uA always (W 3.12 = 1.56 units) plus 6.1 uA in fast mode (W 4.88).
 * An outbuf-like unit reads 9.55 uA fast, 3.68 uA slow (colbias bench, tt; 2.0 V drain against the
 * diode's 1.5 V): a few % under the nominal 10 and 3.9 uA, the same for all 18 units.
-XMv1   vbp   ibias vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=3.12 l=4 ad=0.9048 as=0.9048 pd=6.82 ps=6.82 nrd=0.0929 nrs=0.0929
-XMv2   v2    ibias vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=4.88 l=4 ad=1.415 as=1.415 pd=10.34 ps=10.34 nrd=0.0594 nrs=0.0594
+XMv1   vbp   nbias vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=3.12 l=4 ad=0.9048 as=0.9048 pd=6.82 ps=6.82 nrd=0.0929 nrs=0.0929
+XMv2   v2    nbias vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=4.88 l=4 ad=1.415 as=1.415 pd=10.34 ps=10.34 nrd=0.0594 nrs=0.0594
 XMv2s  vbp   modeb v2    vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 * the fixed bias unit shared with outbuf's 9+9 current sources: W/L 8/4, the same W/L as the
 * first cut's 4/2 with four times the area, for the sources' share of the offset (finding F6)
@@ -70,7 +83,7 @@ XCvbm3 vbp   vdd   sky130_fd_pr__cap_mim_m3_1 w=14.45 l=27.68
 XCvbm4 vbp   vdd   sky130_fd_pr__cap_mim_m3_1 w=14.45 l=27.68
 
 * ---- vrst replica: 10 uA through a PMOS mirror (units W/L 4/4 for a long-channel match)
-XMr    pr    ibias vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362
+XMr    pr    nbias vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362
 XMpr0  pr    pr    vdd   vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 XMpr1  rg    pr    vdd   vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 * replica of Mcs (W/L 1/0.5 = half of 2/0.5) and of Men (W/L 3/0.5 = half of 6/0.5, gate at vdd as csen):
