@@ -16,23 +16,26 @@ FINGER = 2.0      # finger width of the long-channel rows
 ROW_FINGERS = 6   # fingers of one long-channel row
 TRACK_X0, TRACK_PITCH = 28.6, 0.7
 TRACKS = ["sdb", "v2", "ibias", "pr", "vbp", "rg", "vrst"]     # met3, left to right
+SHARED = {"nbias": "ibias"}   # nbias runs up the ibias track's place to the reference resistors
 MIM_UNITS = 4     # the vbp capacitor, split into equal units (2 x 2)
 VRST_UNITS = 2    # the vrst capacitor, equal units stacked up the column over the vbp gate
 VRST_CLEAR = 1.34 # capm to met3 of another net (its plate's 0.14 and the plates' 1.2 apart)
+VCAS_UNITS = 2    # the cascode gate's filter capacitor, stacked over the sink rows
+RES_PITCH = 2.11  # poly resistors side by side: rpm 1.27 wide, 0.84 apart
 MIM_X = (2.5, 1.5)    # capm from the left edge and to the right edge: 1.34 um clear of the vss
                       # rail and of the next column's
 LINE = 0.6        # pitch of horizontal met1 lines and met2 bands
 
 
 def track(net):
-    return TRACK_X0 + TRACK_PITCH * TRACKS.index(net)
+    return TRACK_X0 + TRACK_PITCH * TRACKS.index(SHARED.get(net, net))
 
 
 class Tracks:
     """Vertical met3 tracks on the right: each net's pads are collected, then drawn in one."""
 
     def __init__(self, c):
-        self.c, self.ys = c, {n: [] for n in TRACKS}
+        self.c, self.ys = c, {n: [] for n in TRACKS + list(SHARED)}
 
     def met2(self, net, x_from, y):
         """met2 band from x_from to the net's track at y (centre), via2 up to the track."""
@@ -168,7 +171,7 @@ def build(lib, schematic=SCHEMATIC, width=WIDTH):
     for r in cnb["sd"]:
         box(c, "met1", sides[0][0], r[1], r[0] + 0.1, r[3])
     g = cnb["g"][0]
-    tr.met1("ibias", g[0], d[3] - 1.0)
+    tr.met1("nbias", g[0], d[3] - 1.0)
 
     # vbp capacitor: equal units, 2 x 2, on one vdd bottom plate joined to the vdd rail
     uw, ul = equal_units(s, "XCvbm", MIM_UNITS, "vbp")
@@ -252,9 +255,78 @@ def build(lib, schematic=SCHEMATIC, width=WIDTH):
     rows += [[("XMkA", *s["XMkA"], round(s["XMkA"][0] / FINGER), None)]]
     for parts in rows:
         devs, line, t = long_row(c, y, parts, tr, width)
-        tr.met1("ibias", max(m["diff"][2] for m in devs.values()), line)
+        tr.met1("nbias", max(m["diff"][2] for m in devs.values()), line)
         y = line + 0.45
     mka = devs["XMkA"]
+
+    # ---- cascode band: leg B's mode switch, the cascode, the reference and filter resistors
+    yb = y
+    t = tap(c, X0 + 0.05, yb, X0 + 12.0, yb + 0.41)
+    box(c, "met1", 0.1, t[1], t[2], t[3])
+    to_rail(c, (t[1] + t[3]) / 2, "vss", width)
+    dy = yb + 0.41 + 1.2
+    w, l = s["XMmB"]
+    mmb = mos(c, X0, dy, w, l, nf=2, gate="top")
+    w, l = s["XMc"]
+    ncf = 6
+    mc = mos(c, mmb["diff"][2] + 0.6, dy, w, l, nf=ncf, gate="bottom")
+    cd = mc["diff"]
+    box(c, "nsdm", X0 - 0.125, dy - 0.125, cd[2] + 0.125, cd[3] + 0.125)
+    # sk: one low met2 strap over the switch's outer strips and the cascode's sources, down to
+    # sink leg A's drains beside the switch
+    sk_x = (mmb["sd"][0][0] + mmb["sd"][0][2]) / 2
+    strap(c, [mmb["sd"][0], mmb["sd"][2]] + mc["sd"][0::2], dy + 0.1, dy + 0.5)
+    ka = mka["sd"][1::2]
+    ky = mka["diff"][1] + 0.1
+    strap(c, ka, ky, ky + 0.4, reach=sk_x - 0.16)
+    box(c, "met2", sk_x - 0.16, ky, sk_x + 0.16, dy + 0.5)
+    # sdb: the switch's middle strip over to the sdb track
+    r = mmb["sd"][1]
+    rx = (r[0] + r[2]) / 2
+    via(c, rx - 0.16, dy + 1.24, rx + 0.16, dy + 1.56)
+    tr.met2("sdb", rx, dy + 1.4)
+    # the switch's gate up to modeb (above the band)
+    g = mmb["g"][0]
+    mb_x = (g[0] + g[2]) / 2
+    via(c, mb_x - 0.16, g[1], mb_x + 0.16, g[3] + 0.1)
+    mb_y = g[1]
+    # sd: a high met2 strap over the cascode's drains (jx joins it from the switch row)
+    sd_y = cd[3] - 0.5
+    sd_strips = mc["sd"][1::2]
+    # cascode gate (bottom bar) to the vcas column right of the resistors
+    g = mc["g"][0]
+    gy = (g[1] + g[3]) / 2 - 0.05
+    via(c, g[2] - 0.4, g[1] - 0.1, g[2], g[3])
+    vc_x = TRACK_X0 - 0.2 - 1.4
+    box(c, "met2", g[2] - 0.4, gy - 0.19, vc_x + 0.2, gy + 0.19)
+    # resistors, bodies up the band, left to right: XRr2 XRr1 XRf1 XRf2 XRf3 XRf4;
+    # heads: nbias | rr rr | ibias ibias | rf1 rf1 | rf2 rf2 | rf3 rf3 | vcas (top | bottom)
+    rl = s["XRr1"][1]
+    if any(s[n][1] != rl for n in ("XRr2", "XRf1", "XRf2", "XRf3", "XRf4")):
+        raise ValueError("colbias: the reference and filter resistors need one length")
+    ry = dy + 2.3
+    rx0 = cd[2] + 1.5 + 0.46
+    res = [res_high_po(c, rx0 + i * RES_PITCH, ry, rl) for i in range(6)]
+    if res[-1]["outline"][2] > vc_x - 0.9:
+        raise ValueError(f"colbias: resistors end at {res[-1]['outline'][2]:.2f} um")
+    lo = [r["heads"][0] for r in res]
+    hi = [r["heads"][1] for r in res]
+    for a, b in ((0, 1), (2, 3), (4, 5)):
+        box(c, "met1", lo[a][0], ry - 1.15, lo[b][2], ry - 0.85)
+    yn, yi, yv = ry + rl + 0.3, ry + rl + 1.1, ry + rl + 1.8
+    for a, b, yy in ((1, 2, yi), (3, 4, ry + rl + 0.55)):
+        box(c, "met1", hi[a][0], yy - 0.15, hi[b][2], yy + 0.15)
+    for k, net, yy in ((0, "nbias", yn), (2, "ibias", yi)):
+        hx = (hi[k][0] + hi[k][2]) / 2
+        via(c, hx - 0.16, yy - 0.16, hx + 0.16, yy + 0.16)
+        tr.met2(net, hx, yy)
+    hx = (hi[5][0] + hi[5][2]) / 2
+    via(c, hx - 0.16, yv - 0.16, hx + 0.16, yv + 0.16)
+    box(c, "met2", hx - 0.16, yv - 0.19, vc_x + 0.2, yv + 0.19)
+    via(c, vc_x - 0.2, gy - 0.2, vc_x + 0.2, gy + 0.2, "met2", "met3")
+    via(c, vc_x - 0.2, yv - 0.2, vc_x + 0.2, yv + 0.2, "met2", "met3")
+    band_top = max(r["outline"][3] for r in res)
+    y = max(band_top, cd[3] + 0.3) + 0.1
 
     # ---- control lines under the switch row: vdd, mode, modeb, bias_enb, bias_en
     lines = {}
@@ -265,10 +337,12 @@ def build(lib, schematic=SCHEMATIC, width=WIDTH):
         if name != "vdd":
             label(c, "met1", name, 0.6, y)
     to_rail(c, lines["vdd"], "vdd", width)
+    box(c, "met2", mb_x - 0.16, mb_y, mb_x + 0.16, lines["modeb"] + 0.16)
+    via(c, mb_x - 0.16, lines["modeb"] - 0.16, mb_x + 0.16, lines["modeb"] + 0.16)
 
     # ---- switch row: sink steering and dump followers, vbp switch, vrst replica and its resistor
     dy = y + 1.0
-    row = [("XMon", 2, "bias_en"), ("XMmB", 2, "modeb"), ("XMoff", 1, "bias_enb"),
+    row = [("XMon", 2, "bias_en"), ("XMoff", 1, "bias_enb"),
            ("XMmD", 1, "modeb"), ("XMoffB", 1, "bias_enb"), ("XMv2s", 1, "modeb"),
            ("XMenr", 1, "vdd"), ("XMcsr", 1, None)]
     x, m = X0 + 0.6, {}
@@ -291,11 +365,11 @@ def build(lib, schematic=SCHEMATIC, width=WIDTH):
 
     # bands over the switch row (met2), lowest first: sd, then one band a net
     band = {n: top + 0.7 + i * LINE for i, n in enumerate(
-        ("sd", "col", "sdb", "ydb", "rs", "v2", "vbp", "vrst", "vdd"))}
+        ("sd", "col", "ydb", "rs", "v2", "vbp", "vrst", "vdd"))}
     S = lambda name, i: m[name]["sd"][i]
     ties = {
-        "sd": [S("XMon", 0), S("XMon", 2), S("XMmB", 0), S("XMmB", 2), S("XMoff", 1), S("XMmD", 0)],
-        "col": [S("XMon", 1)], "sdb": [S("XMmB", 1)], "ydb": [S("XMmD", 1), S("XMoffB", 0)],
+        "sd": [S("XMon", 0), S("XMon", 2), S("XMoff", 1), S("XMmD", 0)],
+        "col": [S("XMon", 1)], "ydb": [S("XMmD", 1), S("XMoffB", 0)],
         "vdd": [S("XMoff", 0), S("XMoffB", 1)], "v2": [S("XMv2s", 0)], "vbp": [S("XMv2s", 1)],
         "rs": [S("XMenr", 1), S("XMcsr", 0)], "vrst": [S("XMcsr", 1)],
     }
@@ -303,7 +377,7 @@ def build(lib, schematic=SCHEMATIC, width=WIDTH):
         xs = [tie(c, r, band[net]) for r in strips]
         box(c, "met2", min(xs) - 0.16, band[net] - 0.16, max(xs) + 0.16, band[net] + 0.16)
     box(c, "met2", COL_X - 0.15, band["col"] - 0.16, S("XMon", 1)[0], band["col"] + 0.16)
-    for net in ("sdb", "v2", "vbp"):
+    for net in ("v2", "vbp"):
         tr.met2(net, max(tie(c, r, band[net]) for r in ties[net]), band[net])
     box(c, "met2", S("XMoff", 0)[0], band["vdd"] - 0.16, width - RAIL + 0.2, band["vdd"] + 0.16)
     via(c, width - RAIL + 0.1, band["vdd"] - 0.2, width - 0.1, band["vdd"] + 0.2, "met2", "met3")
@@ -318,12 +392,10 @@ def build(lib, schematic=SCHEMATIC, width=WIDTH):
     via(c, gxm - 0.16, g[1] - 0.2, gxm + 0.16, g[1] + 0.12)
     tr.met2("rg", gxm, g[1] - 0.04)
 
-    # sd down to sink leg A's drains, between the first two switches
-    ka = mka["sd"][1::2]
-    ky = mka["diff"][1] + 0.1
-    jx = (S("XMon", 2)[2] + S("XMmB", 0)[0]) / 2
-    strap(c, ka, ky, ky + 0.4, reach=jx - 0.16)
-    box(c, "met2", jx - 0.16, ky, jx + 0.16, band["sd"] + 0.16)
+    # sd down to the cascode's drains, between the first two switches
+    jx = (S("XMon", 2)[2] + S("XMoff", 0)[0]) / 2
+    strap(c, sd_strips, sd_y, sd_y + 0.4, reach=jx - 0.16)
+    box(c, "met2", jx - 0.16, sd_y, jx + 0.16, band["sd"] + 0.16)
 
     # replica enable's source and the row's substrate tap above the bands
     ty = band["vdd"] + 0.7
@@ -364,6 +436,27 @@ def build(lib, schematic=SCHEMATIC, width=WIDTH):
     via(c, vxr - 0.2, sy - 0.2, vxr + 0.2, sy + 0.2, "met3", "met4")
     tr.ys["vrst"].append(sy)
 
+    # ---- vcas capacitor over the sink rows and the cascode band, on from the vrst units: the
+    # same vss bottom plate; its top plate over to the vcas column right of the resistors
+    cw, cl = equal_units(s, "XCf", VCAS_UNITS, "vcas")
+    cy0 = snap(vtop + 1.5)
+    for j in range(VCAS_UNITS):
+        mim(c, vx0, cy0 + j * (cl + 1.5), cw, cl, plate=False)
+    ctop = cy0 + VCAS_UNITS * cl + (VCAS_UNITS - 1) * 1.5
+    if vx0 + cw + VRST_CLEAR > vc_x - 0.2 or ctop + 0.2 + VRST_CLEAR > height - 1.0:
+        raise ValueError(f"colbias: vcas units do not fit: x {vx0 + cw:.2f} against {vc_x:.2f}, "
+                         f"top {ctop:.2f} against {height:.2f}")
+    box(c, "met3", 0.5, vtop, vx0 + cw + 0.2, ctop + 0.2 + VRST_CLEAR)
+    for j in range(VCAS_UNITS - 1):
+        gap = cy0 + (j + 1) * cl + j * 1.5
+        box(c, "met4", vx0 + 0.5, gap - 0.5, vx0 + cw - 0.5, gap + 2.0)
+    ly = ctop - 2.0
+    if not gy < ly < yv:
+        raise ValueError("colbias: the vcas column misses the capacitor's top plate")
+    box(c, "met4", vx0 + cw - 1.0, ly - 0.5, vc_x + 0.2, ly + 0.5)
+    via(c, vc_x - 0.2, ly - 0.2, vc_x + 0.2, ly + 0.2, "met3", "met4")
+    box(c, "met3", vc_x - 0.2, gy - 0.2, vc_x + 0.2, yv + 0.2)
+
     # ---- tracks, rails, labels, thick-oxide marker
     tr.draw(top=height, ports=("vbp", "vrst", "ibias"))
     box(c, "met3", 0, 0, RAIL, height)
@@ -372,7 +465,7 @@ def build(lib, schematic=SCHEMATIC, width=WIDTH):
     label(c, "met3", "vdd", width - RAIL / 2, height - 0.5)
     box(c, "hvi", 1.2, 0.8, width - 1.2, height - 0.8)
     box(c, "boundary", 0, 0, width, height)
-    return c, {"mim_unit": (uw, ul), "vrst_unit": (vw, vl)}
+    return c, {"mim_unit": (uw, ul), "vrst_unit": (vw, vl), "vcas_unit": (cw, cl)}
 
 
 if __name__ == "__main__":
