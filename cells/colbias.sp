@@ -1,11 +1,12 @@
-* colbias: column bias (first cut, schematic)
+* colbias: column bias
 *
-* ibias (10 uA from the bias DAC, flowing into the pin) sets nbias on the diode Mn0. From nbias:
+* ibias (10 uA from the bias DAC, flowing into the pin) passes a reference resistor into the diode
+* Mn0, whose gate is nbias. From nbias:
 *  - the column sink: legs A (15 uA) and B (45 uA, fast mode only, cut by modeb) whose gates never
-*    move. Their drains (node sd) are steered to col by bias_en, or by bias_enb to dump followers
-*    from vdd that hold sd near the column level, so the sink current flows all the time and its
-*    gate sees little switching charge; col is left floating (held, not discharged) while
-*    bias_en is low (F7).
+*    move, under a cascode (gate vcas: the ibias pin's level through an RC filter) that holds their
+*    drains (node sk) still. The cascode's drain sd is steered to col by bias_en, or by bias_enb
+*    to dump followers from vdd that hold sd near the column level, so the sink current flows all
+*    the time; col is left floating (held, not discharged) while bias_en is low (F7).
 *  - vbp: the fixed diode unit (pfet W/L 8/4) on its own unswitched branch, 10 uA fast, 3.9 uA slow,
 *    decoupled to vdd by a PMOS gate capacitor and a MIM capacitor (F7).
 *  - vrst: a replica of the pixel's Mcs + Men at the pixel's current density (half widths at
@@ -13,17 +14,16 @@
 *    reset pedestal, so pd settles after reset where Mcs carries 20 uA at every corner (F2, F3).
 * mode high = slow (modeb low). Sizes in um (scale 1e-6); diffusion length 0.29 um. gm/ID figures
 * from the kit tables build/gmid/*_CORNER.csv (Vds = 1 V).
-* colbias bench, schematic, tt / ss_cold / ff_hot, first cut (leg B 25 uA): sink 39.9 uA fast,
-* 15.0 uA slow;
-* worst sink current error at a sampling or read instant under 0.1% (figures in the bench's log);
-* supply current 35.8 uA fast, 26.5 uA slow (tt).
+* colbias bench (recorded edges, schematic): sink 59.8 / 15.0 uA fast / slow at tt; worst sink
+* current error at a sampling or read instant 0.012 / 0.019 / 0.016 % at tt / ss_cold / ff_hot,
+* 0.030 % at ss, 60 C, 3.0 V and 0.013 % at ff, 60 C, 3.0 V; supply current 36.3 / 26.6 uA (tt).
 * vrst 1.029 / 1.122 / 0.943 V at tt / ss_cold / ff_hot (Rped l=1.1, pixel bench, extracted core).
 .subckt colbias col ibias bias_en bias_enb mode modeb vbp vrst vdd vss
 
 * ---- reference: unit is nfet W/L 2/4 at 2.5 uA (gm/ID 6.0, gm/gds 430, tt table, L=4); the long
 * channel gives the legs their output resistance and keeps the unit out of weak inversion.
 * The ibias pin sits 10 uA x Rref above nbias (the diode's gate): Rref, 2 x res_high_po l=12.5
-* (about 23 kOhm), sets the cascode's gate above the legs' Vgs by their headroom.
+* (about 27 kOhm, 0.27 V at tt), lifts the cascode's gate above nbias by the legs' headroom.
 XRr1   ibias rr    vss   sky130_fd_pr__res_high_po w=0.35 l=12.5
 XRr2   rr    nbias vss   sky130_fd_pr__res_high_po w=0.35 l=12.5
 XMn0   nbias nbias vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362
@@ -31,8 +31,8 @@ XMn0   nbias nbias vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.3
 * of the sink legs' drain steps (F7)
 XCnb   vss   nbias vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=20 ad=23.2 as=23.2 pd=160.6 ps=160.6 nrd=0.00363 nrs=0.00363
 * cascode gate vcas: the ibias pin's level through an RC filter, 4 x res_high_po l=12.5 (about
-* 46 kOhm) into 2 x cap_mim_m3_1 23.5 x 21 um (about 2 pF), tau about 90 ns: the cascode's Cgd kick
-* at each bias_en edge stays on vcas instead of reaching the ibias line
+* 54 kOhm) into 2 x cap_mim_m3_1 23.5 x 21 um (about 2 pF, sized to the column's width), tau about
+* 0.1 us: the cascode's Cgd kick at each bias_en edge stays on vcas instead of reaching ibias
 XRf1   ibias rf1   vss   sky130_fd_pr__res_high_po w=0.35 l=12.5
 XRf2   rf1   rf2   vss   sky130_fd_pr__res_high_po w=0.35 l=12.5
 XRf3   rf2   rf3   vss   sky130_fd_pr__res_high_po w=0.35 l=12.5
@@ -43,23 +43,26 @@ XCf2   vcas  vss   sky130_fd_pr__cap_mim_m3_1 w=23.5 l=21
 * ---- column sink: 24 units = 60 uA (fast), 6 units = 15 uA (slow). Fast mode first had 40 uA: the
 * column's settling against a 10x stretched read was 0.67 mV (limit 0.5); at 60 uA the follower's
 * gm tracks col onto Cs in time: 0.48 mV (settling bench, tt, schematic), for 0.06 mW more
-* leg A: 6 units, W 12.3 (2.5% over 12: its drain sk sits below the diode's Vds)
+* leg A: 6 units, W 12.3: 2.5% over 12, as its drain sk (0.35..0.42 V) sits below the diode's
+* Vds (1.10 V): 15.0 uA slow (colbias bench, tt)
 XMkA   sk    nbias vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=12.3 l=4 ad=3.567 as=3.567 pd=25.18 ps=25.18 nrd=0.0236 nrs=0.0236
-* leg B: 18 units, W 37.8 (5% over 36: sk and its series switch's drop), cut in slow mode by its
-* series switch (gate modeb; static inside a frame)
+* leg B: 18 units, W 37.8: 5% over 36 for sk and its series switch's drop (59.8 uA with leg A,
+* fast, tt); cut in slow mode by its series switch (gate modeb; static inside a frame)
 XMkB   sdb   nbias vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=37.8 l=4 ad=10.962 as=10.962 pd=76.18 ps=76.18 nrd=0.00767 nrs=0.00767
 XMmB   sk    modeb sdb   vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-* cascode, W/L 80/1: near weak inversion at 60 uA, so sk sits about Rref x 10 uA below vcas + Vgs
-* differences; it holds sk (the legs' drains) still while sd steps at the bias_en edges
+* cascode, W/L 80/1: wide for a low Vgs (1.01 V at 60 uA with body effect, tt), so sk = vcas - Vgs
+* stays above the legs' vdsat; it holds sk still while sd steps at the bias_en edges
 XMc    sd    vcas  sk    vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nrd=0.003625 nrs=0.003625
 * steering pair: XMon (W/L 4/0.5, 34 mV drop at 40 uA, tt) connects the sink to col;
 * while bias_en is low the sink current flows instead from vdd through the dump followers (gate
 * bias_enb), which hold sd near the column level (F7).
 XMon   col   bias_en  sd  vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-* dump A, W/L 0.5/1.7: vdd - Vgs(15 uA, body effect) near the slow-mode column level
+* dump A, W/L 0.5/1.7: vdd - Vgs(15 uA, body effect) near the slow-mode column level (0.42 at
+* the old level without the cascode)
 XMoff  vdd   bias_enb sd  vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1.7 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
 * dump B, W/L 0.9/1.4, fast mode only (series switch below it, gate modeb, W/L 2/0.5): A+B hold sd
-* near the fast-mode column level at 60 uA
+* near the fast-mode column level at 60 uA: sd 0.96 V dumped against 0.88 V while reading (fast,
+* tt, colbias bench)
 XMoffB vdd   bias_enb ydb vss sky130_fd_pr__nfet_g5v0d10v5 w=0.9 l=1.4 ad=0.261 as=0.261 pd=2.38 ps=2.38 nrd=0.322 nrs=0.322
 XMmD   ydb   modeb    sd  vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 

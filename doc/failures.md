@@ -738,3 +738,36 @@ run's deck with the extracted netlist edited where said (ss, 60 C, 3.0 V).
   a zero read, which the 50 ps step at 1e-4 and the default 1e-3 both move by several e-.
 - Fix: the pixel deck runs at reltol 1e-5 (as long a run as 1e-4: about 110 s a corner). The
   converged figure, -37.8 e-, keeps 2.2 e- of margin to the 40 e- bound at that crossing.
+## column sink cascode against the crossings' bias_en steps (2026-12-23)
+
+### bias_sink missed at ss, 60 C, 3.0 V and ff, 60 C, 3.0 V
+- What failed: the sink current error 0.42 % at ss, 60 C, 3.0 V and 0.17 % at ff, 60 C, 3.0 V
+  against 0.1 % (colbias bench, schematic; the first `make crossings` run, see signoff/pending).
+- Cause: the dump followers put sd at vdd - Vgs, which follows vdd one to one, while the column
+  level follows vclamp. At these crossings sd steps at each bias_en edge, and the step couples
+  through the legs' gate-drain capacitance straight into nbias.
+- Fix: a cascode (nfet W/L 80/1) between the legs and sd. The legs' drains become the inner node
+  sk, which the cascode holds still while sd steps. Its gate vcas is the ibias pin's level, 10 uA x
+  Rref (2 x res_high_po l=12.5) above nbias, through an RC filter (4 x res_high_po l=12.5 into
+  2 x cap_mim_m3_1 23.5 x 21 um). Dump followers W 0.42 / 0.76 -> 0.5 / 0.9, legs W 12 / 36 ->
+  12.3 / 37.8 for the lower drain level. Results (colbias bench on the recorded edges, schematic):
+  sink_err_pct 0.012 / 0.019 / 0.016 % at tt / ss_cold / ff_hot, 0.030 % at ss, 60 C, 3.0 V and
+  0.013 % at ff, 60 C, 3.0 V. The column bias grew from 160 to 178 um tall.
+
+### colbias bench: trapezoidal ringing read as sink current
+- What failed: on the sequencer's recorded edges, the sink probe read 0.12 % high at the end of
+  fast reads 19 and 20 (-15.334 uA against -15.353 uA quiet), 7 ns after bias_en fell. nbias
+  itself moved by 22 uV, worth about 0.02 % (colbias bench, tt, schematic, trapezoidal).
+- Cause: trapezoidal integration rang on nbias after each bias_en edge. The ringing's dV/dt
+  through the probe's gate-drain capacitance is a current that only the probe's drain source
+  carries.
+- Fix: `.options method=gear` in the colbias bench. The probe then follows nbias and reads
+  0.012 % (same run, gear).
+
+### Layout: met1 spacing at the mode switch's gate contact
+- What failed: 1 of 'm1.2' in KLayout and 4 of 'met1.2' in Magic at the gate via of leg B's mode
+  switch, now in the cascode band (`signoff run signoff/core.toml --only drc,lvs`).
+- Cause: the via's met1 reached 0.05 um below the gate bar, within 0.14 um of the switch's
+  source and drain strips.
+- Fix: the via is drawn over the bar and above it only. KLayout and Magic are clean and LVS
+  matches (same command).
