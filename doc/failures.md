@@ -738,6 +738,7 @@ run's deck with the extracted netlist edited where said (ss, 60 C, 3.0 V).
   a zero read, which the 50 ps step at 1e-4 and the default 1e-3 both move by several e-.
 - Fix: the pixel deck runs at reltol 1e-5 (as long a run as 1e-4: about 110 s a corner). The
   converged figure, -37.8 e-, keeps 2.2 e- of margin to the 40 e- bound at that crossing.
+
 ## column sink cascode against the crossings' bias_en steps (2026-12-23)
 
 ### bias_sink missed at ss, 60 C, 3.0 V and ff, 60 C, 3.0 V
