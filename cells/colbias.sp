@@ -51,7 +51,9 @@ XMkA   sk    nbias vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=12.3 l=4 ad=3.567 as
 XMkB   sdb   nbias vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=37.8 l=4 ad=10.962 as=10.962 pd=76.18 ps=76.18 nrd=0.00767 nrs=0.00767
 XMmB   sk    modeb sdb   vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 * cascode, W/L 80/1: wide for a low Vgs (1.01 V at 60 uA with body effect, tt), so sk = vcas - Vgs
-* stays above the legs' vdsat; it holds sk still while sd steps at the bias_en edges
+* stays above the legs' vdsat; it holds sk still while sd steps at the bias_en edges. H5 (pixel
+* bench, extracted core): legs 23.7 mV at worst (ff, 60 C, 3.0 V), cascode 67.9 mV at worst
+* (ss, 60 C, 3.0 V), each beyond the plan's 50 mV
 XMc    sd    vcas  sk    vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nrd=0.003625 nrs=0.003625
 * steering pair: XMon (W/L 4/0.5, 34 mV drop at 40 uA, tt) connects the sink to col;
 * while bias_en is low the sink current flows instead from vdd through the dump followers (gate
