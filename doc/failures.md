@@ -755,6 +755,18 @@ run's deck with the extracted netlist edited where said (ss, 60 C, 3.0 V).
   sink_err_pct 0.012 / 0.019 / 0.016 % at tt / ss_cold / ff_hot, 0.030 % at ss, 60 C, 3.0 V and
   0.013 % at ff, 60 C, 3.0 V. The column bias grew from 160 to 178 um tall.
 
+### H5: the legs' margin the smaller one at ff, 60 C, 3.0 V
+- What failed (met, with little margin): with Rref 2 x l=12.5 the legs kept 23.7 mV beyond the
+  plan's 50 mV at ff, 60 C, 3.0 V, while the cascode kept 67.9 mV at its worst (ss, 60 C, 3.0 V)
+  (pixel bench, extracted core).
+- Cause: Rref sets how the headroom between col's lowest level and vss is shared: sk = vcas - Vgs
+  of the cascode, and vcas is 10 uA x Rref above nbias.
+- Fix: the reference and filter resistors l=13.5 (Rref about 29 kOhm): legs 36.8 mV at
+  ff, 60 C, 3.0 V, cascode 49.9 mV at ss, 60 C, 3.0 V (`signoff sim signoff/column.toml pixel
+  --corner ff_hot|ss_cold --at temp=60`, extracted core); bias_sink 0.012 % at tt, 0.034 % at
+  ss, 60 C, 3.0 V and 0.013 % at ff, 60 C, 3.0 V (colbias bench, schematic); the column bias
+  179.26 um tall. KLayout and Magic DRC clean, LVS matches.
+
 ### colbias bench: trapezoidal ringing read as sink current
 - What failed: on the sequencer's recorded edges, the sink probe read 0.12 % high at the end of
   fast reads 19 and 20 (-15.334 uA against -15.353 uA quiet), 7 ns after bias_en fell. nbias
