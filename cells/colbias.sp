@@ -16,28 +16,28 @@
 * from the kit tables build/gmid/*_CORNER.csv (Vds = 1 V).
 * colbias bench (recorded edges, schematic): sink 59.8 / 15.0 uA fast / slow at tt; worst sink
 * current error at a sampling or read instant 0.012 / 0.019 / 0.016 % at tt / ss_cold / ff_hot,
-* 0.034 % at ss, 60 C, 3.0 V and 0.013 % at ff, 60 C, 3.0 V; supply current 36.3 / 26.6 uA (tt).
+* 0.042 % at ss, 60 C, 3.0 V and 0.013 % at ff, 60 C, 3.0 V; supply current 36.3 / 26.6 uA (tt).
 * vrst 1.029 / 1.122 / 0.943 V at tt / ss_cold / ff_hot (Rped l=1.1, pixel bench, extracted core).
 .subckt colbias col ibias bias_en bias_enb mode modeb vbp vrst vdd vss
 
 * ---- reference: unit is nfet W/L 2/4 at 2.5 uA (gm/ID 6.0, gm/gds 430, tt table, L=4); the long
 * channel gives the legs their output resistance and keeps the unit out of weak inversion.
-* The ibias pin sits 10 uA x Rref above nbias (the diode's gate): Rref, 2 x res_high_po l=13.5
-* (about 29 kOhm, 0.29 V at tt), lifts the cascode's gate above nbias by the legs' headroom,
+* The ibias pin sits 10 uA x Rref above nbias (the diode's gate): Rref, 2 x res_high_po l=15
+* (about 32 kOhm, 0.32 V at tt), lifts the cascode's gate above nbias by the legs' headroom,
 * shared between the legs and the cascode (H5 below)
-XRr1   ibias rr    vss   sky130_fd_pr__res_high_po w=0.35 l=13.5
-XRr2   rr    nbias vss   sky130_fd_pr__res_high_po w=0.35 l=13.5
+XRr1   ibias rr    vss   sky130_fd_pr__res_high_po w=0.35 l=15
+XRr2   rr    nbias vss   sky130_fd_pr__res_high_po w=0.35 l=15
 XMn0   nbias nbias vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362
 * nbias decoupling, about 4.5 pF NMOS gate capacitor (W/L 80/20): holds nbias against what is left
 * of the sink legs' drain steps (F7)
 XCnb   vss   nbias vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=20 ad=23.2 as=23.2 pd=160.6 ps=160.6 nrd=0.00363 nrs=0.00363
-* cascode gate vcas: the ibias pin's level through an RC filter, 4 x res_high_po l=13.5 (about
-* 58 kOhm) into 2 x cap_mim_m3_1 23.5 x 21 um (about 2 pF, sized to the column's width), tau about
+* cascode gate vcas: the ibias pin's level through an RC filter, 4 x res_high_po l=15 (about
+* 64 kOhm) into 2 x cap_mim_m3_1 23.5 x 21 um (about 2 pF, sized to the column's width), tau about
 * 0.1 us: the cascode's Cgd kick at each bias_en edge stays on vcas instead of reaching ibias
-XRf1   ibias rf1   vss   sky130_fd_pr__res_high_po w=0.35 l=13.5
-XRf2   rf1   rf2   vss   sky130_fd_pr__res_high_po w=0.35 l=13.5
-XRf3   rf2   rf3   vss   sky130_fd_pr__res_high_po w=0.35 l=13.5
-XRf4   rf3   vcas  vss   sky130_fd_pr__res_high_po w=0.35 l=13.5
+XRf1   ibias rf1   vss   sky130_fd_pr__res_high_po w=0.35 l=15
+XRf2   rf1   rf2   vss   sky130_fd_pr__res_high_po w=0.35 l=15
+XRf3   rf2   rf3   vss   sky130_fd_pr__res_high_po w=0.35 l=15
+XRf4   rf3   vcas  vss   sky130_fd_pr__res_high_po w=0.35 l=15
 XCf1   vcas  vss   sky130_fd_pr__cap_mim_m3_1 w=23.5 l=21
 XCf2   vcas  vss   sky130_fd_pr__cap_mim_m3_1 w=23.5 l=21
 
@@ -53,8 +53,8 @@ XMkB   sdb   nbias vss   vss sky130_fd_pr__nfet_g5v0d10v5 w=37.8 l=4 ad=10.962 a
 XMmB   sk    modeb sdb   vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 * cascode, W/L 80/1: wide for a low Vgs (1.01 V at 60 uA with body effect, tt), so sk = vcas - Vgs
 * stays above the legs' vdsat; it holds sk still while sd steps at the bias_en edges. H5 (pixel
-* bench, extracted core): legs 36.8 mV at worst (ff, 60 C, 3.0 V), cascode 49.9 mV at worst
-* (ss, 60 C, 3.0 V), each beyond the plan's 50 mV
+* bench, extracted core): legs 22.5 mV at worst (ss, low resistors, 60 C, 3.0 V), cascode
+* 23.0 mV at worst (ss, 60 C, 3.0 V), each beyond the plan's 50 mV
 XMc    sd    vcas  sk    vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nrd=0.003625 nrs=0.003625
 * steering pair: XMon (W/L 4/0.5, 34 mV drop at 40 uA, tt) connects the sink to col;
 * while bias_en is low the sink current flows instead from vdd through the dump followers (gate

@@ -18,7 +18,7 @@ mode set at its pin. It runs from 3.3 V (3.0 to 3.6 V) with 1.8 V logic, at -20 
  |  g_sf to vclamp; follower Msf + select Msel             -> col (the bus)    |
  +-----------------------------------------------------------------------------+
    col
-   |-- colbias: ibias mirror, column sink steered by bias_en (gate kept biased),
+   |-- colbias: ibias mirror, cascoded column sink steered by bias_en (gate kept biased),
    |            two settings by mode, vbp on its own branch, vrst from a replica of Mcs + Men
    |-- dsstage: shs / shr switches with half-size dummies -> Cs, Cr (cap_mim_m3_1 pairs) -> hs, hr
    |
@@ -131,7 +131,7 @@ extraction, and the row cvf_core on the extracted netlist at every corner.
 
 | figure | value | run |
 |---|---|---|
-| width x height | 34.40 x 281.03 um (9667 um2) | `make layout` |
+| width x height | 34.40 x 300.57 um (10340 um2) | `make layout` |
 | pixel pitch | 20.00 x 10.50 um | `make layout` |
 | DRC | no violation (Magic and KLayout) | signoff run signoff/core.toml, CI run |
 | LVS | 73 devices and 26 ports match (netgen) | same run |

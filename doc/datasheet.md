@@ -51,7 +51,7 @@ read's R sample and the next read's S sample is read by the next read. Cs tracks
 | cell | devices | job |
 |---|---|---|
 | pixel | 6 nfet_g5v0d10v5, 3 nfet_05v0_nvt | reset Mrst 0.42/1.5 with a dummy 0.42/0.5 on rstb, CS stage (Mcs 2/0.5, native load 0.42/3 with its gate on csen, enable 6/0.5, 20 uA), native Mcap 8/1 and Mclamp 1.5/0.9, follower and select 6/0.5 |
-| colbias | mirrors, steered sink (60 uA fast, 15 uA slow), vbp branch into W/L 8/4 PMOS units with four MIM units of decoupling, vrst replica of Mcs + Men with its pedestal offset and decoupling | bias for the bus, the followers and the reset level |
+| colbias | mirrors, steered sink (60 uA fast, 15 uA slow) under a cascode whose gate is biased from a reference resistor through an RC filter, vbp branch into W/L 8/4 PMOS units with four MIM units of decoupling, vrst replica of Mcs + Men with its pedestal offset and decoupling | bias for the bus, the followers and the reset level |
 | dsstage | 2 switches W/L 4/0.5, 4 half-size dummies, Cs = Cr = 2 x 8.5 x 28.5 um cap_mim_m3_1 (common centroid) | double sampling |
 | outbuf | 2 PMOS followers W/L 1000/1 (body at source, n-well junction as pd2nw), 9 + 9 source units W/L 8/4 | output drive into 1 pF |
 | lvlshift | 1.8 V inverter, thick-oxide cross-coupled pair, output inverters | 1.8 V to 3.3 V, out and outb |

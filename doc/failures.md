@@ -766,6 +766,17 @@ run's deck with the extracted netlist edited where said (ss, 60 C, 3.0 V).
   --corner ff_hot|ss_cold --at temp=60`, extracted core); bias_sink 0.012 % at tt, 0.034 % at
   ss, 60 C, 3.0 V and 0.013 % at ff, 60 C, 3.0 V (colbias bench, schematic); the column bias
   179.26 um tall. KLayout and Magic DRC clean, LVS matches.
+- Seen next (`make crossings`, extracted core): with the kit's resistors low, Rref falls with them
+  while the transistors' levels do not, and the legs kept only 4.4 mV at ss, low resistors, 60 C,
+  3.0 V (cascode 116.5 mV there); with them high the cascode kept 49.9 mV at ss, 60 C, 3.0 V
+  (legs 62.9 mV). The two margins always add up to about 115 mV at these crossings, so the
+  resistors' spread is shared between them.
+- Second fix: l=15 (Rref about 32 kOhm): legs 22.5 mV at ss, low resistors, 60 C, 3.0 V, cascode
+  23.0 mV at ss, 60 C, 3.0 V, legs 56.5 mV at ff, 60 C, 3.0 V (pixel bench, extracted core, one
+  run each); bias_sink 0.042 % at ss, 60 C, 3.0 V (colbias bench, schematic); the column bias
+  180.76 um tall; DRC clean, LVS matches. A cascode gate that tracks the transistors instead of
+  the resistors (a diode of the right W/L in place of Rref) would give both margins more room; not
+  drawn.
 
 ### colbias bench: trapezoidal ringing read as sink current
 - What failed: on the sequencer's recorded edges, the sink probe read 0.12 % high at the end of
