@@ -86,7 +86,7 @@ Review of the architecture (F1 to F10)
      - the sink's gate stays on its bias and its current is steered; vbp from its own decoupled
        branch (cells/colbias.sp)
      - colbias bench on the sequencer's edges: rows bias_vbp, bias_sink
-     - vbp error at most 0.0176 %, sink error at most 0.0206 % at the three corners (colbias bench with its own 10 ns / 25 ns reads, schematic); bias_sink is missed at two crossings (section "Crossings")
+     - vbp error at most VBPC %, sink error at most SINKC % at the three corners, at most 0.0015 % and 0.042 % at the crossings (colbias bench on the recorded edges, loaded by outbuf, schematic; section "Crossings"); the sink is cascoded, its cascode's gate filtered, since the sink's drain steps at each bias_en edge away from the nominal supply
    * - F8
      - the noise bench had no valid operating point (estimate near zero and passing)
      - high
@@ -230,8 +230,9 @@ Review of the first column (C1 to C9)
        gdstk and matplotlib
      - `make crossings` (section "Crossings"); tests/test_crossings.py; `.ci/run` on a clean clone
        with an empty HOME
-     - the plots and tests run on a clean clone; `make crossings` is built but not yet run on the
-       released design: **pending**
+     - the plots and tests run on a clean clone; `make crossings` on the released design: every
+       row met at every crossing but reset_tau_cs (pending, F3); bias_sink, missed at two
+       crossings before, fixed by the cascoded sink (section "Crossings")
 
 Review of the plan for the drawn core (D1 to D5)
 ------------------------------------------------
@@ -284,16 +285,27 @@ Review of the plan for the drawn core (D1 to D5)
 Crossings
 ---------
 
-`make crossings` runs each block's shortest bench once at each crossing of the architecture
-plan's section 5 and writes doc/crossings.rst (generated; its rows are signoff's own tables, missed
-rows included). It has not been run on the released design: doc/crossings.rst is not written yet,
-and the item stands in signoff/pending. A first run, stopped after its first two crossings and
-made on the design before the vrst decoupling, read:
+`make crossings` runs each block's shortest bench (pixel, colbias, dsstage, lvlshift) once at each
+crossing of the architecture plan's section 5 and writes doc/crossings.rst (generated; its rows
+are signoff's own tables, missed rows included). The run of 2026-12-23 on the released design
+(24 runs, none failed; the pixel bench reads pixel 0 of the extracted core, the other benches are
+schematic, and signoff's status says "on the schematic" for every row) read:
 
-- ss, 60 C, 3.0 V: pixel rows met but reset_tau_cs (1.54 ns); bias_sink **missed**, 0.424 %
-  against 0.1 % (colbias bench, schematic); dsstage and lvlshift rows met.
-- ff, 60 C, 3.0 V: pixel rows met but reset_tau_cs (1.23 ns); bias_sink **missed**, 0.167 %
-  (colbias bench, schematic); dsstage and lvlshift rows met.
+- Every row met at every crossing but reset_tau_cs (0.90 to 1.54 ns against 0.5 ns), which stands
+  in signoff/pending after three recorded attempts (F3).
+- Least margins over the six crossings and their -20 / 60 C, 3.0 / 3.6 V sweeps: H1 263 mV, H2
+  120 mV, H3 471 mV, H4 361 mV, H5 22.5 mV (the sink's legs at ss transistors with low resistors,
+  60 C, 3.0 V; the cascode 23.0 mV at ss, 60 C, 3.0 V), H6 404 mV; CVF at col 32.37 uV/e-
+  (floor 31.6); CS current 18.5 to 22.8 uA; pd - vrst 7.6 to 15.9 mV; reset order at least
+  0.32 ns.
+- Over-range: -38.8 e- at ss transistors with low resistors, 60 C, 3.0 V and -37.8 e- at ss,
+  60 C, 3.0 V (bound 40): met, with about 1 e- and 2 e- of margin; both trace back to the cs tail
+  of F3, and the CS current that would shorten it costs CVF at col there (failure notes).
+- bias_sink at most 0.042 % and bias_vbp at most 0.0015 % (colbias bench on the recorded edges);
+  hold alpha at most 0.576, hold tau at most 3.00 ns fast and 7.01 ns slow, pedestals -0.181 to
+  -0.069 mV, tracking lag -0.027 to -0.007 mV (dsstage bench); shifter skew at most 0.63 ns
+  (lvlshift bench).
 
-The colbias bench still runs its own 10 ns / 25 ns reads, faster than the sequencer's; moving it
-onto the recorded edges, and the sink's margin at the low supply, are open.
+The first, partial run on an earlier column bias found bias_sink missed at ss, 60 C, 3.0 V
+(0.42 %) and ff, 60 C, 3.0 V (0.17 %); the cascoded sink of F7 is its fix (failure notes, "column
+sink cascode against the crossings' bias_en steps").

@@ -131,7 +131,7 @@ extraction, and the row cvf_core on the extracted netlist at every corner.
 
 | figure | value | run |
 |---|---|---|
-| width x height | 34.40 x 300.57 um (10340 um2) | `make layout` |
+| width x height | 34.40 x 302.07 um (10391 um2) | `make layout` |
 | pixel pitch | 20.00 x 10.50 um | `make layout` |
 | DRC | no violation (Magic and KLayout) | signoff run signoff/core.toml, CI run |
 | LVS | 73 devices and 26 ports match (netgen) | same run |
