@@ -14,9 +14,10 @@
 *    reset pedestal, so pd settles after reset where Mcs carries 20 uA at every corner (F2, F3).
 * mode high = slow (modeb low). Sizes in um (scale 1e-6); diffusion length 0.29 um. gm/ID figures
 * from the kit tables build/gmid/*_CORNER.csv (Vds = 1 V).
-* colbias bench (recorded edges, schematic): sink 59.8 / 15.0 uA fast / slow at tt; worst sink
-* current error at a sampling or read instant 0.012 / 0.019 / 0.016 % at tt / ss_cold / ff_hot,
-* 0.042 % at ss, 60 C, 3.0 V and 0.013 % at ff, 60 C, 3.0 V; supply current 36.3 / 26.6 uA (tt).
+* colbias bench (recorded edges, schematic, CI run and `make crossings` of 2026-12-23): sink 60.5 /
+* 15.1 uA fast / slow at tt; worst sink current error at a sampling or read instant 0.010 / 0.019 /
+* 0.013 % at tt / ss_cold / ff_hot, at most 0.042 % at the crossings (ss, 60 C, 3.0 V); supply
+* current 36.3 / 26.6 uA (tt).
 * vrst 1.029 / 1.122 / 0.943 V at tt / ss_cold / ff_hot (Rped l=1.1, pixel bench, extracted core).
 .subckt colbias col ibias bias_en bias_enb mode modeb vbp vrst vdd vss
 

@@ -38,14 +38,14 @@ Review of the architecture (F1 to F10)
        (cells/pixel.sp)
      - pixel bench, margins H1..H5 at the clamp instant and at S with 2000 e-; H6 in the dsstage
        bench; rows headroom_h1..h6 and headroom_h1_x..h5_x
-     - met at every corner and at -20 / 60 C with 3.0 / 3.6 V: worst margins H1 264, H2 154, H3 501, H4 367, H5 294 mV, H6 406 mV (least over corners and crossings)
+     - met at every corner and at -20 / 60 C with 3.0 / 3.6 V: least margins H1 263, H2 120, H3 471, H4 361, H5 22.5, H6 404 mV over the corners and crossings (CI run and `make crossings`)
    * - F2
      - reset pedestal missing from the level plan (pd 70..90 mV below vrst at tt)
      - high
      - operating point taken at pd after rst falls; a dummy on pd driven by rstb, which rises
        only after Mrst is off (rstbdrv); vrst set below the replica by the pedestal
      - pixel bench through the real level shifters: rows reset_pedestal(_x), reset_order(_x)
-     - met: pd - vrst 7.69 to 15.9 mV; rstb at least 0.32 ns after Mrst is off
+     - met: pd - vrst 7.59 to 15.9 mV; rstb at least 0.32 ns after Mrst is off
    * - F3
      - CS current has no reference (1 uA at ss_cold, 3.5x at ff_hot); rst must fall 5 tau(cs)
        before the clamp opens
@@ -53,7 +53,7 @@ Review of the architecture (F1 to F10)
      - vrst from a replica of Mcs + Men in colbias; the clamp opens 5 ns after rst falls in fast
        mode, 10 ns in slow
      - rows cs_current(_x); reset_tau_cs
-     - CS current 18.5 to 22.6 uA (limit 15..25) at every corner and crossing. The cs tail is
+     - CS current 18.5 to 22.8 uA (limit 15..25) at every corner and crossing. The cs tail is
        1.18 to 1.25 ns against 0.5 ns: **pending** after three recorded attempts (failure notes,
        "reset_tau_cs"); what the tail leaves at the clamp is judged by over_range and settling,
        which are met
@@ -64,7 +64,8 @@ Review of the architecture (F1 to F10)
        col as its own row
      - rows cvf_col(_x) (pixel bench), cvf_fast, cvf_slow (linearity bench), cvf_core
        (signoff/core.toml)
-     - CVF at col 32.4 to 39.8 uV/e- (floor 31.6); at the outputs 35.8 to 39.6 uV/e- (limit 20)
+     - CVF at col 32.4 to 40.1 uV/e- (floor 31.6) over the corners and crossings; at the outputs
+       36.1 to 39.7 uV/e- (limit 20)
    * - F5
      - output followers' gate capacitance against the hold capacitors (alpha 0.8, read tau
        8..11 ns)
@@ -72,41 +73,44 @@ Review of the architecture (F1 to F10)
      - dsstage and outbuf sized as one network: Cs = Cr about 1 pF, half-size dummies on both
        sides of each switch
      - rows hold_alpha_*, hold_tau_*, hold_pedestal_* (dsstage bench); settling and linearity
-     - met: alpha at most 0.575; hold tau at most 2.95 ns fast, 6.91 ns slow; pedestals -0.146 to -0.093 mV
+     - met: alpha at most 0.576; hold tau at most 2.95 ns fast, 6.88 ns slow; pedestals -0.143 to
+       -0.091 mV (at the crossings alpha at most 0.576, tau 3.00 / 7.01 ns)
    * - F6
      - offset share per device, not per pair: RSS 0.72 mV, 0.8 mV read one run in five
      - medium
      - followers of W L = 1000 um2; current-source units and the colbias diode enlarged
      - offset bench, 30 fixed seeds in both modes at every corner: rows offset_fast,
        offset_slow and their means (C8)
-     - sigma 0.661 to 0.786 mV (limit 0.8); the 0.5 mV stretch row is missed (stretch)
+     - sigma 0.454 to 0.643 mV (limit 0.8), against 0.661 to 0.786 mV in the run before the
+       cascoded sink (the change was not analysed further); the 0.5 mV stretch row is missed
+       (stretch)
    * - F7
      - switching the sink's gate kicks the shared bias lines (vbp ripple, out_s 1..3 mV off)
      - high
      - the sink's gate stays on its bias and its current is steered; vbp from its own decoupled
        branch (cells/colbias.sp)
      - colbias bench on the sequencer's edges: rows bias_vbp, bias_sink
-     - vbp error at most VBPC %, sink error at most SINKC % at the three corners, at most 0.0015 % and 0.042 % at the crossings (colbias bench on the recorded edges, loaded by outbuf, schematic; section "Crossings"); the sink is cascoded, its cascode's gate filtered, since the sink's drain steps at each bias_en edge away from the nominal supply
+     - vbp error at most 0.0010 %, sink error at most 0.019 % at the three corners, at most 0.0015 % and 0.042 % at the crossings (colbias bench on the recorded edges, loaded by outbuf, schematic; section "Crossings"); the sink is cascoded, its cascode's gate filtered, since the sink's drain steps at each bias_en edge away from the nominal supply
    * - F8
      - the noise bench had no valid operating point (estimate near zero and passing)
      - high
      - pd and g_sf pinned at their transient levels through 1 GOhm paths that make no noise; the
        bench fails on a node more than 5 mV off
      - rows noise_pin_fast, noise_pin_slow; noise_fast, noise_slow
-     - pin error at most 0.185 mV; noise estimate 24.8 to 26.6 e- rms with a 16-read frame (an estimate from
+     - pin error at most 0.180 mV; noise estimate 24.7 to 26.6 e- rms with a 16-read frame (an estimate from
        .noise, kT/C added)
    * - F9
      - level shifter at vdd 3.6 V with vdd18 1.6 V at ss, -20 C: skew beyond the 2.5 ns gap
      - high
      - shifter sized at that pairing; the sequencer's gaps of 2.5 ns
      - lvlshift bench: rows shifter_skew, shifter_skew_f9
-     - skew at most 0.553 ns (limit 1.5)
+     - skew at most 0.553 ns (limit 1.5); at most 0.634 ns at the crossings
    * - F10
      - Cs tracked only in P1 (lag up to 8 e-)
      - high
      - shs rises with rsel at P0; P0 + P1 is 40 ns in fast mode (the fast read 70 ns)
      - dsstage bench: rows track_lag_fast, track_lag_fast_hot_low; settling bench
-     - lag -0.016 to 0.013 mV (budget 0.05 mV) at every corner and at ss / ff, 60 C, 3.0 V
+     - lag -0.027 to -0.008 mV (budget 0.05 mV) at every corner and at ss / ff, 60 C, 3.0 V
 
 Second review of the plan (cases 1 to 3)
 ----------------------------------------
@@ -166,7 +170,7 @@ Review of the first column (C1 to C9)
        failure notes "CS stage out of headroom"
      - rows headroom_h1_x..h5_x, cvf_col_x at -20 / 60 C with 3.0 / 3.6 V at every corner;
        `make crossings`
-     - H3 at least 501 mV; CVF at col 32.4 uV/e- at ss, 60 C, 3.0 V
+     - H3 at least 471 mV; CVF at col 32.4 uV/e- at ss, 60 C, 3.0 V (with low resistors too)
    * - C2
      - the column put pd 44 mV below vrst (rstb rose before Mrst was off), the pixel bench 35 mV
        above
@@ -184,15 +188,15 @@ Review of the first column (C1 to C9)
      - the well junction inside outbuf (pd2nw, from the drawn well 28.55 x 52.46 um); Cs tracks
        over 40 ns in fast mode
      - rows settle_fast, settle_slow (settling bench, 1 pF per output)
-     - settle_fast 0.241 to 0.325 mV, settle_slow 0.0923 to 0.351 mV (limit 0.5)
+     - settle_fast 0.188 to 0.272 mV, settle_slow 0.0908 to 0.365 mV (limit 0.5)
    * - C4
      - no wire estimates inside the pixel: coupling 0.81 -> 0.76, INL 0.8 -> 3.1 % at ss, 60 C,
        3.0 V
      - high
      - estimates on pd, cs, g_sf until the pixel was drawn; now the extracted core carries the
-       real wiring (1089 fF in the core, signoff run signoff/core.toml in the CI run); Msf and Msel W 6, Mrst and its dummy on one pd strip
+       real wiring (1276 fF in the core, signoff run signoff/core.toml in the CI run); Msf and Msel W 6, Mrst and its dummy on one pd strip
      - pixel, linearity and core benches on the extracted core
-     - CVF at col 32.4 uV/e- at the worst crossing; INL at most 0.27 % FS (limit 2)
+     - CVF at col 32.4 uV/e- at the worst crossing; INL at most 0.32 % FS (limit 2)
    * - C5
      - the noise estimate left out the CS noise held at the two clamp openings (19.0 printed
        against 21.8..25 e-)
@@ -200,13 +204,15 @@ Review of the first column (C1 to C9)
      - the pre-clamp noise is weighted at its four instants with a 16-read frame (a parameter of
        the post, --frame-reads); hold and clamp gains read at 1 MHz
      - rows noise_fast, noise_slow; tests/test_measure.py (instant weights, integration)
-     - 24.8 to 26.6 e- rms (limit 30), an estimate with a 16-read frame
+     - 24.7 to 26.6 e- rms (limit 30), an estimate with a 16-read frame
    * - C6
      - ss, 60 C, 3.0 V: the zero read after over-range read +70 e- off
      - high
      - the CS current from the trimmed replica, Msf W 6, the clamp 5 ns after rst in fast mode
      - rows over_range, over_range_x (pixel bench: 5000 e-, then 0 e-)
-     - -37.5 to -3.52 e- (bound 40) at every corner and crossing; reset_tau_cs stays pending (F3)
+     - -38.8 to -6.98 e- (bound 40) at every corner and crossing, about 1 e- of margin at ss
+       with low resistors, 60 C, 3.0 V (pixel bench at reltol 1e-5); reset_tau_cs stays pending
+       (F3)
    * - C7
      - the settling measure's tests could not catch an out_r slip, a sign slip or a wrong instant
      - medium
@@ -221,7 +227,7 @@ Review of the first column (C1 to C9)
      - rows on the mean of out_s - out_r over the 30 seeds, bounded by the hold pedestal budget
        (1 mV)
      - rows offset_mean_fast, offset_mean_slow
-     - -0.565 to 0.18 mV
+     - -0.547 to 0.326 mV
    * - C9
      - `make crossings` had no rule; the plot script's matplotlib was not installed
      - low
@@ -254,7 +260,7 @@ Review of the plan for the drawn core (D1 to D5)
      - the noise, pixel and core decks instantiate core at their top level and probe through it;
        signoff/core.toml lists core alone; the CS current is read on a probe copy of Mcs
      - noise, pixel and core benches on the extracted core at every corner
-     - the rows of those benches are judged on the extracted core; cvf_core 35.9 to 38.7 uV/e- (at
+     - the rows of those benches are judged on the extracted core; cvf_core 36.3 to 38.9 uV/e- (at
        least 20)
    * - D2
      - the model's gain chain held a (1 - alpha) loss the circuit does not have
@@ -280,7 +286,7 @@ Review of the plan for the drawn core (D1 to D5)
      - vbp capacitor split into four units of 14.45 x 27.68 um; no unrelated met3 over or near a
        plate; the core 34.4 um wide
      - DRC of the core, Magic and KLayout (signoff/core.toml)
-     - no violation; LVS 73 devices and 26 ports match (signoff run signoff/core.toml, CI run)
+     - no violation; LVS 82 devices and 26 ports match (signoff run signoff/core.toml, CI run)
 
 Crossings
 ---------

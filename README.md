@@ -49,22 +49,22 @@ this configuration; the netlist column says what was simulated.
 | function_slow_tt | at most 0 | 0 | 0 | tt | reads | extracted core | met on the schematic |
 | function_fast | at most 0 | 0 | 0 | tt | reads | extracted core | met on the schematic |
 | function_slow | at most 0 | 0 | 0 | tt | reads | extracted core | met on the schematic |
-| cvf_fast | at least 20 | 36.9 | 35.815 | ss_cold | uV/e- | extracted core | met on the schematic |
-| cvf_slow | at least 20 | 37.83 | 36.616 | ss_cold | uV/e- | extracted core | met on the schematic |
-| inl_fast | at most 2 | 0.1773 | 0.2696 | ss_cold | % FS | extracted core | met on the schematic |
-| inl_slow | at most 2 | 0.2247 | 0.26403 | ss_cold | % FS | extracted core | met on the schematic |
-| offset_fast | at most 0.8 | 0.6605 | 0.67675 | ss_cold, sigma of 30 samples | mV | extracted core | met on the schematic |
-| offset_slow | at most 0.8 | 0.7264 | 0.78612 | ss_cold, sigma of 30 samples | mV | extracted core | met on the schematic |
-| offset_fast_stretch | at most 0.5 | 0.6605 | 0.67675 | ss_cold, sigma of 30 samples | mV | extracted core | missed on the schematic (stretch) |
-| offset_slow_stretch | at most 0.5 | 0.7264 | 0.78612 | ss_cold, sigma of 30 samples | mV | extracted core | missed on the schematic (stretch) |
-| settle_fast | at most 0.5 | 0.2741 | 0.3246 | ss_cold | mV | extracted core | met on the schematic |
-| settle_slow | at most 0.5 | 0.2211 | 0.35069 | ff_hot | mV | extracted core | met on the schematic |
-| noise_fast | at most 30 | 26.34 | 26.603 | ff_hot | e- rms | extracted core | met on the schematic |
-| noise_slow | at most 30 | 25.76 | 25.962 | ff_hot | e- rms | extracted core | met on the schematic |
-| noise_fast_stretch | at most 15 | 26.34 | 26.603 | ff_hot | e- rms | extracted core | missed on the schematic (stretch) |
-| noise_slow_stretch | at most 15 | 25.76 | 25.962 | ff_hot | e- rms | extracted core | missed on the schematic (stretch) |
-| power_fast | at most 1.2 | 1.159 | 1.1585 | tt | mW | extracted core | met on the schematic |
-| power_slow | at most 0.55 | 0.5293 | 0.52927 | tt | mW | extracted core | met on the schematic |
+| cvf_fast | at least 20 | 37.13 | 36.137 | ss_cold | uV/e- | extracted core | met on the schematic |
+| cvf_slow | at least 20 | 37.91 | 36.71 | ss_cold | uV/e- | extracted core | met on the schematic |
+| inl_fast | at most 2 | 0.1765 | 0.26236 | ss_cold | % FS | extracted core | met on the schematic |
+| inl_slow | at most 2 | 0.2249 | 0.32392 | ff_hot | % FS | extracted core | met on the schematic |
+| offset_fast | at most 0.8 | 0.5172 | 0.5172 | tt, sigma of 30 samples | mV | extracted core | met on the schematic |
+| offset_slow | at most 0.8 | 0.5639 | 0.64298 | ss_cold, sigma of 30 samples | mV | extracted core | met on the schematic |
+| offset_fast_stretch | at most 0.5 | 0.5172 | 0.5172 | tt, sigma of 30 samples | mV | extracted core | missed on the schematic (stretch) |
+| offset_slow_stretch | at most 0.5 | 0.5639 | 0.64298 | ss_cold, sigma of 30 samples | mV | extracted core | missed on the schematic (stretch) |
+| settle_fast | at most 0.5 | 0.2235 | 0.27222 | ss_cold | mV | extracted core | met on the schematic |
+| settle_slow | at most 0.5 | 0.2117 | 0.36541 | ff_hot | mV | extracted core | met on the schematic |
+| noise_fast | at most 30 | 26.38 | 26.629 | ff_hot | e- rms | extracted core | met on the schematic |
+| noise_slow | at most 30 | 25.71 | 25.9 | ff_hot | e- rms | extracted core | met on the schematic |
+| noise_fast_stretch | at most 15 | 26.38 | 26.629 | ff_hot | e- rms | extracted core | missed on the schematic (stretch) |
+| noise_slow_stretch | at most 15 | 25.71 | 25.9 | ff_hot | e- rms | extracted core | missed on the schematic (stretch) |
+| power_fast | at most 1.2 | 1.161 | 1.1611 | tt | mW | extracted core | met on the schematic |
+| power_slow | at most 0.55 | 0.5294 | 0.52938 | tt | mW | extracted core | met on the schematic |
 | model_cvf | at most 5 | - |  |  | % | - | not measured |
 | sequencer_bench | at most 0 | - |  |  | failures | - | not measured |
 | sequencer_reset | at most 0 | - |  |  | outputs | - | not measured |
@@ -73,46 +73,46 @@ this configuration; the netlist column says what was simulated.
 | flow_hold_slow | at least 0 | - |  |  | ns | - | not measured |
 | flow_setup_fast | at least 0 | - |  |  | ns | - | not measured |
 | flow_hold_fast | at least 0 | - |  |  | ns | - | not measured |
-| hold_alpha_fast | at most 0.67 | 0.5486 | 0.57547 | ff_hot |  | schematic | met on the schematic |
-| hold_alpha_slow | at most 0.67 | 0.5327 | 0.5604 | ff_hot |  | schematic | met on the schematic |
-| hold_pedestal_s_fast | at least -1, at most 1 | -0.1306 | -0.146 | ff_hot | mV | schematic | met on the schematic |
-| hold_pedestal_r_fast | at least -1, at most 1 | -0.1123 | -0.127 | ff_hot | mV | schematic | met on the schematic |
-| hold_pedestal_s_slow | at least -1, at most 1 | -0.113 | -0.13 | ff_hot | mV | schematic | met on the schematic |
-| hold_pedestal_r_slow | at least -1, at most 1 | -0.098 | -0.107 | ff_hot | mV | schematic | met on the schematic |
-| hold_tau_fast | at most 3.33 | 2.69 | 2.9528 | ff_hot | ns | schematic | met on the schematic |
-| hold_tau_slow | at most 8.33 | 6.274 | 6.9068 | ff_hot | ns | schematic | met on the schematic |
-| track_lag_fast | at least -0.05, at most 0.05 | 0.0095 | 0.013 | ff_hot | mV | schematic | met on the schematic |
-| track_lag_fast_hot_low | at least -0.05, at most 0.05 | - | -0.016 | ss_cold temp=60 vdd=3.0 | mV | schematic | met on the schematic |
-| headroom_h6 | at least 0 | 538.6 | 405.72 | ss_cold | mV | schematic | met on the schematic |
+| hold_alpha_fast | at most 0.67 | 0.5487 | 0.5756 | ff_hot |  | schematic | met on the schematic |
+| hold_alpha_slow | at most 0.67 | 0.5326 | 0.56038 | ff_hot |  | schematic | met on the schematic |
+| hold_pedestal_s_fast | at least -1, at most 1 | -0.1281 | -0.143 | ff_hot | mV | schematic | met on the schematic |
+| hold_pedestal_r_fast | at least -1, at most 1 | -0.114 | -0.128 | ff_hot | mV | schematic | met on the schematic |
+| hold_pedestal_s_slow | at least -1, at most 1 | -0.115 | -0.137 | ff_hot | mV | schematic | met on the schematic |
+| hold_pedestal_r_slow | at least -1, at most 1 | -0.094 | -0.104 | ff_hot | mV | schematic | met on the schematic |
+| hold_tau_fast | at most 3.33 | 2.688 | 2.9516 | ff_hot | ns | schematic | met on the schematic |
+| hold_tau_slow | at most 8.33 | 6.258 | 6.8819 | ff_hot | ns | schematic | met on the schematic |
+| track_lag_fast | at least -0.05, at most 0.05 | -0.0108 | -0.0122 | ss_cold | mV | schematic | met on the schematic |
+| track_lag_fast_hot_low | at least -0.05, at most 0.05 | - | -0.0271 | ss_cold temp=60 vdd=3.0 | mV | schematic | met on the schematic |
+| headroom_h6 | at least 0 | 539.6 | 407.47 | ss_cold | mV | schematic | met on the schematic |
 | shifter_skew | at most 1.5 | 0.4936 | 0.55279 | ss_cold | ns | schematic | met on the schematic |
 | shifter_skew_f9 | at most 1.5 | - | 0.47043 | ss_cold vdd=3.6 | ns | schematic | met on the schematic |
-| offset_mean_fast | at least -1, at most 1 | -0.5181 | -0.5645 | ss_cold, mean of 30 samples | mV | extracted core | met on the schematic |
-| offset_mean_slow | at least -1, at most 1 | 0.1351 | 0.18021 | ff_hot, mean of 30 samples | mV | extracted core | met on the schematic |
-| noise_pin_fast | at most 5 | 0.1395 | 0.14522 | ss_cold | mV | extracted core | met on the schematic |
-| noise_pin_slow | at most 5 | 0.1851 | 0.18508 | tt | mV | extracted core | met on the schematic |
-| headroom_h1 | at least 0 | 412.3 | 263.81 | ss_cold | mV | extracted core | met on the schematic |
-| headroom_h2 | at least 0 | 470.3 | 437.51 | ff_hot | mV | extracted core | met on the schematic |
-| headroom_h3 | at least 0 | 929 | 716.46 | ss_cold | mV | extracted core | met on the schematic |
-| headroom_h4 | at least 0 | 888.4 | 367.02 | ss_cold | mV | extracted core | met on the schematic |
-| headroom_h5 | at least 0 | 552.5 | 348.55 | ss_cold | mV | extracted core | met on the schematic |
+| offset_mean_fast | at least -1, at most 1 | -0.3798 | -0.5468 | ss_cold, mean of 30 samples | mV | extracted core | met on the schematic |
+| offset_mean_slow | at least -1, at most 1 | 0.3262 | 0.32622 | tt, mean of 30 samples | mV | extracted core | met on the schematic |
+| noise_pin_fast | at most 5 | 0.1585 | 0.16559 | ss_cold | mV | extracted core | met on the schematic |
+| noise_pin_slow | at most 5 | 0.1758 | 0.17966 | ss_cold | mV | extracted core | met on the schematic |
+| headroom_h1 | at least 0 | 412.2 | 263.81 | ss_cold | mV | extracted core | met on the schematic |
+| headroom_h2 | at least 0 | 472.8 | 440.04 | ff_hot | mV | extracted core | met on the schematic |
+| headroom_h3 | at least 0 | 927.5 | 716.64 | ss_cold | mV | extracted core | met on the schematic |
+| headroom_h4 | at least 0 | 888.4 | 367 | ss_cold | mV | extracted core | met on the schematic |
+| headroom_h5 | at least 0 | 82.75 | 58.203 | ff_hot | mV | extracted core | met on the schematic |
 | headroom_h1_x | at least 0 | - | 263.81 | ss_cold temp=-20 vdd=3.0 | mV | extracted core | met on the schematic |
-| headroom_h2_x | at least 0 | - | 153.63 | ff_hot temp=-20 vdd=3.6 | mV | extracted core | met on the schematic |
-| headroom_h3_x | at least 0 | - | 500.94 | ss_cold temp=60 vdd=3.0 | mV | extracted core | met on the schematic |
-| headroom_h4_x | at least 0 | - | 367.02 | ss_cold temp=-20 vdd=3.0 | mV | extracted core | met on the schematic |
-| headroom_h5_x | at least 0 | - | 294.46 | ss_cold temp=60 vdd=3.0 | mV | extracted core | met on the schematic |
-| cvf_col | at least 31.6 | 37.1 | 35.923 | ss_cold | uV/e- | extracted core | met on the schematic |
-| cvf_col_x | at least 31.6 | - | 32.351 | ss_cold temp=60 vdd=3.0 | uV/e- | extracted core | met on the schematic |
-| cs_current | at least 15, at most 25 | 20.14 | 21.243 | ff_hot | uA | extracted core | met on the schematic |
-| cs_current_x | at least 15, at most 25 | - | 22.605 | ff_hot temp=-20 vdd=3.6 | uA | extracted core | met on the schematic |
-| reset_pedestal | at least 0, at most 70 | 11.09 | 11.093 | tt | mV | extracted core | met on the schematic |
-| reset_pedestal_x | at least 0, at most 70 | - | 7.689 | ss_cold temp=60 vdd=3.6 | mV | extracted core | met on the schematic |
-| reset_order | at least 0 | 0.471 | 0.326 | ff_hot | ns | extracted core | met on the schematic |
-| reset_order_x | at least 0 | - | 0.32 | ff_hot temp=-20 vdd=3.6 | ns | extracted core | met on the schematic |
-| over_range | at least -40, at most 40 | -12.21 | -13.695 | ss_cold | e- | extracted core | met on the schematic |
-| over_range_x | at least -40, at most 40 | - | -37.517 | ss_cold temp=60 vdd=3.0 | e- | extracted core | met on the schematic |
-| reset_tau_cs | at most 0.5 | 1.246 | 1.2456 | tt | ns | extracted core | missed on the schematic |
-| bias_vbp | at most 0.1 | 0.01348 | 0.017579 | ss_cold | % | schematic | met on the schematic |
-| bias_sink | at most 0.1 | 0.009013 | 0.020621 | ff_hot | % | schematic | met on the schematic |
+| headroom_h2_x | at least 0 | - | 160.06 | ff_hot temp=-20 vdd=3.6 | mV | extracted core | met on the schematic |
+| headroom_h3_x | at least 0 | - | 500.51 | ss_cold temp=60 vdd=3.0 | mV | extracted core | met on the schematic |
+| headroom_h4_x | at least 0 | - | 367 | ss_cold temp=-20 vdd=3.0 | mV | extracted core | met on the schematic |
+| headroom_h5_x | at least 0 | - | 23.04 | ss_cold temp=60 vdd=3.0 | mV | extracted core | met on the schematic |
+| cvf_col | at least 31.6 | 37.34 | 36.209 | ss_cold | uV/e- | extracted core | met on the schematic |
+| cvf_col_x | at least 31.6 | - | 32.644 | ss_cold temp=60 vdd=3.0 | uV/e- | extracted core | met on the schematic |
+| cs_current | at least 15, at most 25 | 20.17 | 21.3 | ff_hot | uA | extracted core | met on the schematic |
+| cs_current_x | at least 15, at most 25 | - | 22.79 | ff_hot temp=-20 vdd=3.6 | uA | extracted core | met on the schematic |
+| reset_pedestal | at least 0, at most 70 | 11.34 | 11.34 | tt | mV | extracted core | met on the schematic |
+| reset_pedestal_x | at least 0, at most 70 | - | 7.592 | ss_cold temp=60 vdd=3.6 | mV | extracted core | met on the schematic |
+| reset_order | at least 0 | 0.469 | 0.325 | ff_hot | ns | extracted core | met on the schematic |
+| reset_order_x | at least 0 | - | 0.317 | ff_hot temp=-20 vdd=3.6 | ns | extracted core | met on the schematic |
+| over_range | at least -40, at most 40 | -13.08 | -15.075 | ss_cold | e- | extracted core | met on the schematic |
+| over_range_x | at least -40, at most 40 | - | -37.832 | ss_cold temp=60 vdd=3.0 | e- | extracted core | met on the schematic |
+| reset_tau_cs | at most 0.5 | 1.245 | 1.2449 | tt | ns | extracted core | missed on the schematic |
+| bias_vbp | at most 0.1 | 0.0007362 | 0.0010045 | ss_cold | % | schematic | met on the schematic |
+| bias_sink | at most 0.1 | 0.01036 | 0.019348 | ss_cold | % | schematic | met on the schematic |
 
 Rows not met, and parts not built yet (the real-number model, the sequencer's self-checking bench
 and reset test, the flow, and their faults), stand in signoff/pending with their reasons; CI
@@ -134,9 +134,9 @@ extraction, and the row cvf_core on the extracted netlist at every corner.
 | width x height | 34.40 x 302.07 um (10391 um2) | `make layout` |
 | pixel pitch | 20.00 x 10.50 um | `make layout` |
 | DRC | no violation (Magic and KLayout) | signoff run signoff/core.toml, CI run |
-| LVS | 73 devices and 26 ports match (netgen) | same run |
-| extracted wiring | about 1.09 pF in all (C only) | same run |
-| cvf_core (hs - hr per electron, fast) | 37 uV/e- at tt (limit 20 at every corner) | same run |
+| LVS | 82 devices and 26 ports match (netgen) | same run |
+| extracted wiring | about 1.28 pF in all (C only) | same run |
+| cvf_core (hs - hr per electron, fast) | 37.3 uV/e- at tt, 36.3 to 38.9 over the corners (limit 20 at every corner) | same run |
 
 ![the drawn core](doc/core_layout.png)
 
@@ -176,7 +176,7 @@ own; each figure is printed by ngspice or computed by benches/post/figures.py fr
 that the same run wrote in its run folder, and that script fails, with no figure, on a missing or
 garbled file.
 
-CI (`.ci/run`) runs `make check` on a clean clone with an empty HOME. The run of 2026-12-23 took 2458 s on this machine's 8 cores (the settling bench, two copies of the column with gear at reltol 1e-4, is the longest).
+CI (`.ci/run`) runs `make check` on a clean clone with an empty HOME. The run of 2026-12-23 took 2639 s on this machine's 8 cores (the settling bench, two copies of the column with gear at reltol 1e-4, is the longest).
 
 ## Design notes
 

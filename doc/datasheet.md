@@ -64,16 +64,24 @@ worst figure. Block figures at typical:
 
 | figure | value | run |
 |---|---|---|
-| CVF at col | 37.1 uV/e- | pixel bench, tt, extracted core |
-| CS current / pd - vrst after reset | 20.1 uA / 11.1 mV | pixel bench, tt, extracted core |
+| CVF at col | 37.3 uV/e- | pixel bench, tt, extracted core |
+| CS current / pd - vrst after reset | 20.2 uA / 11.3 mV | pixel bench, tt, extracted core |
 | cs tail before the clamp (tau) | 1.25 ns | pixel bench, tt, extracted core |
-| hold alpha / hold tau fast / slow | 0.549 / 2.69 ns / 6.27 ns | dsstage bench, tt, schematic |
-| CVF at the outputs fast / slow | 36.9 / 37.8 uV/e- | linearity bench, tt, extracted core |
-| input noise, fast / slow (estimate, 16-read frame) | 26.3 / 25.8 e- rms | noise bench, tt, extracted core |
+| hold alpha / hold tau fast / slow | 0.549 / 2.69 ns / 6.26 ns | dsstage bench, tt, schematic |
+| CVF at the outputs fast / slow | 37.1 / 37.9 uV/e- | linearity bench, tt, extracted core |
+| input noise, fast / slow (estimate, 16-read frame) | 26.4 / 25.7 e- rms | noise bench, tt, extracted core |
 | power fast / slow | 1.16 / 0.529 mW | power bench, tt, extracted core |
 | shifter skew | 0.494 ns | lvlshift bench, tt, schematic |
 
 All from the CI run of 2026-12-23 (the README's table).
+
+Crossings (`make crossings`, the same design; each block's shortest bench at ss, 60 C, 3.0 V;
+ff, 60 C, 3.0 V; ff, -20 C, 3.6 V; ss with vdd 3.6 V and vdd18 1.6 V; and the kit's resistors and
+capacitors opposite to its transistors): every row is met but reset_tau_cs. The thinnest
+margins are there: the zero read after over-range -38.8 e- against 40 e-, CVF at col 32.4 uV/e-
+against 31.6, and the column sink 22.5 mV beyond its 50 mV saturation margin, all at ss with
+60 C and 3.0 V (with low resistors). doc/crossings.rst holds every figure; doc/design_review.rst
+sums them up.
 
 Noise is an estimate: ngspice has no periodic noise analysis. The noise bench pins pd and the
 follower gate at their transient levels through 1 GOhm paths that make no noise and runs .noise
