@@ -80,7 +80,7 @@ ff, 60 C, 3.0 V; ff, -20 C, 3.6 V; ss with vdd 3.6 V and vdd18 1.6 V; and the ki
 capacitors opposite to its transistors): every row is met but reset_tau_cs. The thinnest
 margins are there: the zero read after over-range -38.8 e- against 40 e-, CVF at col 32.4 uV/e-
 against 31.6, and the column sink 22.5 mV beyond its 50 mV saturation margin, all at ss with
-60 C and 3.0 V (with low resistors). doc/crossings.rst holds every figure; doc/design_review.rst
+60 C and 3.0 V (with low resistors; pixel bench, extracted core). doc/crossings.rst holds every figure; doc/design_review.rst
 sums them up.
 
 Noise is an estimate: ngspice has no periodic noise analysis. The noise bench pins pd and the
