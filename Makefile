@@ -7,7 +7,7 @@
 #
 # Other targets: build (gm/ID tables, sequencer, recorded timing, the core's GDS), layout (the GDS
 # alone), test (unit and RTL tests alone), signoff, sim BENCH=name [CORNER=tt]
-# [AT="temp=60 vdd=3.0"], crossings, clean.
+# [AT="temp=60 vdd=3.0"] or [CROSSING=ss_rc_low], crossings, clean.
 
 PYTHON  ?= python3
 CORNER  ?= tt
@@ -15,8 +15,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 # settle: three frames of warm-up at the real clock (at ss_cold the outputs still drift by about
-# 0.13 mV a read after one frame; the stretched record's one frame lasts 8 us)
-BENCH_TIMING := both:9 short:3 settle:7:x10:w48 long:11 pixel:6:w16 colbias:20
+# 0.13 mV a read after one frame), four reads (2.8 us) in the stretched record
+BENCH_TIMING := both:9 short:3 settle:7:x10:w48:xw4 long:11 pixel:6:w16 colbias:20
 
 .PHONY: all build gmid benchtiming layout test unit check signoff column sim crossings clean
 
@@ -59,8 +59,16 @@ column: build
 	signoff sim signoff/column.toml column --corner $(CORNER)
 	@cat build/signoff/column.sim.column/spec/column/$(CORNER)/post.log
 
+# one bench: at a corner (CORNER=ss_cold AT="temp=60 vdd=3.0"), or at a named crossing of
+# scripts/crossings.py (CROSSING=ss_rc_low), into build/sim
 sim: build
-	signoff sim signoff/column.toml $(BENCH) --corner $(CORNER) $(foreach a,$(AT),--at $(a))
+	@test -n "$(BENCH)" || { echo "sim: give BENCH=name (a bench of signoff/column.toml)" >&2; exit 1; }
+ifdef CROSSING
+	$(PYTHON) scripts/crossings.py --one $(CROSSING) --bench $(BENCH) --out build/sim
+else
+	signoff sim signoff/column.toml $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)_$(CORNER) \
+	  $(foreach a,$(AT),--at $(a))
+endif
 
 # each block's shortest bench at each crossing of the specification's ranges, into doc/crossings.rst
 crossings: build

@@ -1,39 +1,21 @@
-* colbias bench: column bias with its real loads, driven by the sequencer's edges, fast then slow mode
-*
-* Lines: the sequencer's recorded edges (build/timing/colbias.sp: a frame of sixteen fast warm-up
-* reads, twenty fast reads, the invalid slow frame after the mode change, twenty slow reads) through
-* the kit's buffers on vdd18 (lines18) and one level shifter a line (lvlshift), with rstb from
-* rstbdrv, as in the column.
-* Loads: col carries one pixel (its follower is the column's source; 0 e-, sensor on pd), an
-* estimate of 50 fF of bus wire and the sampling stage estimate of the pixel bench (two nfet
-* switches W/L 4/0.5 into 1.02 pF cap_mim_m3_1 each). hs and hr drive outbuf, whose 9 + 9 PMOS
-* sources load vbp, into 1 pF each. One more unit as outbuf's, the probe, has its drain held at
-* 2.0 V: its current shows what vbp does to outbuf.
-* The sink's gate disturbance is read the same way on a probe copy of sink leg A (nfet W/L 12.3/4,
-* gate on nbias, drain held at 1.0 V).
-* Errors: at the S sample (shs falls), the out_s read instant (end of its read phase), the R sample
-* (shr falls) and the read's end (sample_r) of reads 19 and 20 of each mode, each 0.1 ns before
-* the sequencer's edge (tb_* of the record), against the quiet value of the same mode: the
-* operating point with every line low (fast: t = 0; slow: the same with the mode line held high,
-* computed after the transient). Printed: the worst of the eight instants. vbp_err_pct is the error
-* of vbp itself in % of vbp (the architecture plan, section 4: vbp within 0.1%); ibp_err_pct is the
-* stricter one, the probe unit's current in % of its quiet current; sink_err_pct is the sink
-* probe's current in % of its quiet current.
+colbias bench: column bias under its loads
+* Sink, vbp and probe-unit errors at the sampling and read instants, fast then slow mode.
 
+* ---- cells and records
 .include benches/lib/sensor.sp
 .include benches/lib/bias.sp
 .include benches/lib/digital.sp
 .include build/timing/colbias.sp
+
+* ---- options and parameters
 .csparam vdd18c={vdd18}
 
-* ---- supplies
+* ---- supplies and drive
 vdd vdd 0 {vdd}
 Vdd18 vdd18 0 {vdd18}
 Vmcb vdd vddcb 0
-Xcb col ibias bias_en bias_enb mode modeb vbp vrst vddcb 0 colbias
-Xdac vclamp ibias vdd 0 biasdac
 
-* ---- sequencer edges through the kit's buffers and the level shifters; the mode line passes a
+* sequencer edges through the kit's buffers and the level shifters; the mode line passes a
 * 0 V source that the slow quiet point raises to vdd18
 Xt rst_a clamp_a csen_a rsel_a bias_en_a shs_a shr_a mode_p sample_s sample_r 0 seqpwl
 Vmq mode_a mode_p DC 0
@@ -49,29 +31,35 @@ Xls_shr shr_i shr shrb vdd18 vdd 0 lvlshift
 Xls_mode mode_i mode modeb vdd18 vdd 0 lvlshift
 Xrstb rst rstb vdd 0 rstbdrv
 
-* ---- the pixel on col, with an ammeter on its col pin
+* ---- circuit and loads
+* the block, on its supply ammeter, and the bias DAC
+Xcb col ibias bias_en bias_enb mode modeb vbp vrst vddcb 0 colbias
+Xdac vclamp ibias vdd 0 biasdac
+
+* the pixel on col, with an ammeter on its col pin
 Vmcol colp col 0
 Xp0 pd0 colp rst rstb clamp csen rsel vrst vclamp vdd 0 pixel
 Xs0 pd0 0 sensor
 
-* ---- col load: bus wire and the sampling stage estimate
+* col load: bus wire and the sampling stage estimate
 Cwire col 0 50f
 XSs col shs hs 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 XSr col shr hr 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 XCs hs 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XCr hr 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
-* ---- vbp load: outbuf on the held samples, into 1 pF each, and the probe unit
+* vbp load: outbuf on the held samples, into 1 pF each, and the probe unit
 Xob hs hr out_s out_r vbp vdd 0 outbuf
 Cls out_s 0 1p
 Clr out_r 0 1p
 XUp vp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
 Vvp vp 0 DC 2.0
 
-* ---- sink gate probe: copy of leg A, gate on nbias
+* sink gate probe: copy of leg A, gate on nbias
 XKp kp xcb.nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=12.3 l=4 ad=3.567 as=3.567 pd=25.18 ps=25.18 nrd=0.0236 nrs=0.0236
 Vkp kp 0 DC 1.0
 
+* ---- analysis and figures
 * gear: trapezoidal integration rang on nbias after each bias_en edge and put 0.5% of false
 * current into the sink probe (capacitive, through its gate-drain capacitance)
 .options method=gear
@@ -88,7 +76,7 @@ meas tran ik_qf find i(vkp) at=0
 meas tran vbp_fast find v(vbp) at=0
 meas tran vrst_fast find v(vrst) at=0
 
-* ---- instants of reads 19 and 20 of each mode (k = 18, 19 from the mode's first read):
+* instants of reads 19 and 20 of each mode (k = 18, 19 from the mode's first read):
 * S sample, out_s read instant, R sample, read end; each 0.1 ns before the sequencer's edge
 let phf = tb_rf - tb_f_shr
 let phs = tb_rs - tb_s_shr
@@ -155,7 +143,7 @@ meas tran sd_s find v(xcb.sd) at=$&tr20
 meas tran sk_s find v(xcb.sk) at=$&tr20
 set tranplot = $curplot
 
-* ---- quiet values of slow mode: the operating point with the mode line high
+* quiet values of slow mode: the operating point with the mode line high
 alter vmq dc = $&vdd18c
 op
 set q_ip = $&i(vvp)

@@ -1,19 +1,7 @@
-column: the whole column reads a charge pattern in both modes, sequencer in d_cosim
-* The main function (architecture plan, section 5): the whole column as transistors, its
-* sequencer (rtl/sequencer.sv) running in ngspice through d_cosim (Icarus), its outputs through
-* 100 ps bridges and sky130_fd_sc_hd buffers on vdd18 into the level shifters.
-* Timeline, from the sequencer's own timing (the first read starts 32.5 ns after time 0 with the
-* clock and reset below; a read is 70 ns fast, 125 ns slow; a frame is 16 reads):
-*   frame 1 fast (valid low after reset), frame 2 fast: the pattern 0, 500, 2000, 0, 1000, 2000,
-*   250 e- in reads 0..6, zeros after; the mode pin goes slow in the middle of read 3 of frame 2
-*   (the sequencer must keep fast timing to the frame's end, with valid high);
-*   frame 3 slow (valid low after the mode change), frame 4 slow: the same pattern in reads 0..6;
-*   the mode pin goes back to fast in the middle of read 3 of frame 4; the run ends after read 8.
-* Each charge is a 2 ns current pulse into pd0 in P4 of the read before the one that reads it.
-* The post (benches/post/figures.py column) pairs sample_s and sample_r, sorts the reads into
-* modes by their phase length, fits a line per mode through every read marked valid, and counts
-* a misread for each read off that line by more than 40 e- (2% of full scale), each valid read
-* of unknown timing, and each read missing against 16 fast and 9 slow valid reads.
+column bench: charge pattern, both modes
+* The whole column with its sequencer in d_cosim; misreads per mode.
+
+* ---- cells and records
 .include cells/core.sp
 .include cells/periphery.sp
 .include cells/column.sp
@@ -21,11 +9,14 @@ column: the whole column reads a charge pattern in both modes, sequencer in d_co
 .include benches/lib/bias.sp
 .include benches/lib/digital.sp
 .include benches/lib/colbench.sp
+
+* ---- options and parameters
 .param qe=1.602176634e-19
 .param tf0=32.5e-9 trf=70e-9 trs=125e-9
 .param ts0={tf0+32*trf}
 .param tmode1={tf0+19*trf+25e-9} tmode2={ts0+19*trs+60e-9} tstop={ts0+25*trs+15e-9}
 
+* ---- supplies and drive
 Vdd vdd 0 {vdd}
 Vdd18 vdd18 0 {vdd18}
 * clock 200 MHz and pins from the chip's logic, each through 50 Ohm with 100 ps edges
@@ -40,6 +31,7 @@ Rrun run_s run 50
 Xseq clk rst_n mode run rst_i clamp_i csen_i rsel_i bias_en_i shs_i shr_i mode_i
 + sample_s sample_r valid vdd18 0 seqdrive
 
+* ---- circuit and loads
 Xb vdd vdd18 0 rst_i clamp_i csen_i rsel_i bias_en_i shs_i shr_i mode_i out_s out_r pd0 colbench
 * pd0 gets the pattern through Vq, which measures it
 Vq pd0 qn 0
@@ -57,6 +49,7 @@ Iq qn 0 pwl(
 + {ts0+21*trs+105e-9} 0 {ts0+21*trs+105e-9+0.1e-9} {250*qe/2e-9} {ts0+21*trs+105e-9+2e-9} {250*qe/2e-9} {ts0+21*trs+105e-9+2.1e-9} 0
 + )
 
+* ---- analysis and figures
 .tran 20p {tstop} 0 100p
 .save v(out_s) v(out_r) v(sample_s) v(sample_r) v(valid) i(Vq)
 .control

@@ -1,10 +1,7 @@
-core: conversion factor of the core at its hold nodes, fast mode
-* Pixel 0 is read three times with the sequencer's recorded edges (0, 2000, 0 e-) through the
-* kit buffers and the level shifters; the core's hold nodes carry the output followers' inputs
-* and col the twelve idle pixels of the column. cvf_uv_per_e is the 2000 e- read's hs - hr
-* against the mean of the zero reads around it, per electron.
+core bench: CVF at the hold nodes
+* hs - hr of a 2000 e- read, fast mode, the core extracted.
 
-* ---- includes
+* ---- cells and records
 .include cells/core.sp
 .include cells/periphery.sp
 .include cells/pixel.sp
@@ -17,21 +14,22 @@ core: conversion factor of the core at its hold nodes, fast mode
 .include benches/lib/colbench.sp
 .include build/timing/short.sp
 
-* ---- parameters
+* ---- options and parameters
 .param qe=1.602176634e-19 pf={tb_f_shr+3e-9}
 .csparam t_end={tb_fast0+3*tb_rf+5e-9}
 
-* ---- supplies
+* ---- supplies and drive
 Vdd vdd 0 {vdd}
 Vdd18 vdd18 0 {vdd18}
 Vdd18d vdd18d 0 {vdd18}
 
-* ---- sequencer's edges through the kit buffers
+* sequencer's edges through the kit buffers
 Xt s_rst s_clamp s_csen s_rsel s_bias_en s_shs s_shr s_mode sample_s sample_r 0 seqpwl
 Xd s_rst s_clamp s_csen s_rsel s_bias_en s_shs s_shr s_mode
 + rst_i clamp_i csen_i rsel_i bias_en_i shs_i shr_i mode_i vdd18d 0 lines18
 
-* ---- the core with the rest of the column as its load
+* ---- circuit and loads
+* the core with the rest of the column as its load
 Xcore pd0 pd1 pd2 pd3 col rst rstb clamp csen rsel ibias bias_en bias_enb mode modeb
 + shs shsb shr shrb hs hr vbp vrst vclamp vdd 0 core
 Xperi vdd vdd18 0 vclamp rst_i clamp_i csen_i rsel_i bias_en_i shs_i shr_i mode_i out_s out_r
@@ -40,12 +38,12 @@ Xperi vdd vdd18 0 vclamp rst_i clamp_i csen_i rsel_i bias_en_i shs_i shr_i mode_
 Xenv vdd 0 vclamp ibias out_s out_r pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13
 + pd14 pd15 colenv
 
-* ---- charge: 2000 e- for the second read, in P4 of the first
+* charge: 2000 e- for the second read, in P4 of the first
 Vq pd0 qn 0
 Iq qn 0 pwl(0 0 {tb_fast0+pf} 0 {tb_fast0+pf+0.1e-9} {2000*qe/2e-9}
 + {tb_fast0+pf+2e-9} {2000*qe/2e-9} {tb_fast0+pf+2.1e-9} 0)
 
-* ---- control
+* ---- analysis and figures
 .tran 0.1n {tb_fast0+3*tb_rf+5e-9} 0 0.2n
 .save v(hs) v(hr) v(sample_s) v(sample_r) i(Vq)
 .control

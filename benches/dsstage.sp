@@ -1,12 +1,12 @@
-dsstage bench: hold network (dsstage, outbuf) on the column bus
+dsstage bench: hold network on the column bus
+* alpha, pedestals, read tau, tracking lag and headroom of dsstage with outbuf.
 
-* ---- includes ----
+* ---- cells and records
 .include benches/lib/sensor.sp
 
-* ---- options ----
+* ---- options and parameters
 .options reltol=1e-5 vntol=1e-8 abstol=1e-14
 
-* ---- parameters ----
 * mode 0 fast, 1 slow (the control block runs both)
 .param mode = 0
 .param tT = {mode > 0.5 ? 25n : 10n}
@@ -31,11 +31,12 @@ dsstage bench: hold network (dsstage, outbuf) on the column bus
 .csparam tread = {tread}
 .csparam t0 = {t0}
 
-* ---- supplies: outbuf's vdd apart, to read its current ----
+* ---- supplies and drive
+* supplies: outbuf's vdd apart, to read its current
 vdut vdd_dut 0 {vdd}
 vbb vdd_b 0 {vdd}
 
-* ---- control lines: level-shifter outputs through 2 kOhm, 100 ps edges ----
+* control lines: level-shifter outputs through 2 kOhm, 100 ps edges
 * shs high [0, tsh) of each read, both sample switches on before the first read
 vshs shs_s 0 pulse({vdd} 0 {t0+tsh} {tr} {tr} {tread-tsh-tr} {tread})
 rshs shs_s shs 2k
@@ -60,7 +61,8 @@ rmodeb modeb_s modebp 2k
 von on_s 0 {vdd}
 ron on_s on 2k
 
-* ---- col: the active pixel, g_sf driven through its clamp ----
+* ---- circuit and loads
+* col: the active pixel, g_sf driven through its clamp
 * vclamp steps up by vstep at the start of r3 and r4, and back where their clamp rises
 vcl vcl_s 0 pwl(0 {vg0} {t0+3*tread} {vg0} {t0+3*tread+tr} {vg0+vstep}
 + {t0+3*tread+tsh+tgap} {vg0+vstep} {t0+3*tread+tsh+tgap+tr} {vg0}
@@ -70,12 +72,12 @@ rcl vcl_s vclamp 2k
 xp0 pd0 col on 0 on on rsel vrst vclamp vdd_b 0 pixel
 xs0 pd0 0 sensor
 
-* ---- col: the column bias (60 uA fast, 15 uA slow), ibias 10 uA with its 1 pF line ----
+* col: the column bias (60 uA fast, 15 uA slow), ibias 10 uA with its 1 pF line
 xbias col ibias bias_en bias_enb modep modebp vbp vrst vdd_b 0 colbias
 iib vdd_b ibias 10u
 cib ibias 0 1p
 
-* ---- col: fifteen idle pixels and the bus wire (core 18 fF, the rest 36 fF) ----
+* col: fifteen idle pixels and the bus wire (core 18 fF, the rest 36 fF)
 xp1 pd1 col 0 0 0 0 0 vrst vclamp vdd_b 0 pixel
 xp2 pd2 col 0 0 0 0 0 vrst vclamp vdd_b 0 pixel
 xp3 pd3 col 0 0 0 0 0 vrst vclamp vdd_b 0 pixel
@@ -108,28 +110,28 @@ xs14 pd14 0 sensor
 xs15 pd15 0 sensor
 cwcol col 0 54f
 
-* ---- the network under test, with the column's wire estimates ----
+* the network under test, with the column's wire estimates
 x1 col shs shsb shr shrb hs hr 0 dsstage
 x3 hs hr out_s out_r vbp vdd_dut 0 outbuf
 cwhs hs 0 11f
 cwhr hr 0 11f
 cwvbp vbp 0 12f
 
-* ---- loads: the chip's readout, 1 pF each ----
+* loads: the chip's readout, 1 pF each
 cls out_s 0 1p
 clr out_r 0 1p
 
-* ---- Vdsat estimate: a twin source unit at 100 nA x W/L ----
+* Vdsat estimate: a twin source unit at 100 nA x W/L
 xdt vbt vbt vdd_b vdd_b sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
 ibt vbt 0 200n
 
-* ---- charge injection for alpha and tau (read r6, after each hold begins) ----
+* charge injection for alpha and tau (read r6, after each hold begins)
 iis 0 hs pwl(0 0 {t0+6*tread+tsh+0.2*tT} 0 {t0+6*tread+tsh+0.2*tT+0.01n} {iinj}
 + {t0+6*tread+tsh+0.2*tT+0.1n} {iinj} {t0+6*tread+tsh+0.2*tT+0.11n} 0)
 iir 0 hr pwl(0 0 {t0+6*tread+tsh+2.2*tT} 0 {t0+6*tread+tsh+2.2*tT+0.01n} {iinj}
 + {t0+6*tread+tsh+2.2*tT+0.1n} {iinj} {t0+6*tread+tsh+2.2*tT+0.11n} 0)
 
-* ---- input range of the switches: x2 with its switches on, col2 a staircase through 2 kOhm ----
+* input range of the switches: x2 with its switches on, col2 a staircase through 2 kOhm
 x2 col2 sw2 sw2b sw2 sw2b hs2 hr2 0 dsstage
 vsw2 sw2 0 {vdd}
 vsw2b sw2b 0 0
@@ -137,6 +139,7 @@ vc2 col2_s 0 pwl(0 0.5 40n 0.5 40.1n 0.6 80n 0.6 80.1n 1.1 120n 1.1 120.1n 1.2 1
 + 200n 1.4 200.1n 1.5 240n 1.5 240.1n 1.7 280n 1.7 280.1n 1.8)
 rc2 col2_s col2 2k
 
+* ---- analysis and figures
 .save v(col) v(hs) v(hr) v(out_s) v(out_r) v(vbp) v(vbt) v(vdd_b) i(vdut) v(col2) v(hs2)
 
 .control

@@ -1,12 +1,7 @@
-linearity: conversion factor and nonlinearity from 0 to 2000 e-, both modes, the RTL's own edges
-* The column (benches/lib/colbench.sp) driven by the sequencer's recorded edges (after a frame of
-* warm-up reads that carry no markers)
-* (build/timing/both.sp, made by scripts/benchtiming.py from rtl/sequencer.sv) through the kit's
-* buffers; nine fast reads, then nine slow ones. Reads 0..2 of each mode settle (no charge: the
-* bias DAC's vclamp and the column's start-up need them); reads 3..8 carry 1000, 0, 2000, 250, 1500, 500 e- (scrambled, so that a read's memory of the one
-* before shows as nonlinearity). Each charge is a 2 ns pulse into pd0 in P4 of the read before.
-* The post (benches/post/figures.py linearity --skip 3) fits signal = a + CVF x charge per mode:
-* CVF is the slope, INL the worst residual over the fitted full scale (2000 e-).
+linearity bench: CVF and INL, both modes
+* Six charges from 0 to 2000 e- per mode on the sequencer's recorded edges.
+
+* ---- cells and records
 .include cells/core.sp
 .include cells/periphery.sp
 .include cells/column.sp
@@ -15,14 +10,19 @@ linearity: conversion factor and nonlinearity from 0 to 2000 e-, both modes, the
 .include benches/lib/digital.sp
 .include benches/lib/colbench.sp
 .include build/timing/both.sp
+
+* ---- options and parameters
 .param qe=1.602176634e-19 pf={tb_f_shr+3e-9} ps={tb_s_shr+5e-9}
 
+* ---- supplies and drive
 Vdd vdd 0 {vdd}
 Vdd18 vdd18 0 {vdd18}
 Vdd18d vdd18d 0 {vdd18}
 Xt rst_a clamp_a csen_a rsel_a bias_en_a shs_a shr_a mode_a sample_s sample_r 0 seqpwl
 Xd rst_a clamp_a csen_a rsel_a bias_en_a shs_a shr_a mode_a
 + rst_i clamp_i csen_i rsel_i bias_en_i shs_i shr_i mode_i vdd18d 0 lines18
+
+* ---- circuit and loads
 Xb vdd vdd18 0 rst_i clamp_i csen_i rsel_i bias_en_i shs_i shr_i mode_i out_s out_r pd0 colbench
 Vq pd0 qn 0
 Iq qn 0 pwl(
@@ -38,6 +38,8 @@ Iq qn 0 pwl(
 + {tb_slow0+6*tb_rs+ps} 0 {tb_slow0+6*tb_rs+ps+0.1e-9} {1500*qe/2e-9} {tb_slow0+6*tb_rs+ps+2e-9} {1500*qe/2e-9} {tb_slow0+6*tb_rs+ps+2.1e-9} 0
 + {tb_slow0+7*tb_rs+ps} 0 {tb_slow0+7*tb_rs+ps+0.1e-9} {500*qe/2e-9} {tb_slow0+7*tb_rs+ps+2e-9} {500*qe/2e-9} {tb_slow0+7*tb_rs+ps+2.1e-9} 0
 + )
+
+* ---- analysis and figures
 .tran 0.1n {tb_end} 0 0.2n
 .save v(out_s) v(out_r) v(sample_s) v(sample_r) i(Vq)
 .control

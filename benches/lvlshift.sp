@@ -1,45 +1,21 @@
-* lvlshift bench: the eight level shifters of the column, each driven by a kit buffer and loaded as in the column
-*
-* Each line: a 100 ps source edge through 200 ohm into sky130_fd_sc_hd__buf_2 on vdd18 (lines18
-* of benches/lib/digital.sp, as in the digital drive), then the shifter, then its column load.
-* Line loads (out / outb): the gates they drive in cells/pixel.sp, dsstage.sp and colbias.sp as
-* they stand (W/L in um), plus a wire estimate: 100 fF for a line that runs up the column (the
-* row lines and the sampling lines), 30 fF for a local one, 5 fF for an unused output.
-*   rst      Mrst 0.42/1 + rstbdrv + 100 fF     / 5 fF (rstb comes from rstbdrv, on rst)
-*   clamp    Mclamp (native) 0.42/0.9 + 100 fF  / 5 fF
-*   csen     Men 6/0.5 + 100 fF                 / 5 fF
-*   rsel     Msel 6/0.5 + 100 fF                / 5 fF
-*   bias_en  Mon 4/0.5 + 30 fF                  / bias_enb: Moff 0.42/1.7, MoffB 0.42/1.4 + 30 fF
-*   shs, shr switch 4/0.5 + 100 fF              / shsb, shrb: two half-size dummies 2/0.5 + 30 fF
-*   mode     30 fF                              / modeb: 4/0.5, 2/0.5, 1/0.5 + 30 fF
-* Each gate load is the kit device with source and drain at vss (full oxide capacitance when on).
-* All eight lines switch together (worst supply bounce): in rises at 5 ns and falls at 15 ns.
-* The shifters have their own supply sources (vddls, vd18ls) so that their current is measured
-* apart from the buffers'.
-*
-* Figures (ns from the shifter input at vdd18/2 to the line at vdd/2):
-*   t_rise_ns     worst delay of a rising line edge (out on in rising, outb on in falling)
-*   t_fall_ns     worst delay of a falling line edge
-*   skew_ns       spread of all 32 line delays (both edges, out and outb, eight lines): the bound
-*                 for the gap between edges of different lines (architecture plan, section 2)
-*   skew_edge_ns  worst spread over the eight lines of one edge of one output
-*   slew_ns       worst 10-90% transition time of a line
-*   i_rest_na     current of the eight shifters from vdd and vdd18 at rest, worst of both states
-*   rest_err_mv   worst distance of any out or outb from its rail at rest (t = 0+, 14.9, 24.9 ns)
-*   rstb_delay_ns rstbdrv: rst falling through vdd/2 to rstb rising through vdd/2 (rstb loaded by
-*                 the dummy 0.42/0.5 + 100 fF); the edge order against Mrst is the pixel bench's
+lvlshift bench: the eight shifters under their loads
+* Delays, skew, edges and rest current of each control line.
 
+* ---- cells and records
+.include benches/lib/digital.sp
+
+* ---- supplies and drive
 Vdd vdd 0 {vdd}
 Vddls vddls 0 {vdd}
 Vd18b vd18b 0 {vdd18}
 Vd18ls vd18ls 0 {vdd18}
 Vss vss 0 0
 
-.include benches/lib/digital.sp
 * the eight kit buffers on vdd18, as in the digital drive
 Xbuf a_rst a_clamp a_csen a_rsel a_bias_en a_shs a_shr a_mode
 + in_rst in_clamp in_csen in_rsel in_bias_en in_shs in_shr in_mode vd18b vss lines18
 
+* ---- circuit and loads: each line from its source through a buffer to its shifter and load
 * rst
 Vs_rst s_rst vss PWL(0 0 5n 0 5.1n {vdd18} 15n {vdd18} 15.1n 0)
 Rs_rst s_rst a_rst 200
@@ -108,6 +84,7 @@ XLmode_ob1 vss outb_mode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.0 l=0.5 ad=0.5
 XLmode_ob2 vss outb_mode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 CWmode_ob outb_mode vss 30f
 
+* ---- analysis and figures
 .save v(vdd) v(vd18ls) i(vddls) i(vd18ls)
 + v(in_rst) v(out_rst) v(outb_rst) v(in_clamp) v(out_clamp) v(outb_clamp)
 + v(in_csen) v(out_csen) v(outb_csen) v(in_rsel) v(out_rsel) v(outb_rsel)

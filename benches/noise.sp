@@ -1,13 +1,7 @@
-noise: input noise of the column, an estimate from .noise plus kT/C, both modes
-* Copy A runs the column with the sequencer's recorded edges; copy B is held at A's S instant
-* with pd0 and g_sf pinned at A's levels through 1 GOhm; copy H is the sampling stage and the
-* output followers alone. The post (benches/post/figures.py noise) weights the noise of the
-* devices ahead of the clamp at the four instants that hold it (both clamp openings, the S and R
-* samples) and the rest at the S and R samples; the frame time is a parameter of the post.
-* The kit's fully-on nfet_g5v0d10v5 gives nan thermal noise in .noise: Men's share is added as
-* 4kT/Ron through its transfer to out_s.
+noise bench: input noise estimate, both modes
+* .noise at the held instants plus kT/C; an estimate, not a periodic noise analysis.
 
-* ---- includes
+* ---- cells and records
 .include cells/core.sp
 .include cells/periphery.sp
 .include benches/lib/sensor.sp
@@ -16,16 +10,17 @@ noise: input noise of the column, an estimate from .noise plus kT/C, both modes
 .include benches/lib/colbench.sp
 .include build/timing/short.sp
 
-* ---- parameters
+* ---- options and parameters
 .param vpd_pin=1.0 vg_pin=2.0 vh_pin=1.0 mode_b=0
 .csparam t_fast={tb_fast0+2*tb_rf} t_slow={tb_slow0+2*tb_rs} rf={tb_rf} rs={tb_rs}
 
-* ---- supplies
+* ---- supplies and drive
 Vdd vdd 0 {vdd}
 Vdd18 vdd18 0 {vdd18}
 Vdd18d vdd18d 0 {vdd18}
 
-* ---- A: the column in operation
+* ---- circuit and loads
+* A: the column in operation
 Xt s_rst s_clamp s_csen s_rsel s_bias_en s_shs s_shr s_mode sample_s sample_r 0 seqpwl
 Xd s_rst s_clamp s_csen s_rsel s_bias_en s_shs s_shr s_mode
 + rst_i clamp_i csen_i rsel_i bias_en_i shs_i shr_i mode_i vdd18d 0 lines18
@@ -38,7 +33,7 @@ Xperi_a vdd vdd18 0 a_vclamp rst_i clamp_i csen_i rsel_i bias_en_i shs_i shr_i m
 Xenv_a vdd 0 a_vclamp a_ibias a_out_s a_out_r a_pd0 a_pd1 a_pd2 a_pd3 a_pd4 a_pd5 a_pd6 a_pd7
 + a_pd8 a_pd9 a_pd10 a_pd11 a_pd12 a_pd13 a_pd14 a_pd15 colenv
 
-* ---- B: the column held at the S instant (rsel, csen, bias_en, shs high), pd0 and g_sf pinned
+* B: the column held at the S instant (rsel, csen, bias_en, shs high), pd0 and g_sf pinned
 Vb_on b_on 0 {vdd18}
 Vb_off b_off 0 0
 Vb_mode b_mode 0 {mode_b*vdd18}
@@ -55,13 +50,13 @@ Vpin_pd n_vpd 0 {vpd_pin}
 Rpin_g xcore_b.xpix0.g_sf n_vg 1e9 noisy=0
 Vpin_g n_vg 0 {vg_pin}
 
-* ---- B: AC injections (one at a time)
+* B: AC injections (one at a time)
 Iinj 0 b_pd0 dc 0 ac 1
 Ig 0 xcore_b.xpix0.g_sf dc 0 ac 0
 Ics 0 xcore_b.xpix0.cs dc 0 ac 0
 Imen 0 xcore_b.xpix0.sen dc 0 ac 0
 
-* ---- H: sampling stage and followers alone, switches open, hold nodes pinned at col's level
+* H: sampling stage and followers alone, switches open, hold nodes pinned at col's level
 Xh_ds n_col_h 0 vdd 0 vdd hs_h hr_h 0 dsstage
 Vh_col n_col_h 0 {vh_pin}
 Xh_buf hs_h hr_h out_s_h out_r_h b_vbp vdd 0 outbuf
@@ -72,7 +67,7 @@ Rpin_hr hr_h n_vh 1e9 noisy=0
 Vpin_h n_vh 0 {vh_pin}
 Ih 0 hs_h dc 0 ac 0
 
-* ---- control
+* ---- analysis and figures
 .tran 0.1n {tb_end} 0 0.2n
 .save v(a_pd0) v(xcore_a.xpix0.g_sf) v(xcore_a.xpix0.cs) v(a_col) v(a_hs) v(a_out_s)
 + v(a_shs) v(a_clamp) v(a_shr) v(vdd)

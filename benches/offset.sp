@@ -1,10 +1,7 @@
-offset: residual offset of the column, output-referred, no trim, both modes
-* The column (benches/lib/colbench.sp) driven by the sequencer's recorded edges (after a frame of
-* warm-up reads that carry no markers)
-* (build/timing/short.sp: three fast reads, then three slow ones) with no charge. The figure is
-* out_s - out_r of the third read of each mode (the first two settle), at the end of P4; signoff
-* runs it over 30 fixed mismatch seeds and judges the sigma. The post is
-* benches/post/figures.py offset.
+offset bench: residual offset, both modes
+* out_s - out_r with no charge; signoff draws 30 mismatch seeds.
+
+* ---- cells and records
 .include cells/core.sp
 .include cells/periphery.sp
 .include cells/column.sp
@@ -14,14 +11,19 @@ offset: residual offset of the column, output-referred, no trim, both modes
 .include benches/lib/colbench.sp
 .include build/timing/short.sp
 
+* ---- supplies and drive
 Vdd vdd 0 {vdd}
 Vdd18 vdd18 0 {vdd18}
 Vdd18d vdd18d 0 {vdd18}
 Xt rst_a clamp_a csen_a rsel_a bias_en_a shs_a shr_a mode_a sample_s sample_r 0 seqpwl
 Xd rst_a clamp_a csen_a rsel_a bias_en_a shs_a shr_a mode_a
 + rst_i clamp_i csen_i rsel_i bias_en_i shs_i shr_i mode_i vdd18d 0 lines18
+
+* ---- circuit and loads
 Xb vdd vdd18 0 rst_i clamp_i csen_i rsel_i bias_en_i shs_i shr_i mode_i out_s out_r pd0 colbench
-.tran 0.1n {tb_end} 0 0.2n
+
+* ---- analysis and figures
+.tran 0.1n {tb_end} 0 0.5n
 .save v(out_s) v(out_r) v(sample_s) v(sample_r)
 .control
 set num_threads=1

@@ -1,34 +1,30 @@
-pixel bench: pixel 0 of the core, driven through the level shifters by the sequencer's edges
-* Reads (fast mode, after a frame of sixteen warm-up reads): 0: 0 e- (settles), 1: 0 e- (the reference read),
-* 2: 2000 e-, 3: 1000 e-, 4: 5000 e- (over-range), 5: 0 e- (recovery). Each charge is a 2 ns pulse
-* into pd0 in P4 of the read before. Instants, ns from a read's start, each 0.1 ns before the
-* sequencer's edge (tb_f_* of the timing record): S sample (shs falls), reset level (rst falls),
-* clamp (clamp falls), R sample (shr falls), out_s and out_r at the ends of their read phases.
-* The core sits at the deck's top level, so that its inner nets keep their paths once it is
-* extracted; nothing is inserted inside it. The CS current and the margins come from probe devices
-* at the transient's node voltages, in an operating point after the transient.
+pixel bench: pixel 0 of the core
+* CVF at col, reset pedestal and order, cs tail, over-range, headroom H1..H5.
 
-* ---- includes
+* ---- cells and records
 .include cells/core.sp
 .include cells/periphery.sp
 .include benches/lib/sensor.sp
 .include benches/lib/bias.sp
 .include benches/lib/digital.sp
 .include build/timing/pixel.sp
+
+* ---- options and parameters
 .param qe=1.602176634e-19 tq={tb_f_shr+3n}
 .csparam qe=1.602176634e-19
 
-* ---- supplies
+* ---- supplies and drive
 Vdd vdd 0 {vdd}
 Vdd18 vdd18 0 {vdd18}
 Vdd18d vdd18d 0 {vdd18}
 
-* ---- sequencer edges through the kit's buffers
+* sequencer edges through the kit's buffers
 Xt rst_a clamp_a csen_a rsel_a bias_en_a shs_a shr_a mode_a sample_s sample_r 0 seqpwl
 Xd rst_a clamp_a csen_a rsel_a bias_en_a shs_a shr_a mode_a
 + rst_i clamp_i csen_i rsel_i bias_en_i shs_i shr_i mode_i vdd18d 0 lines18
 
-* ---- the column: core at the top, the periphery around it as in cells/column.sp
+* ---- circuit and loads
+* the column: core at the top, the periphery around it as in cells/column.sp
 Xcore pd0 pd1 pd2 pd3 col rst rstb clamp csen rsel ibias bias_en bias_enb mode modeb
 + shs shsb shr shrb hs hr vbp vrst vclamp vdd 0 core
 Xperi vdd vdd18 0 vclamp rst_i clamp_i csen_i rsel_i bias_en_i shs_i shr_i mode_i
@@ -38,7 +34,7 @@ Xdac vclamp ibias vdd 0 biasdac
 Cls out_s 0 1p
 Clr out_r 0 1p
 
-* ---- sensors; charge on pd0 only
+* sensors; charge on pd0 only
 Xs0 pd0 0 sensor n1=2000 t1={tb_fast0+1*tb_rf+tq} n2=1000 t2={tb_fast0+2*tb_rf+tq}
 + n3=5000 t3={tb_fast0+3*tb_rf+tq}
 Xs1 pd1 0 sensor
@@ -57,7 +53,7 @@ Xs13 pd13 0 sensor
 Xs14 pd14 0 sensor
 Xs15 pd15 0 sensor
 
-* ---- probes, outside the circuit; each set in the operating point after the transient
+* probes, outside the circuit; each set in the operating point after the transient
 * thresholds at 100 nA x W/L, source at the node's voltage: Mclamp at vclamp (P1), Mcap at cs at
 * the clamp instant (P2) and at the 2000 e- S sample (P3), Mrst at vrst (P5), the dummy at pd (P7)
 Vps1 ps1 0 DC 2
@@ -95,9 +91,10 @@ Vd8 d8 0 DC 1
 Vs8 s8 0 DC 0.5
 XP8 d8 g8 s8 0 sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nrd=0.003625 nrs=0.003625
 
-* ---- analysis
 * reltol 1e-5: the zero reads' S less R carried integration error of up to 6 e- at 1e-3 and 1e-4
 .options reltol=1e-5
+
+* ---- analysis and figures
 .tran 50p {tb_fast0+6*tb_rf} 0 50p
 .save v(pd0) v(xcore.xpix0.cs) v(xcore.xpix0.g_sf) v(xcore.xpix0.sen) v(col) v(vrst) v(vclamp)
 + v(vdd) v(xcore.xbias.sd) v(xcore.xbias.sk) v(xcore.xbias.nbias) v(xcore.xbias.vcas) v(ibias) v(hs) v(hr) v(out_s) v(out_r) v(rst) v(rstb)
@@ -109,7 +106,7 @@ XP8 d8 g8 s8 0 sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 ad=23.2 as=23.2 pd=160.58 p
 set num_threads=1
 run
 
-* ---- instants of reads 1..5
+* instants of reads 1..5
 let t1 = tb_fast0 + tb_rf
 let t2 = tb_fast0 + 2*tb_rf
 let t3 = tb_fast0 + 3*tb_rf
@@ -140,7 +137,7 @@ let k1 = t1 + tb_f_clamp - 1.1n
 let k2 = t1 + tb_f_clamp - 0.6n
 let k3 = t1 + tb_f_clamp - 0.1n
 
-* ---- levels at the instants
+* levels at the instants
 meas tran pd_c1 find v(pd0) at=$&c1
 meas tran pd_r1 find v(pd0) at=$&r1
 meas tran pd_s2 find v(pd0) at=$&s2
@@ -200,7 +197,7 @@ meas tran ck3 find v(xcore.xpix0.cs) at=$&k3
 let cs63 = cs_b1 + 0.632*(cs_c1 - cs_b1)
 meas tran t63 when v(xcore.xpix0.cs)=$&cs63 td=$&f1 cross=1
 
-* ---- figures of the transient
+* figures of the transient
 let pd_minus_vrst_mv = 1000*(pd_c1 - vrst_c1)
 let dpd = pd_r1 - pd_s2
 let pd_cap_ff = 2000*qe/dpd*1e15
@@ -238,7 +235,7 @@ print inl_mid_gsf_pct inl_mid_col_pct over_zero_e over_zero_out_e over_zero_gsf_
 print tau_cs_ns tau_cs_tail_ns cs_settle_mv
 print pd_c1 vrst_c1 cs_c1 cs_s2 g_c1 g_s2 col_r1 col_s2 vcl_c1 nb_c1
 
-* ---- probes at the transient's node voltages
+* probes at the transient's node voltages
 let skmin = min(min(sk_s1, sk_r1), min(sk_s2, sk_r2))
 let dcmin = min(min(sd_s1 - sk_s1, sd_r1 - sk_r1), min(sd_s2 - sk_s2, sd_r2 - sk_r2))
 alter vps1 dc = vcl_c1
@@ -285,7 +282,7 @@ let cs_current_s2_ua = -1e6*i(vd4b)
 print vth_clamp vth_cap_c vth_cap_s vth_rst vth_dum vdsat_cs_c vdsat_cs_s vdsat_sink vdsat_casc
 print cs_current_ua cs_current_s2_ua
 
-* ---- margins in mV (>= 0 passes), each beyond the plan's own margin
+* margins in mV (>= 0 passes), each beyond the plan's own margin
 let h1_mv = 1000*(($s_vdd - $s_vcl) - vth_clamp - 0.25)
 let h2c = ($s_g_c1 - $s_cs_c1) - vth_cap_c - 0.15
 let h2s = ($s_g_s2 - $s_cs_s2) - vth_cap_s - 0.15
@@ -302,7 +299,7 @@ let h5_legs_mv = 1000*h5k
 let h5_casc_mv = 1000*h5c
 print h1_mv h2_mv h3_mv h4_mv h5_mv h5_legs_mv h5_casc_mv
 
-* ---- edge order at reset: rst below Mrst's threshold (vrst + Vth) before rstb reaches the
+* edge order at reset: rst below Mrst's threshold (vrst + Vth) before rstb reaches the
 * dummy's (pd + Vth)
 let rst_off = $s_vrst + vth_rst
 let dum_on = $s_pd_c1 + vth_dum

@@ -1,11 +1,7 @@
-power: average power of one column from vdd and vdd18, both modes, over ten read cycles
-* The column (benches/lib/colbench.sp) driven by the sequencer's recorded edges (after a frame of
-* warm-up reads that carry no markers)
-* (build/timing/long.sp: eleven fast reads, then eleven slow ones) with no charge. The kit buffers
-* that stand for the chip's logic draw from their own supply (vdd18d) and are not counted; the
-* column's vdd and vdd18 pins are, over reads 1..10 of each mode (read 0 settles). The bias
-* DAC's vclamp divider is the bench's and draws from vdd: it is counted too (a share of the
-* chip's DAC for one column would be less).
+power bench: average power, both modes
+* vdd and vdd18 over ten read cycles per mode.
+
+* ---- cells and records
 .include cells/core.sp
 .include cells/periphery.sp
 .include cells/column.sp
@@ -15,13 +11,18 @@ power: average power of one column from vdd and vdd18, both modes, over ten read
 .include benches/lib/colbench.sp
 .include build/timing/long.sp
 
+* ---- supplies and drive
 Vdd vdd 0 {vdd}
 Vdd18 vdd18 0 {vdd18}
 Vdd18d vdd18d 0 {vdd18}
 Xt rst_a clamp_a csen_a rsel_a bias_en_a shs_a shr_a mode_a sample_s sample_r 0 seqpwl
 Xd rst_a clamp_a csen_a rsel_a bias_en_a shs_a shr_a mode_a
 + rst_i clamp_i csen_i rsel_i bias_en_i shs_i shr_i mode_i vdd18d 0 lines18
+
+* ---- circuit and loads
 Xb vdd vdd18 0 rst_i clamp_i csen_i rsel_i bias_en_i shs_i shr_i mode_i out_s out_r pd0 colbench
+
+* ---- analysis and figures
 .tran 0.1n {tb_end} 0 0.2n
 .save v(vdd) v(vdd18) i(Vdd) i(Vdd18)
 .control

@@ -1,14 +1,7 @@
-settling: output error at the end of each read phase against the same read with every phase
-* stretched 10x, both modes, into 1 pF per output.
-* Two copies of the column (benches/lib/colbench.sp) in one run: one driven by the sequencer's
-* recorded edges (build/timing/settle.sp: seven fast reads, then seven slow ones), the other by the
-* same RTL run with its clock stretched 10x (build/timing/settle_x10.sp). Reads 3..6 of each mode
-* carry 2000, 0, 2000, 0 e- (full-scale steps both ways); reads 0..2 settle (each record also
-* starts with a frame of warm-up reads that carry no markers). The post (benches/post/figures.py
-* settling --skip 3) takes the worst of out_s at the end of P2 and out_r at the end of P4 against
-* the stretched copy, read by read, each taken from the last settling read (zero charge) of its
-* own copy: what the read rate alone moves (the bias DAC's vclamp droops more at the higher rate,
-* shifting both outputs together) is not settling, and is printed apart as rate_shift_<mode>_mv.
+settling bench: read-phase settling, both modes
+* Each output against the same read with every phase stretched 10x.
+
+* ---- cells and records
 .include cells/core.sp
 .include cells/periphery.sp
 .include cells/column.sp
@@ -19,7 +12,7 @@ settling: output error at the end of each read phase against the same read with 
 .include build/timing/settle.sp
 .include build/timing/settle_x10.sp
 
-* ---- options
+* ---- options and parameters
 * The figure is a fraction of a mV between two copies of the column with floating pd and hold
 * nodes: at the default reltol (1e-3) the integration error alone read 1.26 mV (slow, tt), and with
 * the trapezoidal rule the real-rate copy read 0.3 mV away from itself run alone; gear at reltol
@@ -27,12 +20,15 @@ settling: output error at the end of each read phase against the same read with 
 .options reltol=1e-4 method=gear
 .param qe=1.602176634e-19 pf={tb_f_shr+3e-9} ps={tb_s_shr+5e-9} pf10={tb_f_shr_x10+30e-9} ps10={tb_s_shr_x10+50e-9}
 
+* ---- supplies and drive
 Vdd vdd 0 {vdd}
 Vdd18 vdd18 0 {vdd18}
 Vdd18d vdd18d 0 {vdd18}
 Xt rst_a clamp_a csen_a rsel_a bias_en_a shs_a shr_a mode_a sample_s sample_r 0 seqpwl
 Xd rst_a clamp_a csen_a rsel_a bias_en_a shs_a shr_a mode_a
 + rst_i clamp_i csen_i rsel_i bias_en_i shs_i shr_i mode_i vdd18d 0 lines18
+
+* ---- circuit and loads
 Xb vdd vdd18 0 rst_i clamp_i csen_i rsel_i bias_en_i shs_i shr_i mode_i out_s out_r pd0 colbench
 Vq pd0 qn 0
 Iq qn 0 pwl(
@@ -54,6 +50,8 @@ Iq10 qn10 0 pwl(
 + {tb_slow0_x10+2*tb_rs_x10+ps10} 0 {tb_slow0_x10+2*tb_rs_x10+ps10+0.1e-9} {2000*qe/2e-9} {tb_slow0_x10+2*tb_rs_x10+ps10+2e-9} {2000*qe/2e-9} {tb_slow0_x10+2*tb_rs_x10+ps10+2.1e-9} 0
 + {tb_slow0_x10+4*tb_rs_x10+ps10} 0 {tb_slow0_x10+4*tb_rs_x10+ps10+0.1e-9} {2000*qe/2e-9} {tb_slow0_x10+4*tb_rs_x10+ps10+2e-9} {2000*qe/2e-9} {tb_slow0_x10+4*tb_rs_x10+ps10+2.1e-9} 0
 + )
+
+* ---- analysis and figures
 .tran 0.1n {max(tb_end, tb_end_x10)} 0 0.5n
 .save v(out_s) v(out_r) v(sample_s) v(sample_r) i(Vq) v(out_s10) v(out_r10) v(sample_s10) v(sample_r10) i(Vq10)
 .control

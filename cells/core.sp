@@ -1,7 +1,5 @@
-* core: the drawn slice of latent-column (architecture plan, section 1).
-* Pixels 0..3 on the column bus, the column bias and the double-sampling stage. Only pixel 0 is
-* read; rows 1..3 have their row lines tied to vss inside and load col as idle pixels do.
-* A level: decks .include it; its leaf cells come from cells/ through the configuration.
+* core: the drawn slice
+* pixels 0..3, column bias, double sampling; only pixel 0 is read, rows 1..3 load the bus
 .subckt core pd0 pd1 pd2 pd3 col rst rstb clamp csen rsel ibias bias_en bias_enb mode modeb
 + shs shsb shr shrb hs hr vbp vrst vclamp vdd vss
 Xpix0 pd0 col rst rstb clamp csen rsel vrst vclamp vdd vss pixel

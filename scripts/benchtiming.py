@@ -81,13 +81,15 @@ def pwl(name, node, changes):
     return lines
 
 
-def stitch(vvp, reads, stretch, sfx, warmup=None):
+def stitch(vvp, reads, stretch, sfx, warmup=None, xwarmup=None):
     # The fast record starts with a frame of warm-up reads (the sequencer's first frame after
     # reset, which valid marks invalid): from the DC point, the bias DAC's vclamp and the bias
     # lines take that long to reach their running levels at the record's read rate. Its reads
     # carry no sample markers, so the benches never see them. A stretched record gets the same
     # frame: its running levels differ (a lower read rate) and it must reach them too.
-    warm = WARMUP_READS if warmup is None or stretch != 1 else warmup
+    # (its bias settles within about 2 us, so a few stretched reads cover it: xwN)
+    chosen = warmup if stretch == 1 else xwarmup
+    warm = WARMUP_READS if chosen is None else chosen
     fe, f_first, f_done = record(vvp, 0, reads + warm, stretch)
     swarm = SLOW_WARMUP[stretch]
     se, s_first, s_done = record(vvp, 1, reads + swarm, stretch)
@@ -138,26 +140,30 @@ def main(argv=None):
     ap.add_argument("--out", default="build/timing")
     ap.add_argument("--build", default="build/rtl")
     ap.add_argument("files", nargs="+",
-                    help="NAME:READS[:x10][:wN] (wN: N warm-up reads at the real clock, not 16)")
+                    help="NAME:READS[:x10][:wN][:xwN] (wN: N warm-up reads at the real clock, "
+                    "xwN: N in the stretched record, not 16)")
     a = ap.parse_args(argv)
     jobs = []
     for spec in a.files:
         parts = spec.split(":")
         warm = [p for p in parts[2:] if p.startswith("w")]
-        rest = [p for p in parts[2:] if not p.startswith("w")]
+        xwarm = [p for p in parts[2:] if p.startswith("xw")]
+        rest = [p for p in parts[2:] if not p.startswith("w") and not p.startswith("xw")]
         if len(parts) < 2 or not parts[1].isdigit() or int(parts[1]) < 1 or \
-                rest not in ([], ["x10"]) or len(warm) > 1 or \
-                (warm and not warm[0][1:].isdigit()):
-            timing.fail("cannot read %r (NAME:READS[:x10][:wN])" % spec)
+                rest not in ([], ["x10"]) or len(warm) > 1 or len(xwarm) > 1 or \
+                (warm and not warm[0][1:].isdigit()) or \
+                (xwarm and (not xwarm[0][2:].isdigit() or rest != ["x10"])):
+            timing.fail("cannot read %r (NAME:READS[:x10][:wN][:xwN])" % spec)
         jobs.append((parts[0], int(parts[1]), rest == ["x10"],
-                     int(warm[0][1:]) if warm else None))
+                     int(warm[0][1:]) if warm else None,
+                     int(xwarm[0][2:]) if xwarm else None))
     vvp = timing.compile_tb(a.build)
     os.makedirs(a.out, exist_ok=True)
-    for name, reads, x10, warm in jobs:
+    for name, reads, x10, warm, xwarm in jobs:
         for stretch, sfx in ((1, ""), (10, "_x10")) if x10 else ((1, ""),):
             path = os.path.join(a.out, name + sfx + ".sp")
             with open(path, "w") as f:
-                f.write(stitch(vvp, reads, stretch, sfx, warm))
+                f.write(stitch(vvp, reads, stretch, sfx, warm, xwarm))
             print("wrote %s (%d reads a mode)" % (path, reads))
     return 0
 

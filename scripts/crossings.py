@@ -2,11 +2,13 @@
 """Crossings of the specification's ranges: each block's shortest bench once at each crossing.
 
     python3 scripts/crossings.py [--out build/crossings] [--doc doc/crossings.rst] [-j N]
+    python3 scripts/crossings.py --one NAME --bench BENCH [--out build/sim]
 
 Runs `signoff sim` for every block bench at every crossing of the architecture plan's section 5,
 each into its own folder under --out, N runs at a time (one core each), and writes --doc:
 signoff's own table of each run, missed rows and failed runs too (generated; do not edit). Exits
-non-zero when a run could not be made.
+non-zero when a run could not be made. With --one, runs one bench at the crossing NAME (`make sim
+BENCH=pixel CROSSING=ss_hot_low`) and prints signoff's output as it comes.
 """
 import argparse
 import concurrent.futures
@@ -28,11 +30,25 @@ CROSSINGS = [
 ]
 
 
-def run(bench, corner, settings, out):
-    shutil.rmtree(out, ignore_errors=True)  # no table of an earlier run is read as this one's
+def command(bench, corner, settings, out):
     cmd = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", out, "-j", "1"]
     for s in settings:
         cmd += ["--at", s]
+    return cmd
+
+
+def crossing(name):
+    """(title, corner, settings) of the crossing NAME."""
+    for n, title, corner, settings in CROSSINGS:
+        if n == name:
+            return title, corner, settings
+    raise ValueError(f"no crossing {name!r}; the crossings are "
+                     + ", ".join(c[0] for c in CROSSINGS))
+
+
+def run(bench, corner, settings, out):
+    shutil.rmtree(out, ignore_errors=True)  # no table of an earlier run is read as this one's
+    cmd = command(bench, corner, settings, out)
     print("crossings: " + " ".join(cmd), flush=True)
     r = subprocess.run(cmd, capture_output=True, text=True)
     with open(os.path.join(out + ".log"), "w") as f:
@@ -61,7 +77,19 @@ def main(argv=None):
     ap.add_argument("--out", default="build/crossings")
     ap.add_argument("--doc", default="doc/crossings.rst")
     ap.add_argument("-j", type=int, default=4, help="runs at a time")
+    ap.add_argument("--one", metavar="NAME", help="one crossing by name, with --bench")
+    ap.add_argument("--bench", help="the bench for --one")
     a = ap.parse_args(argv)
+    if a.one or a.bench:
+        if not (a.one and a.bench):
+            ap.error("--one and --bench go together")
+        try:
+            title, corner, settings = crossing(a.one)
+        except ValueError as e:
+            ap.error(str(e))
+        cmd = command(a.bench, corner, settings, os.path.join(a.out, a.bench + "_" + a.one))
+        print(f"crossings: {a.bench} at {title}: " + " ".join(cmd), flush=True)
+        return subprocess.run(cmd).returncode
     os.makedirs(a.out, exist_ok=True)
     jobs = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, a.j)) as pool:

@@ -5,8 +5,9 @@
 
 Reads the run's spec/values.csv (a figure per row and place) and spec/table.md (each row's limit,
 worst figure, its place and signoff's status, in the order of the configuration's rows) and
-prints a Markdown table: the row, its limit, the figure at typical, the worst figure with its
-place, the unit, the netlist and the status. The netlist is the core extracted (C only, with the
+prints a Markdown table: the row, its limit, the figure at typical, the corners' worst with its
+place, the mismatch sigma (rows judged on the sigma of fixed mismatch seeds: at typical and the
+worst), the unit, the netlist and the status. The netlist is the core extracted (C only, with the
 rest of the column schematic) where the row's bench includes the drawn core, else schematic. It
 judges nothing: worst and status are signoff's. Exits non-zero if a file is missing or does not
 read as expected.
@@ -64,8 +65,8 @@ def main(argv):
     if len(spec) != len(rows):
         fail(f"{tpath}: {len(rows)} rows against {len(spec)} in the configuration")
     core = benches_with_core()
-    print("| row | limit | typical | worst | where | unit | netlist | status |")
-    print("|---|---|---|---|---|---|---|---|")
+    print("| row | limit | typical | worst | where | mismatch sigma | unit | netlist | status |")
+    print("|---|---|---|---|---|---|---|---|---|")
     for s, r in zip(spec, rows):
         limit, worst, unit, where, status = r[1], r[2], r[3], r[4], r[7]
         tt = typical.get(s["name"], "")
@@ -73,12 +74,18 @@ def main(argv):
             tt = "%.4g" % float(tt)
         except ValueError:
             pass
+        sigma = "-"
+        if s.get("statistic") == "sigma":
+            # the figure is the sigma itself: it goes in its own column
+            sigma = f"{tt or '-'} at tt, {worst} worst"
+            tt, worst = "-", "-"
+            where = where.split(",")[0]
         bench = s["figure"].split(".")[0]
         netlist = "extracted core" if bench in core else "schematic"
         if "not measured" in status or "not built" in status:
             netlist = "-"
-        print(f"| {s['name']} | {limit} | {tt or '-'} | {worst} | {where} | {unit} | {netlist} | "
-              f"{status} |")
+        print(f"| {s['name']} | {limit} | {tt or '-'} | {worst} | {where} | {sigma} | {unit} | "
+              f"{netlist} | {status} |")
     return 0
 
 

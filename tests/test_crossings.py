@@ -38,3 +38,19 @@ def test_table_missing_or_garbled_fails(tmp_path):
     write(tmp_path, TABLE + "| a | b |\n")
     with pytest.raises(ValueError):
         crossings.table(str(tmp_path))
+
+
+def test_one_crossing_command():
+    title, corner, settings = crossings.crossing("ss_hot_low")
+    assert (corner, settings) == ("ss_cold", ["temp=60"])
+    assert crossings.command("pixel", corner, settings, "o") == [
+        "signoff", "sim", "scripts/crossings.toml", "pixel", "--corner", "ss_cold",
+        "--out", "o", "-j", "1", "--at", "temp=60"]
+    assert crossings.crossing("ff_rc_high")[1:] == ("ff_rc_high", [])
+
+
+def test_unknown_crossing_fails():
+    with pytest.raises(ValueError):
+        crossings.crossing("tt_hot_low")
+    with pytest.raises(SystemExit):
+        crossings.main(["--one", "ss_hot_low"])

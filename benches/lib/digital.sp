@@ -1,37 +1,5 @@
-* digital.sp: the digital drive between the sequencer and the column (bench library).
-*
-* seqdrive: the sequencer (rtl/sequencer.sv, compiled by `make rtl` to build/rtl/sequencer.vvp)
-* runs in ngspice's d_cosim (Icarus). Its four inputs are read through adc_bridges at vdd18/2;
-* its outputs leave through dac_bridges with 100 ps edges, and each of the eight control lines
-* then passes a kit buffer sky130_fd_sc_hd__buf_2 on vdd18 (lines18), as it would in the chip's
-* digital block. Every bridge's delays are set here (XSPICE defaults to 1 ns).
-*
-*   Xseq clk rst_n mode run rst_i clamp_i csen_i rsel_i bias_en_i shs_i shr_i mode_i
-*   +    sample_s sample_r valid vdd18 vss seqdrive
-*
-*   inputs   clk rst_n mode run           analog 0 .. vdd18 (rst_n must stay low over at least
-*                                         two rising clock edges: the reset is asynchronous but
-*                                         d_cosim starts with rst_n already low, so only a clock
-*                                         edge applies it)
-*   outputs  rst_i .. shr_i               the seven timing lines, buffered, 0 .. vdd18
-*            mode_i                       the registered mode (the sequencer's mode_q), buffered
-*            sample_s sample_r valid      markers, buffered like the lines, 0 .. vdd18, for the
-*                                         bench's measurements (sample_s, sample_r rise at the end
-*                                         of the out_s and out_r read phases)
-* A deck that instantiates seqdrive gives tran a maximum step (`tran 10p 400n 0 100p` ran to the
-* end here): without one, ngspice 45 stopped with "timestep too small" at a rising clock edge in
-* fast mode (doc/failures.md).
-* row[3:0] stays inside: in the column, the row lines drive pixel 0 at every read.
-* The dac_bridges put out 0 for an unknown or high-impedance bit (out_undef = 0), so that no
-* level shifter input sits at mid-rail before the sequencer's reset has taken effect.
-*
-* lines18: the eight buffers alone, for decks driven by the PWL sources of scripts/timing.py
-* (build/timing/*.sp drive nodes rst_i .. mode_i):
-*
-*   Xl rst_i clamp_i csen_i rsel_i bias_en_i shs_i shr_i mode_i
-*   +  rst_b clamp_b csen_b rsel_b bias_en_b shs_b shr_b mode_b vdd18 vss lines18
-*
-* then connect rst_b .. mode_b to the column's rst_i .. mode_i ports.
+* digital: drive from the sequencer to the column
+* seqdrive: the sequencer in d_cosim with its bridges and buffers; lines18: the buffers alone
 
 .subckt lines18 a_rst a_clamp a_csen a_rsel a_bias_en a_shs a_shr a_mode
 + rst clamp csen rsel bias_en shs shr mode vdd18 vss

@@ -1,14 +1,5 @@
-* sensor: bench model of the collection diode and its charge (not part of the IP)
-*
-* Diode: the kit's n-well to p-substrate junction, sky130_fd_pr__model__parasitic__diode_pd2nw
-* (anode on the substrate, vss; cathode the n-well, pd), with the model's own leakage.
-* A 2.6 um x 2.6 um n-well (area 6.76 um2, perimeter 10.4 um) gives 5.06 fF at 1.0 V reverse bias
-* at tt (small-signal .ac run, schematic; 5.63 fF ss_cold, 4.40 fF ff_hot with the kit's corners).
-*
-* Charge: one current pulse per read, slot k = 1..8: nK electrons, starting at tK, 2 ns long
-* (0.1 ns edges, 1.9 ns flat: charge = amplitude x 2 ns). Electrons collected lower pd, so the
-* current flows out of pd. Unused slots have nK = 0. Example, one charge per read:
-*   Xs0 pd0 0 sensor n1=2000 t1=93n n2=500 t2=143n
+* sensor: collection diode and its charge (bench model)
+* n-well diode 2.6 x 2.6 um (5.06 fF at 1 V, tt); slot k: nK electrons in 2 ns from tK
 .subckt sensor pd vss n1=0 t1=1u n2=0 t2=2u n3=0 t3=3u n4=0 t4=4u n5=0 t5=5u n6=0 t6=6u n7=0 t7=7u n8=0 t8=8u
 XD vss pd sky130_fd_pr__model__parasitic__diode_pd2nw area=6.76 perim=10.4
 I1 pd vss PULSE(0 {n1*1.602177e-19/2e-9} {t1} 0.1n 0.1n 1.9n 1)

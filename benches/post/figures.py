@@ -51,16 +51,27 @@ def column(a):
         expect[k] = int(v)
     cols = m.load_wrdata(os.path.join(a.dir, "column.txt"), need=("time", "out_s", "out_r"))
     reads = m.find_reads(cols)
+    fits = {mode: m.misreads(reads, mode, expect.get(mode, 0)) for mode in MODES}
+    # the reads in time order: a valid read's error is its distance from its mode's line in e-;
+    # a misread is a valid read more than 40 e- off, or a valid read missing
+    err_of = {}
     for mode in MODES:
-        bad, slope, errs = m.misreads(reads, mode, expect.get(mode, 0))
+        mine = [r for r in reads if r["valid"] and r["mode"] == mode]
+        for r, (_, e) in zip(mine, fits[mode][2]):
+            err_of[id(r)] = e
+    print("#  time (ns)  mode  valid  charge (e-)  signal (mV)  error (e-)")
+    for r in reads:
+        e = err_of.get(id(r))
+        err = f"{e:10.1f}" + ("  misread" if abs(e) > 40.0 else "") if e is not None else ""
+        print(f"# {r['t_s']*1e9:10.2f}  {r['mode'] or '?':4s}  {int(r['valid']):5d}  "
+              f"{r['charge_e']:11.1f}  {r['signal']*1e3:11.4f}  {err}")
+    for mode in MODES:
+        bad, slope, errs = fits[mode]
         emit(f"misreads_{mode}", bad, "%d")
         emit(f"reads_{mode}", sum(1 for r in reads if r["valid"] and r["mode"] == mode), "%d")
         if errs:
             emit(f"slope_{mode}_uv_per_e", slope * 1e6)
             emit(f"worst_{mode}_e", max(abs(e) for _, e in errs))
-    for r in reads:
-        print(f"# read {r['t_s']*1e9:9.2f} ns {r['mode'] or '?':4s} valid={int(r['valid'])} "
-              f"q={r['charge_e']:7.1f} e- signal={r['signal']*1e3:9.4f} mV")
 
 
 def linearity(a):

@@ -143,18 +143,48 @@ extraction, and the row cvf_core on the extracted netlist at every corner.
 ## On a fresh machine
 
 The EDA tools (ngspice 45 with its Icarus bridge, Icarus Verilog, Yosys, Magic, netgen, KLayout,
-the SKY130 kit under $PDK_ROOT) and `signoff` come with the machine; `.ci/run` installs the Python
-packages (pytest, gdstk, matplotlib).
+OpenROAD-flow-scripts, the SKY130 kit under $PDK_ROOT) and `signoff` come with the machine;
+`.ci/run` installs the Python packages (pytest, gdstk, matplotlib), or you install them with
+`python3 -m pip install pytest gdstk matplotlib`.
 
     make column     # the main job: the whole column at typical, both modes, prints every read
     make check      # the tests: build, unit and sequencer tests, then signoff run (what CI runs)
 
-`make column` builds the gm/ID tables and the sequencer, runs the column bench at tt (the
-sequencer in ngspice through d_cosim, a charge pattern in both modes, mode changes mid-frame) and
-prints each read: its time, mode, valid flag, injected charge and signal, then the misread counts.
-`make sim BENCH=linearity CORNER=ss_cold` runs one bench at one corner (add
-`AT="temp=60 vdd=3.0"` for a crossing), `make layout` draws the core, and `make crossings` runs
-each block's shortest bench at each crossing of the specification's ranges into doc/crossings.rst.
+`make column` takes about 7 minutes on this machine (the build about 2, the column bench about
+4.5 on one core). It builds the gm/ID tables, the sequencer, its recorded edges and the core's
+layout, then runs the column bench at tt: the sequencer itself in ngspice through d_cosim, the
+whole column as transistors with the core extracted, a charge pattern in both modes and a mode
+change in the middle of a frame. It prints one line per read, in time order:
+
+    #  time (ns)  mode  valid  charge (e-)  signal (mV)  error (e-)
+    #    1342.71  fast      1       2000.0      73.5192         0.8
+
+- time is the read's S sample; mode comes from the read's own phase lengths; valid is the
+  sequencer's flag; charge is what the bench put on pd0 for that read; signal is out_s - out_r.
+- The first frame after reset (16 reads) and the first frame after a mode change are warm-up
+  frames: the sequencer keeps valid low there, as the column's bias, the bias DAC's vclamp and
+  the hold capacitors start from the operating point or from the other mode's levels. The very
+  first read is far off (about -840 mV: the hold capacitors had no earlier sample) and the next
+  ones creep towards zero; you never use a read whose valid is low.
+- error is printed for valid reads only: the read's distance, in electrons, from the straight
+  line fitted through all valid reads of its mode. A **misread** is a valid read more than 40 e-
+  (2 % of the 2000 e- full scale) off that line, a valid read of unknown timing, or a valid read
+  missing against the 16 fast and 9 slow that the pattern must give.
+
+After the reads it prints, per mode, `misreads_<mode>` (0 passes), `reads_<mode>` (valid reads
+found), `slope_<mode>_uv_per_e` (the conversion factor) and `worst_<mode>_e` (the largest error).
+
+Other targets:
+
+    make sim BENCH=linearity CORNER=ss_cold            # one bench at one corner
+    make sim BENCH=pixel CORNER=ss_cold AT="temp=60"   # the same with temperature or vdd set
+    make sim BENCH=pixel CROSSING=ss_rc_low            # one bench at a named crossing
+    make crossings                                     # every block bench at every crossing
+    make layout                                        # the core's GDS alone (build/gds)
+
+The crossings are ss_hot_low, ff_hot_low, ff_cold_high, ss_supplies, ss_rc_low and ff_rc_high
+(scripts/crossings.py lists what each sets). A bench's run folder, with its deck, log and
+waveforms, is under build/sim/.
 
 ## Sign-off
 

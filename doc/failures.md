@@ -795,3 +795,23 @@ run's deck with the extracted netlist edited where said (ss, 60 C, 3.0 V).
   source and drain strips.
 - Fix: the via is drawn over the bar and above it only. KLayout and Magic are clean and LVS
   matches (same command).
+
+## Sizes tried in the blocks (moved from the cells' comments, 2026-12-23)
+
+### lvlshift: latch PMOS width
+- Failed: with latch PMOS W 0.8 the slow edge came 0.2 ns later against the fast one (more skew);
+  with W 2 the shifter took 3 ns to switch at ss_cold, vdd 3.6 V, vdd18 lowered to 1.3 V.
+- Cause: the latch PMOS both lifts the output inverter's gate and fights the pull-down.
+- Fix: W 1.5: 1.8 ns at vdd18 1.3 V; 1.13 ns worst delay and 1.17 ns 10-90 % with 250 fF on shs and
+  shsb (lvlshift bench, ss_cold, schematic).
+
+### colbias: vbp decoupling
+- Failed: with 1 pF on vbp (a PMOS gate 20/20 alone), the 100 mV output steps moved the outbuf
+  source current by 0.32 % (colbias bench, slow, tt, schematic), against 0.1 % (F7).
+- Fix: about 5 pF, a 40/20 PMOS gate and four MIM units split to the column's width.
+
+### colbias: vrst decoupling
+- Failed: with the 10/10 gate alone (0.25 pF), each rising rst kicked vrst by about 20 mV, which took
+  about 8 ns to recover: settle_fast 0.68 mV (scratch copy of the settling deck, tt, extracted core).
+- Fix: two MIM units of 25.2 x 26 um beside the gate: settle_fast 0.27 mV (settling bench, tt,
+  extracted core).
