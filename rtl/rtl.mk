@@ -2,6 +2,7 @@
 #
 #   make rtl          build/rtl/sequencer.vvp, the sequencer alone, for ngspice's d_cosim (Icarus)
 #   make rtl-test     tb/sequencer_cases_tb.sv: self-checking cases (exits non-zero on a failure)
+#   make rtl-equiv    tb/sequencer_equiv_tb.sv: the sequencer against its pre-retiming reference
 #   make rtl-synth    yosys synthesis of rtl/sequencer.sv; fails on any latch
 #   make timing       build/timing/{fast,slow,fast_x10,slow_x10}.sp: the RTL's edges as PWL sources
 #   make timing-test  short known-answer tests of scripts/timing.py's parser and checks
@@ -40,4 +41,13 @@ timing: $(RTL_SRC) tb/sequencer_timing_tb.sv scripts/timing.py
 timing-test:
 	$(PYTHON) scripts/timing.py --selftest
 
-rtl-all: rtl rtl-test rtl-synth timing-test timing
+rtl-all: rtl rtl-test rtl-equiv rtl-synth timing-test timing
+
+# ---- retiming: the sequencer against its pre-retiming reference, random pins ----
+.PHONY: rtl-equiv
+rtl-equiv: $(RTL_BUILD)/sequencer_equiv_tb.vvp
+	$(VVP) -n $<
+
+$(RTL_BUILD)/sequencer_equiv_tb.vvp: $(RTL_SRC) tb/sequencer_ref.sv tb/sequencer_equiv_tb.sv
+	@mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -s sequencer_equiv_tb -o $@ $(RTL_SRC) tb/sequencer_ref.sv tb/sequencer_equiv_tb.sv
