@@ -7,7 +7,7 @@
 #
 # Other targets: build (gm/ID tables, sequencer, recorded timing, the core's GDS), layout (the GDS
 # alone), test (unit and RTL tests alone), signoff, sim BENCH=name [CORNER=tt]
-# [AT="temp=60 vdd=3.0"], crossings, clean.
+# [AT="temp=60 vdd=3.0"], crossings, flow (the sequencer's stock OpenROAD flow), clean.
 
 PYTHON  ?= python3
 CORNER  ?= tt
@@ -65,6 +65,11 @@ sim: build
 # each block's shortest bench at each crossing of the specification's ranges, into doc/crossings.rst
 crossings: build
 	$(PYTHON) scripts/crossings.py --out build/crossings --doc doc/crossings.rst
+
+# ---- the sequencer's stock flow: ORFS sky130hd in build/flow, route violations and slack ----
+.PHONY: flow
+flow:
+	flow/run.sh build/flow
 
 clean:
 	rm -rf build
