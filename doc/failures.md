@@ -795,3 +795,25 @@ run's deck with the extracted netlist edited where said (ss, 60 C, 3.0 V).
   source and drain strips.
 - Fix: the via is drawn over the bar and above it only. KLayout and Magic are clean and LVS
   matches (same command).
+
+## sequencer: stock flow and retiming (flow/run.sh, 2026-12-23)
+
+### The first sequencer missed setup at ss_n40C_1v60 (review D4)
+- What failed: through the stock flow with its own timing repair, the first sequencer kept
+  -0.114 ns of setup slack at slow (row[0] to clamp_p, a full cycle) and -0.069 ns (row[0] to
+  sample_s); hold at slow 0.499 ns, setup and hold at fast 0.916 and 0.159 ns, 0 route
+  violations. Run: `flow/run.sh` on rtl/sequencer.sv of main at 6d338aa.
+- Cause: each rising-edge flop decoded the next state itself: the row and cycle compares, the
+  frame end, the next-state choice on run and mode, then the window compares of the next cycle,
+  ten cells deep (two half adders of the incrementers among them) on a 5 ns path that also pays
+  0.95 ns of clock-to-output and 0.35 ns of setup at 1.6 V and -40 C. The falling-edge flops
+  decoded the same state again within half a cycle.
+- Fix: the read's and the frame's last cycle are decoded a cycle ahead into flops (last_q,
+  fend_q); each rising-edge line flop takes cycle c + 1's window from cycle c against constants,
+  or cycle 0's value at a read start; each falling-edge flop copies its rising-edge flop. Every
+  output is unchanged cycle for cycle: `make rtl-equiv` (400000 random cycles against
+  tb/sequencer_ref.sv, 0 mismatches), `make rtl-test` (16247 passed), build/timing/*.sp identical
+  to the first sequencer's. With the window compared as c + 1 >= lo, synthesis put an incrementer
+  on the path and the worst register-to-register slack at slow was 0.325 ns; comparing c against
+  lo - 1 gave 0.873 ns (cyc[3] to fend_q). Flow after the fix: the tightest path is the csen
+  output against its half-cycle port budget.
