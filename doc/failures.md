@@ -805,7 +805,7 @@ run's deck with the extracted netlist edited where said (ss, 60 C, 3.0 V).
   violations. Run: `flow/run.sh` on rtl/sequencer.sv of main at 6d338aa.
 - Cause: each rising-edge flop decoded the next state itself: the row and cycle compares, the
   frame end, the next-state choice on run and mode, then the window compares of the next cycle,
-  ten cells deep (two half adders of the incrementers among them) on a 5 ns path that also pays
+  ten cells deep (three half adders of the incrementers among them) on a 5 ns path that also pays
   0.95 ns of clock-to-output and 0.35 ns of setup at 1.6 V and -40 C. The falling-edge flops
   decoded the same state again within half a cycle.
 - Fix: the read's and the frame's last cycle are decoded a cycle ahead into flops (last_q,
