@@ -7,7 +7,8 @@
 #
 # Other targets: build (gm/ID tables, sequencer, recorded timing, the core's GDS), layout (the GDS
 # alone), test (unit and RTL tests alone), signoff, sim BENCH=name [CORNER=tt]
-# [AT="temp=60 vdd=3.0"] or [CROSSING=ss_rc_low], crossings, clean.
+# [AT="temp=60 vdd=3.0"] or [CROSSING=ss_rc_low], crossings, flow (the sequencer's stock
+# OpenROAD flow), clean.
 
 PYTHON  ?= python3
 CORNER  ?= tt
@@ -46,7 +47,7 @@ build/gds/core.gds: $(LAYOUT_SRC)
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: build unit rtl-test timing-test rtl-synth
+test: build unit rtl-test rtl-equiv timing-test rtl-synth
 
 signoff: build
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
@@ -73,6 +74,11 @@ endif
 # each block's shortest bench at each crossing of the specification's ranges, into doc/crossings.rst
 crossings: build
 	$(PYTHON) scripts/crossings.py --out build/crossings --doc doc/crossings.rst
+
+# ---- the sequencer's stock flow: ORFS sky130hd in build/flow, route violations and slack ----
+.PHONY: flow
+flow:
+	flow/run.sh build/flow
 
 clean:
 	rm -rf build
