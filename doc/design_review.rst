@@ -277,9 +277,16 @@ Review of the plan for the drawn core (D1 to D5)
    * - D4
      - the sequencer misses 200 MHz at the slow Liberty on a stand-in flow
      - high
-     - not built yet: the flow comes next
-     - flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast
-     - **pending** (flow)
+     - retimed: the read's and the frame's last cycles are decoded a cycle ahead into flops, each
+       rising-edge line flop takes the next cycle's window from registers and constants, and each
+       falling-edge flop copies its rising-edge flop with no logic between; the same outputs cycle
+       for cycle (tb/sequencer_equiv_tb.sv against the first sequencer over 400000 random cycles,
+       0 mismatches; the recorded edges byte-identical); flow/ runs ORFS sky130hd with CORNERS =
+       slow fast (ss_n40C_1v60, ff_n40C_1v95) and a 5 % derate
+     - flow_routed, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast (flow bench)
+     - 0 route violations; setup / hold slack 0.118 / 0.490 ns at slow, 1.084 / 0.160 ns at fast
+       (flow bench, routed sequencer, each corner timed alone, run of 2026-12-23); the first
+       sequencer in the same flow: -0.114 ns setup at slow
    * - D5
      - the 40 x 40 um vbp MIM and the hold MIMs squeeze the met3 rails
      - medium

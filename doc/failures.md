@@ -837,3 +837,12 @@ run's deck with the extracted netlist edited where said (ss, 60 C, 3.0 V).
   on the path and the worst register-to-register slack at slow was 0.325 ns; comparing c against
   lo - 1 gave 0.873 ns (cyc[3] to fend_q). Flow after the fix: the tightest path is the csen
   output against its half-cycle port budget.
+
+## settling bench: a looser reltol to shorten CI (settling bench, tt and ss_cold, 2026-12-23)
+- What failed: to cut the bench's 17 minutes a corner, a scratch copy ran at reltol 3e-4 (gear):
+  11.6 minutes, but settle_fast read 0.443 mV at ss_cold against 0.273 mV at reltol 1e-4 (tt:
+  0.222 against 0.224; settle_slow at tt 0.268 against 0.211).
+- Cause: integration error of the same order as the figure, as at the default reltol.
+- Fix: none taken; the bench stays at reltol 1e-4. Only its stretched record's warm-up was cut to
+  four reads (the same figures within 1 uV: 0.2244 / 0.2114 mV at tt, 0.2729 / 0.0902 mV at
+  ss_cold), which saved little, as the cost lies in the real-rate copy's edges.
