@@ -16,7 +16,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 # settle: three frames of warm-up at the real clock (at ss_cold the outputs still drift by about
 # 0.13 mV a read after one frame; the stretched record's one frame lasts 8 us)
-BENCH_TIMING := both:9 short:3 settle:7:x10:w48 long:11 pixel:6:w16 colbias:20
+BENCH_TIMING := both:9 short:3 settle:7:x10:w48 long:11 pixel:6:w16 colbias:20 model:11
 
 .PHONY: all build gmid benchtiming layout test unit check signoff column sim crossings clean
 
@@ -68,3 +68,23 @@ crossings: build
 
 clean:
 	rm -rf build
+
+# ---- the real-number model (model/column_model.sv) ----
+#   make model-params [RUN=build/signoff/column]   copy the model bench's fitted parameter files of
+#                 tt, ss_cold and ff_hot from a signoff run into model/params/
+#   make records [PARAMS=model/params/tt.params]   the model's long records: transfer curve 0..3000 e-
+#                 in 20 e- steps and 1000 offset draws, both modes; plots and summary in doc/
+RUN    ?= build/signoff/column
+PARAMS ?= model/params/tt.params
+MODEL_CORNERS := tt ss_cold ff_hot
+.PHONY: model-params records
+
+model-params:
+	@set -e; for c in $(MODEL_CORNERS); do \
+	  f=$(RUN)/spec/model/$$c/model_$$c.params; \
+	  test -f $$f || { echo "model-params: $$f is missing (run the model bench at $$c)" >&2; exit 1; }; \
+	  { cat $$f; echo "# copied into the project by make model-params from $$f"; } > model/params/$$c.params; \
+	  echo "model-params: model/params/$$c.params from $$f"; done
+
+records: rtl
+	$(PYTHON) scripts/model_records.py --params $(PARAMS) --out build/records --doc doc

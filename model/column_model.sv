@@ -17,7 +17,7 @@ module column_model #(
     // front end (pixel 0): no bias that depends on the mode
     real cpd_ff, cs_gain, cs_k2, cs_clip, tau_cs, coupling;
     // per mode, index 0 fast, 1 slow
-    real sf_gain[2], sf_k2[2], col0[2], tau_track[2], ob_gain[2], out0[2], off_s[2];
+    real sf_gain[2], sf_k2[2], col_clip[2], col0[2], tau_track[2], ob_gain[2], out0[2], off_s[2];
     real alpha[2], ped0_s[2], ped0_r[2], tau_ob[2], sigma_off[2];
 
     string pnames[0:127];
@@ -33,15 +33,16 @@ module column_model #(
 
     task automatic load_params();
         integer fd, n;
-        string line, name;
+        string line, name, rest;
         real v;
         fd = $fopen(PARAMS, "r");
         if (fd == 0) $fatal(1, "column_model: cannot open %s", PARAMS);
         pcount = 0;
         while ($fgets(line, fd) > 0) begin
-            n = $sscanf(line, "%s %f", name, v);
+            n = $sscanf(line, "%s %f %s", name, v, rest);
             if (n < 1 || name.substr(0, 0) == "#") continue;
-            if (n != 2) $fatal(1, "column_model: garbled line in %s: %s", PARAMS, line);
+            if (n < 2 || (n == 3 && rest.substr(0, 0) != "#"))
+                $fatal(1, "column_model: garbled line in %s: %s", PARAMS, line);
             if (pcount == 128) $fatal(1, "column_model: too many parameters in %s", PARAMS);
             pnames[pcount] = name;
             pvals[pcount] = v;
@@ -59,6 +60,7 @@ module column_model #(
             sfx = m ? "_slow" : "_fast";
             sf_gain[m]   = param({"sf_gain", sfx});
             sf_k2[m]     = param({"sf_k2", sfx});
+            col_clip[m]  = param({"col_clip", sfx});
             col0[m]      = param({"col0", sfx});
             tau_track[m] = param({"tau_track", sfx, "_ns"});
             ob_gain[m]   = param({"ob_gain", sfx});
@@ -73,14 +75,14 @@ module column_model #(
                 $fatal(1, "column_model: alpha%s = %g is outside [0, 1)", sfx, alpha[m]);
         end
         if (cpd_ff <= 0.0 || tau_cs <= 0.0 || tau_track[0] <= 0.0 || tau_track[1] <= 0.0 ||
-            tau_ob[0] <= 0.0 || tau_ob[1] <= 0.0 || cs_clip <= 0.0)
+            tau_ob[0] <= 0.0 || tau_ob[1] <= 0.0 || cs_clip <= 0.0 || col_clip[0] <= 0.0 ||
+            col_clip[1] <= 0.0)
             $fatal(1, "column_model: a capacitance, time constant or clip level in %s is not positive",
                    PARAMS);
     endtask
 
     // ---- the S - R mismatch offset of this instance (one draw per mode) ----
     real draw[2];
-    integer seed;
 
     // ---- state ----
     real v_pd;          // pd's drop from its reset level, V
@@ -92,7 +94,7 @@ module column_model #(
     real hs, hr;        // hold nodes, V
     integer m;          // 0 fast, 1 slow
 
-    // CS stage: gain with its square-law bend, clipped where Mcs turns off (over-range)
+    // CS stage: gain with its square-law bend, clipped where Mcs turns off
     function automatic real cs_stage(input real v);
         real d;
         d = cs_gain * v * (1.0 + cs_k2 * v);
@@ -100,14 +102,39 @@ module column_model #(
         return d > cs_clip ? cs_clip : d;
     endfunction
 
+    // pixel follower onto the bus, clipped where the chain saturates (over-range)
+    function automatic real sf_stage(input real v);
+        real d;
+        d = sf_gain[m] * v * (1.0 + sf_k2[m] * v);
+        return d > col_clip[m] ? col_clip[m] : d;
+    endfunction
+
+    // mismatch draw: splitmix64 of the seed, then Box-Muller (two normals a seed)
+    function automatic logic [63:0] mix64(input logic [63:0] x);
+        logic [63:0] z;
+        z = x + 64'h9E3779B97F4A7C15;
+        z = (z ^ (z >> 30)) * 64'hBF58476D1CE4E5B9;
+        z = (z ^ (z >> 27)) * 64'h94D049BB133111EB;
+        return z ^ (z >> 31);
+    endfunction
+
+    function automatic real unit(input logic [63:0] z);   // (0, 1)
+        return (real'(z >> 11) + 0.5) / 9007199254740992.0;
+    endfunction
+
     initial begin
         load_params();
-        seed = SEED;
         draw[0] = 0.0;
         draw[1] = 0.0;
-        if (SEED != 0) begin
-            draw[0] = sigma_off[0] * $dist_normal(seed, 0, 1000000) / 1.0e6;
-            draw[1] = sigma_off[1] * $dist_normal(seed, 0, 1000000) / 1.0e6;
+        if (SEED != 0) begin : mismatch
+            real r, phi;
+            logic [63:0] z1, z2;
+            z1 = mix64(64'(SEED));
+            z2 = mix64(z1);
+            r = $sqrt(-2.0 * $ln(unit(z1)));
+            phi = 6.283185307179586 * unit(z2);
+            draw[0] = sigma_off[0] * r * $cos(phi);
+            draw[1] = sigma_off[1] * r * $sin(phi);
         end
         m = 0;
         v_pd = 0.0;
@@ -163,9 +190,10 @@ module column_model #(
             cs = cs_from * $exp(-($realtime - t_rst_fall) / tau_cs);
         // g_sf: held at vclamp while the clamp is on; then the Mcap coupling of cs's move
         g = clamp ? 0.0 : coupling * (cs - cs_at_clamp);
-        // col: the pixel follower while the pixel is selected and biased; the bus holds otherwise
+        // col: the pixel follower while the pixel is selected and biased, clipped at the bus's
+        // over-range level; the bus holds otherwise
         if (rsel && csen && bias_en)
-            col = col0[m] + sf_gain[m] * g * (1.0 + sf_k2[m] * g);
+            col = col0[m] + sf_stage(g);
         // Cs and Cr track col while their switches are on
         if (shs) hs = hs + (col - hs) * (1.0 - $exp(-DT / tau_track[m]));
         if (shr) hr = hr + (col - hr) * (1.0 - $exp(-DT / tau_track[m]));
