@@ -795,3 +795,45 @@ run's deck with the extracted netlist edited where said (ss, 60 C, 3.0 V).
   source and drain strips.
 - Fix: the via is drawn over the bar and above it only. KLayout and Magic are clean and LVS
   matches (same command).
+
+## real-number model and its bench (2026-12-23)
+
+### The model's reads came one read late
+- What failed: the first model read (tb/model_read_tb.sv, hand-set tt parameters) showed each read's charge in the read after it.
+- Cause: the bench set q_e on rsel's rising edge, the instant at which the model read it: a race.
+- Fix: the model reads q_e 10 ps after rsel rises, so a driver may set it on that edge.
+
+### Icarus would not pass the parameter file's name
+- What failed: tb/model_read_tb.sv did not elaborate: "Unable to bind variable `PARAMS'".
+- Cause: Icarus 13 binds no override of a typed `string` parameter by another parameter (a literal works).
+- Fix: PARAMS is an untyped parameter holding a string, in the model and its benches.
+
+### The first transistor read was too long and read past its end
+- What failed: the model bench at tt spent 217 s in its transistor read (reltol 1e-4, 0.2 ns step), against about 4 minutes for the whole bench, and stopped: the last read's held level lay outside the record.
+- Cause: the solver tolerance; the held level of a read is taken just before the next read, which the last read has not.
+- Fix: reltol 1e-3 (the compared pattern's CVF reads 37.30, 37.04 and 37.09 uV/e- fast at 1e-4, at 1e-4 with a 0.5 ns step, and at 1e-3: within 0.7 %), no held level on the last read: 109 s (model bench, tt).
+
+### alpha and the read tau from a 0 e- read's own settling
+- What failed: at tt the fit read alpha 0.50 and found no read tau ("out_s does not settle": the output's error changed sign within the read phase).
+- Cause: while out_s is read, the clamp lifts col by 67 mV, which reaches the held hs through the off switch (+2.4 mV): the hold's own settling is buried under it.
+- Fix: 10 fC into hs after the hold of a 0 e- read, against the reference 0 e- read, as the dsstage bench does: alpha 0.536 and read tau 2.59 ns fast at tt (dsstage bench, schematic: 0.549 and 2.69 ns).
+
+### Tracking tau from one instant
+- What failed: hs had 46 % of its step left 5 ns after select (fast, tt): a first-order tau of 8 ns, while hs sat on col at the S sample.
+- Cause: col itself slews for the first nanoseconds; one instant folds that delay into the tau.
+- Fix: the share left at two instants (5 and 10 ns fast, 10 and 20 ns slow): 4.0 ns fast at tt.
+
+### Model INL 2.5 % in fast mode
+- What failed: model_inl_fast_pct 2.50 at tt (model bench).
+- Cause: the sweep's first read followed the 30000 e- over-range read, and the model clipped only at the CS stage (1.38 V of cs), while the transistors' bus saturates first: the model read 919 mV for that read against 846 mV and remembered 2.5 mV of it in the next read.
+- Fix: a 0 e- read before the sweep, and the bus's clip level col_clip from the over-range read: 848 against 846 mV, INL 0.18 % fast at tt.
+
+### Mismatch draws from consecutive seeds
+- What failed: 1000 draws of $dist_normal seeded 1..1000 gave a sigma of 0.934 of the nominal one, with a correlation of -0.07 between neighbours (-0.28 with scrambled seeds).
+- Cause: the generator's first output after a seed follows the seed.
+- Fix: splitmix64 of the seed and a Box-Muller pair: 0.505 mV for a 0.517 mV sigma, neighbour correlation -0.0004 (`make records`, tt).
+
+### The model fault's first slip broke the layout
+- What failed: Men's L from 0.5 to 5 um (the first candidate for the model-moving fault): `make layout` stopped, the pixel's left devices ran into the select switch.
+- Cause: the layout is drawn from the netlist's sizes, inside a fixed pitch; a fault that fails to build is no catch.
+- Fix: Men's width from 6 to 0.6 um: model CVF 28.1 uV/e- fast at tt, under the 30 uV/e- floor, cvf_error_pct 0.46 % (model bench, tt).
