@@ -5,6 +5,8 @@
 #   make rtl-synth    yosys synthesis of rtl/sequencer.sv; fails on any latch
 #   make timing       build/timing/{fast,slow,fast_x10,slow_x10}.sp: the RTL's edges as PWL sources
 #   make timing-test  short known-answer tests of scripts/timing.py's parser and checks
+#   make reset-test   tb/sequencer_reset_tb.sv: no output bit unknown after reset (Icarus)
+#   make seq-bench    tb/sequencer_bench_tb.sv: the sequencer driving the column model
 #   make rtl-all      all of the above
 
 RTL_SRC   := rtl/sequencer.sv
@@ -14,7 +16,7 @@ VVP       ?= vvp
 YOSYS     ?= yosys
 PYTHON    ?= python3
 
-.PHONY: rtl rtl-test rtl-synth timing timing-test rtl-all
+.PHONY: rtl rtl-test rtl-synth timing timing-test rtl-all reset-test seq-bench
 
 rtl: $(RTL_BUILD)/sequencer.vvp
 
@@ -40,4 +42,11 @@ timing: $(RTL_SRC) tb/sequencer_timing_tb.sv scripts/timing.py
 timing-test:
 	$(PYTHON) scripts/timing.py --selftest
 
-rtl-all: rtl rtl-test rtl-synth timing-test timing
+rtl-all: rtl rtl-test rtl-synth timing-test timing reset-test seq-bench
+
+# ---- reset test and sequencer bench (scripts/rtlbench.py; exit 1 on any count) ----
+reset-test:
+	$(PYTHON) scripts/rtlbench.py reset --strict --out $(RTL_BUILD)/reset
+
+seq-bench:
+	$(PYTHON) scripts/rtlbench.py sequencer --strict --out $(RTL_BUILD)/seqbench
