@@ -18,7 +18,7 @@ BENCHES = {
     },
     "sequencer": {
         "top": "sequencer_bench_tb",
-        "sources": ["model/column_model.sv", "tb/sequencer_bench_tb.sv"],
+        "sources": ["{model}", "tb/sequencer_bench_tb.sv"],
         "figure": "failures",
         "done": "sequencer bench done",
     },
@@ -51,10 +51,10 @@ def parse_figure(lines, name, done):
     return int(values[0])
 
 
-def compile_bench(bench, rtl, out, defines):
+def compile_bench(bench, rtl, model, out, defines):
     """iverilog the RTL with the bench's sources into OUT; returns the vvp file."""
     spec = BENCHES[bench]
-    sources = [rtl] + [os.path.join(ROOT, s) for s in spec["sources"]]
+    sources = [rtl] + [model if s == "{model}" else os.path.join(ROOT, s) for s in spec["sources"]]
     for s in sources:
         if not os.path.exists(s):
             raise BenchError(f"{s}: missing")
@@ -92,6 +92,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description="Runs a sequencer bench in Icarus and prints its count.")
     ap.add_argument("bench", choices=sorted(BENCHES))
     ap.add_argument("--rtl", default="rtl/sequencer.sv", help="the sequencer's source")
+    ap.add_argument("--model", default="model/column_model.sv", help="the column model's source")
     ap.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", "build/rtl"),
                     help="folder for the compiled bench")
     ap.add_argument("--plusarg", action="append", default=[], help="passed to vvp as +ARG")
@@ -99,12 +100,12 @@ def main(argv=None):
     ap.add_argument("--strict", action="store_true", help="exit 1 when the count is not 0")
     args = ap.parse_args(argv)
 
-    rtl = args.rtl if os.path.isabs(args.rtl) else os.path.join(ROOT, args.rtl)
+    rtl, model = (p if os.path.isabs(p) else os.path.join(ROOT, p) for p in (args.rtl, args.model))
     out = args.out if os.path.isabs(args.out) else os.path.join(ROOT, args.out)
     os.makedirs(out, exist_ok=True)
     name = BENCHES[args.bench]["figure"]
     try:
-        vvp = compile_bench(args.bench, rtl, out, args.define)
+        vvp = compile_bench(args.bench, rtl, model, out, args.define)
         count = run_bench(args.bench, vvp, args.plusarg)
     except BenchError as e:
         sys.stderr.write(f"rtlbench.py {args.bench}: {e}\n")

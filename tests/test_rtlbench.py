@@ -66,3 +66,68 @@ def test_reset_test_fails_without_source(tmp_path):
     r = run_reset(os.path.join("tests", "cases", "no_such_sequencer.sv"), tmp_path)
     assert r.returncode != 0
     assert "unknown_outputs =" not in r.stdout
+
+
+# ---- the sequencer bench on a stub model of known gains (40 and 36 uV/e-) ----
+STUB = os.path.join("tests", "cases", "column_model_stub.sv")
+N_VALID, N_VALID_OVER = 126, 14     # valid reads the scenario gives, and those past full scale
+
+
+def run_bench(tmp_path, rtl="rtl/sequencer.sv", model=STUB, defines=()):
+    cmd = [sys.executable, os.path.join(ROOT, "scripts", "rtlbench.py"), "sequencer",
+           "--rtl", rtl, "--model", model, "--out", str(tmp_path)]
+    cmd += ["--define=" + d for d in defines]
+    r = subprocess.run(cmd, capture_output=True, text=True, cwd=ROOT)
+    count = None
+    for line in r.stdout.splitlines():
+        if line.startswith("failures = "):
+            count = int(line.split("=")[1])
+    return r, count
+
+
+def test_bench_calibrates_known_gains(tmp_path):
+    r, count = run_bench(tmp_path)
+    assert r.returncode == 0, r.stderr
+    assert count == 0
+    assert "calibration fast: 40.00 uV/e-" in r.stdout
+    assert "calibration slow: 36.00 uV/e-" in r.stdout
+    assert f"{N_VALID - 72} valid slow" in r.stdout and "72 valid fast" in r.stdout
+
+
+@pytest.mark.parametrize("error_e, expect", [
+    (39.0, 0),                          # inside the 40 e- bound, either sign
+    (-39.0, 0),
+    (41.0, N_VALID),                    # every valid read, over-range ones above their charge
+    (-41.0, N_VALID - N_VALID_OVER),    # over-range reads may read low, down to full scale
+])
+def test_bench_misread_bound(tmp_path, error_e, expect):
+    r, count = run_bench(tmp_path, defines=[f"STUB_ERROR_E={error_e}"])
+    assert r.returncode == 0, r.stderr
+    assert count == expect
+
+
+def test_bench_sees_gain_doubled(tmp_path):
+    r, count = run_bench(tmp_path, defines=["STUB_GAIN=2.0"])
+    assert count >= N_VALID - 5
+
+
+def test_bench_sees_valid_kept_after_mode_change(tmp_path):
+    # four frames follow a mode change in the scenario
+    r, count = run_bench(tmp_path, rtl=os.path.join("tests", "cases",
+                                                     "sequencer_valid_after_mode.sv"))
+    assert count == 64
+    fails = [ln for ln in r.stdout.splitlines() if "FAIL" in ln]
+    assert len(fails) == 64 and all("valid 1, expected 0" in ln for ln in fails)
+
+
+def test_bench_sees_missing_sample(tmp_path):
+    # every read lacks sample_r; no valid read is judged in either mode
+    r, count = run_bench(tmp_path, rtl=os.path.join("tests", "cases",
+                                                     "sequencer_undriven_sample_r.sv"))
+    assert count == 270 + 2
+    assert sum("read without sample_r" in ln for ln in r.stdout.splitlines()) == 270
+
+
+def test_bench_fails_without_model(tmp_path):
+    r, count = run_bench(tmp_path, model=os.path.join("tests", "cases", "no_such_model.sv"))
+    assert r.returncode != 0 and count is None
