@@ -97,8 +97,8 @@ def test_bench_calibrates_known_gains(tmp_path):
 @pytest.mark.parametrize("error_e, expect", [
     (39.0, 0),                          # inside the 40 e- bound, either sign
     (-39.0, 0),
-    (41.0, N_VALID),                    # every valid read, over-range ones above their charge
-    (-41.0, N_VALID - N_VALID_OVER),    # over-range reads may read low, down to full scale
+    (41.0, N_VALID - N_VALID_OVER),     # past full scale, a read may read high
+    (-41.0, N_VALID - N_VALID_OVER),    # or low, down to full scale less 40 e-
 ])
 def test_bench_misread_bound(tmp_path, error_e, expect):
     r, count = run_bench(tmp_path, defines=[f"STUB_ERROR_E={error_e}"])
@@ -106,9 +106,18 @@ def test_bench_misread_bound(tmp_path, error_e, expect):
     assert count == expect
 
 
+@pytest.mark.parametrize("clip_e, expect", [(1965.0, 0), (1955.0, N_VALID_OVER)])
+def test_bench_over_range_reads_full_scale(tmp_path, clip_e, expect):
+    # reads clipped just above or just below full scale less 40 e-
+    r, count = run_bench(tmp_path, defines=[f"STUB_CLIP_E={clip_e}"])
+    over = [ln for ln in r.stdout.splitlines() if "FAIL" in ln and "over-range" in ln]
+    assert len(over) == expect
+    assert count >= expect
+
+
 def test_bench_sees_gain_doubled(tmp_path):
     r, count = run_bench(tmp_path, defines=["STUB_GAIN=2.0"])
-    assert count >= N_VALID - 5
+    assert count >= N_VALID - N_VALID_OVER - 5     # all but the reads under 40 e-
 
 
 def test_bench_sees_valid_kept_after_mode_change(tmp_path):

@@ -795,3 +795,40 @@ run's deck with the extracted netlist edited where said (ss, 60 C, 3.0 V).
   source and drain strips.
 - Fix: the via is drawn over the bar and above it only. KLayout and Magic are clean and LVS
   matches (same command).
+
+## sequencer bench and reset test (2026-12-23)
+
+### Calibration read the model's memory of the previous charge
+- What failed: the fast-mode calibration line missed its own reads by up to 64.5 e- (sequencer
+  bench, model/params/tt.params as first committed). The reads were 0, 1000, 2000, 500, 1500, 0,
+  2000, 250, 1750 and 1000 e-, in that order, once each.
+- Cause: the model carries part of each read's CS step into the next read: cs still holds
+  exp(-t_clamp / tau_cs) of it when the clamp opens. In scrambled order, that share entered the
+  fit as error.
+- Fix: each calibration charge is read three times, and only the last read is kept. The worst
+  residual is 0.0 e- in both modes (same run).
+
+### The reset dropped reads that were only missing a sample
+- What failed: with sample_r undriven, one expected read was counted "missing" instead of
+  "without sample_r" (tests/test_rtlbench.py, stub model).
+- Cause: at a reset, the bench dropped every recorded read that had no sample_r, not only the
+  read in progress. The reference drops only the read in progress.
+- Fix: a reset drops only the last read started, on both sides. The case gives 270 reads without
+  sample_r.
+
+### Fast misreads on the hand-set model parameters (open)
+- What failed: `failures = 27` (`signoff sim signoff/column.toml sequencer --corner tt`, merge of
+  the model's first commit 2c6ad1f with model/params/tt.params hand-set). All 27 are valid fast
+  reads, off by 41 to 200 e-, each one after a read of a quite different charge. For example,
+  75 e- read as -125.3 e- after 3993 e-, and 278 e- read as 86.3 e- after 4026 e-. Slow mode and
+  every valid flag, row and read count are right.
+- Cause: the model lets cs settle from rst's fall, with tau_cs = 1.7 ns, for the 5 ns to the
+  clamp in fast mode. It then keeps exp(-5 / 1.7) = 5.3 % of the previous read's step, or about
+  265 e- after 5000 e-. On the transistors, the 0 e- read after 5000 e- is -13.1 e- at tt
+  (over_range row, extracted core). That is a share near 0.26 %, close to exp(-7.5 / 1.2): cs
+  starts to settle when pd is reset at rst's rise, 2.5 ns before rst falls, with the measured
+  tail of about 1.2 ns.
+- Effect of tau_cs alone (same bench, model otherwise unchanged): 5 failures at 1.2 ns, none at
+  1.0 ns or 0.84 ns.
+- Fix: none in the sequencer or the bench. The row waits for the model's fitted parameters, or
+  for a model whose cs settles from the reset itself.
