@@ -819,7 +819,7 @@ run's deck with the extracted netlist edited where said (ss, 60 C, 3.0 V).
 ### Fast misreads on the hand-set model parameters (open)
 - What failed: `failures = 27` (`signoff sim signoff/column.toml sequencer --corner tt`, merge of
   the model's first commit 2c6ad1f with model/params/tt.params hand-set). All 27 are valid fast
-  reads, off by 41 to 200 e-, each one after a read of a quite different charge. For example,
+  reads, off by 40.6 to 200.3 e-, each one after a read of a quite different charge. For example,
   75 e- read as -125.3 e- after 3993 e-, and 278 e- read as 86.3 e- after 4026 e-. Slow mode and
   every valid flag, row and read count are right.
 - Cause: the model lets cs settle from rst's fall, with tau_cs = 1.7 ns, for the 5 ns to the
