@@ -46,7 +46,7 @@ build/gds/core.gds: $(LAYOUT_SRC)
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: build unit rtl-test reset-test timing-test rtl-synth
+test: build unit rtl-test reset-test seq-bench timing-test rtl-synth
 
 signoff: build
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done

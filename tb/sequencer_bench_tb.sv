@@ -291,6 +291,7 @@ module sequencer_bench_tb;
     task automatic judge();
         int nvalid [2] = '{0, 0};
         int nover = 0, nexp = 0;
+        real worst [2] = '{0.0, 0.0};
         for (int m = 0; m < 2; m++)
             if (!cal_ok[m]) fail($sformatf("calibration of %s mode unusable", m ? "slow" : "fast"));
         for (int i = 0; i < ne; i++) begin
@@ -327,8 +328,12 @@ module sequencer_bench_tb;
                     nover++;
                     if (q < FULL_SCALE_E - TOL_E)
                         fail($sformatf("%s: over-range %0.0f e- read as %0.1f e-", id, e_q[i], q));
-                end else if (q - e_q[i] > TOL_E || e_q[i] - q > TOL_E)
-                    fail($sformatf("%s: %0.0f e- read as %0.1f e-", id, e_q[i], q));
+                end else begin
+                    if (q - e_q[i] > worst[m] || e_q[i] - q > worst[m])
+                        worst[m] = q > e_q[i] ? q - e_q[i] : e_q[i] - q;
+                    if (q - e_q[i] > TOL_E || e_q[i] - q > TOL_E)
+                        fail($sformatf("%s: %0.0f e- read as %0.1f e-", id, e_q[i], q));
+                end
             end
         end
         for (int j = 0; j < no; j++)
@@ -340,6 +345,8 @@ module sequencer_bench_tb;
                                m ? "slow" : "fast", MIN_VALID));
         $display("judged %0d expected reads: %0d valid fast, %0d valid slow (%0d past full scale)",
                  nexp, nvalid[0], nvalid[1], nover);
+        $display("worst valid read of 0..2000 e-: %0.1f e- off (fast), %0.1f e- off (slow)",
+                 worst[0], worst[1]);
     endtask
 
 endmodule

@@ -104,6 +104,8 @@ def test_bench_misread_bound(tmp_path, error_e, expect):
     r, count = run_bench(tmp_path, defines=[f"STUB_ERROR_E={error_e}"])
     assert r.returncode == 0, r.stderr
     assert count == expect
+    worst = f"{abs(error_e):.1f} e- off (fast), {abs(error_e):.1f} e- off (slow)"
+    assert worst in r.stdout
 
 
 @pytest.mark.parametrize("clip_e, expect", [(1965.0, 0), (1955.0, N_VALID_OVER)])

@@ -858,7 +858,7 @@ run's deck with the extracted netlist edited where said (ss, 60 C, 3.0 V).
 - Fix: a reset drops only the last read started, on both sides. The case gives 270 reads without
   sample_r.
 
-### Fast misreads on the hand-set model parameters (open)
+### Fast misreads on the hand-set model parameters
 - What failed: `failures = 27` (`signoff sim signoff/column.toml sequencer --corner tt`, merge of
   the model's first commit 2c6ad1f with model/params/tt.params hand-set). All 27 are valid fast
   reads, off by 40.6 to 200.3 e-, each one after a read of a quite different charge. For example,
@@ -872,5 +872,7 @@ run's deck with the extracted netlist edited where said (ss, 60 C, 3.0 V).
   tail of about 1.2 ns.
 - Effect of tau_cs alone (same bench, model otherwise unchanged): 5 failures at 1.2 ns, none at
   1.0 ns or 0.84 ns.
-- Fix: none in the sequencer or the bench. The row waits for the model's fitted parameters, or
-  for a model whose cs settles from the reset itself.
+- Fix: none in the sequencer or the bench. The model bench fits tau_cs to the transistor read of
+  the extracted core. With its fitted model/params/tt.params (tau_cs 0.85 ns), the bench counts
+  `failures = 0`, and the worst valid read is 12.2 e- off in fast mode and 3.6 e- off in slow
+  mode (same command, merge of the model's commit 9a426af).

@@ -15,6 +15,18 @@ when a source is missing, Icarus fails, or the bench stops before its end line.
 command benches. Neither depends on a process corner, so both run once (`no_corners`). The make
 targets exit 1 on any count; signoff judges the count itself.
 
+## Results
+
+`signoff sim signoff/column.toml sequencer --corner tt` and `... reset --corner tt`, on
+2026-12-23, with the model's fitted parameters model/params/tt.params:
+
+| figure | value | limit |
+|---|---|---|
+| `failures`, sequencer bench | 0 | 0 |
+| worst valid read of 0..2000 e-, fast / slow | 12.2 / 3.6 e- off | 40 e- |
+| `unknown_outputs`, reset test | 0 | 0 |
+| the planted fault (`signoff run --only faults`) | caught, 67 failures | |
+
 ## Reset test
 
 You hold rst_n low for four cycles with mode and run at X, then release it between clock edges
@@ -50,7 +62,7 @@ edges.
 | 17, 18 | fast | run low in frame 18; the bench ends after that frame |
 
 The bench judges 270 reads, of which 72 fast and 54 slow are valid. It simulates 26.8 us and
-takes about 8 s.
+takes about 9 s.
 
 ### Reference
 
@@ -77,9 +89,9 @@ second model instance, on the same parameter file, is driven by the bench's own 
 are typed in from the read timing table of the datasheet and do not come from the sequencer. That
 instance reads 0, 1000, 2000, 500, 1500 and 250 e- in each mode. Each charge is read three times,
 and only the last read is kept, so no earlier charge is left in it. A least-squares line through
-those six reads gives each mode's offset and gain. The gain is 36.48 uV/e- (fast) and
-37.06 uV/e- (slow) with model/params/tt.params as first committed. The bench rejects a
-calibration whose residual exceeds 10 e-.
+those six reads gives each mode's offset and gain. With the fitted model/params/tt.params, the
+gain is 37.05 uV/e- (fast) and 37.85 uV/e- (slow), and the worst calibration residual is 2.7 e-
+(fast) and 3.4 e- (slow). The bench rejects a calibration whose residual exceeds 10 e-.
 
 This way, a conversion factor is taken only from reads whose timing is known to be right. A
 sequencer that moves an edge that the model's gain depends on reads off this line. A fit through
@@ -88,7 +100,7 @@ the bench's own reads would follow such a move instead.
 ### Failures
 
 Each failure is printed as it is found, with its frame, row, mode and time. The bench then prints
-`failures = N`. It counts one failure for each of these cases:
+the worst valid read of 0..2000 e- in each mode, and `failures = N`. It counts one failure for each of these cases:
 
 | case | failure |
 |---|---|
@@ -108,8 +120,10 @@ smaller charge. The read after it is judged like any other read.
 ### Planted fault
 
 tests/faults/valid_after_mode.patch drops the mode comparison from valid's next state, so the
-first frame after a mode change is marked valid. On the stub model the bench counts 64 valid
-failures, one for each read of frames 3, 5, 9 and 15. To remake the patch against another
+first frame after a mode change is marked valid. On the stub model, the bench counts 64 valid
+failures, one for each read of frames 3, 5, 9 and 15. On the fitted model, it counts 67: the same
+64, and three reads that are also more than 40 e- off their charge. These are the first reads in
+the new mode, in frames 3, 9 and 15. The fast one reads 1698 e- as 1399.8 e-. To remake the patch against another
 sequencer, drop the mode term from the line that sets valid at a frame start, then
 `diff -u` the two copies.
 
