@@ -265,15 +265,26 @@ Review of the plan for the drawn core (D1 to D5)
    * - D2
      - the model's gain chain held a (1 - alpha) loss the circuit does not have
      - high
-     - not built yet: the real-number model comes next
-     - model_cvf
-     - **pending** (model)
+     - model/column_model.sv: q/Cpd x CS gain x (1 - exp(-t_clamp/tau_cs)) x coupling x follower
+       x outbuf, t_clamp taken from the lines' own edges; alpha only in the read tau and the hold
+       pedestal; the model bench fits every block at the sequencer's recorded edges on the
+       extracted core (benches/model/)
+     - model_cvf at every corner (model bench)
+     - cvf_error_pct 0.23 % at tt, 0.06 % at ss_cold, 0.19 % at ff_hot (at most 5 %; model bench,
+       each corner with signoff sim, 2026-12-23; the CI run's figures are in the README); fitted
+       alpha 0.536 and read tau 2.59 ns at tt, fast, against 0.549 and 2.69 ns from the dsstage
+       bench (schematic)
    * - D3
      - a fault that moves the model's figure cannot fail the agreement row
      - medium
-     - not built yet: the model's own rows and its fault come with the model
-     - fault_model
-     - **pending** (model)
+     - project rows on the model's own figures: model_cvf_fast_floor and model_cvf_slow_floor
+       (the plan's 30 uV/e- floor) and model_inl (2 % FS); the planted slip is aimed at the
+       first
+     - [[fault]] tests/faults/men_width.patch (Men drawn 0.6 um wide; the core rebuilt from it),
+       fails = spec:model_cvf_fast_floor
+     - caught at every corner: the model's fast CVF 28.1 / 27.2 / 29.1 uV/e- at tt / ss_cold /
+       ff_hot while cvf_error_pct stayed at 0.46 / 0.47 / 0.19 % (signoff run --only faults,
+       2026-12-23, and the CI run)
    * - D4
      - the sequencer misses 200 MHz at the slow Liberty on a stand-in flow
      - high

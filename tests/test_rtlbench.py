@@ -1,5 +1,6 @@
 """Tests of scripts/rtlbench.py: the count parser and the reset test's failing cases."""
 import os
+import shutil
 import subprocess
 import sys
 
@@ -45,6 +46,17 @@ def test_parse_rejects(lines):
 
 
 # ---- the reset test on sequencer copies with a known number of unknown outputs ----
+def patched(patch, tmp_path):
+    """A copy of rtl/sequencer.sv in tmp_path with the patch applied; its path."""
+    src = tmp_path / "rtl" / "sequencer.sv"
+    src.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copy(os.path.join(ROOT, "rtl", "sequencer.sv"), src)
+    r = subprocess.run(["patch", "-s", "-p1", "-d", str(tmp_path), "-i",
+                        os.path.join(ROOT, patch)], capture_output=True, text=True)
+    assert r.returncode == 0, f"{patch} does not apply: {r.stdout}{r.stderr}"
+    return str(src)
+
+
 def run_reset(rtl, tmp_path):
     cmd = [sys.executable, os.path.join(ROOT, "scripts", "rtlbench.py"), "reset",
            "--rtl", rtl, "--out", str(tmp_path)]
@@ -52,11 +64,11 @@ def run_reset(rtl, tmp_path):
 
 
 @pytest.mark.parametrize("case, bit, level", [
-    ("sequencer_unreset_mode.sv", "mode_q", "x"),       # a flop left out of the reset
-    ("sequencer_undriven_sample_r.sv", "sample_r", "z"),  # an output left undriven
+    ("sequencer_unreset_mode.patch", "mode_q", "x"),       # a flop left out of the reset
+    ("sequencer_undriven_sample_r.patch", "sample_r", "z"),  # an output left undriven
 ])
 def test_reset_test_sees_unknown_output(case, bit, level, tmp_path):
-    r = run_reset(os.path.join("tests", "cases", case), tmp_path)
+    r = run_reset(patched(os.path.join("tests", "cases", case), tmp_path), tmp_path / "out")
     assert r.returncode == 0, r.stderr
     assert "unknown_outputs = 1" in r.stdout.splitlines()
     assert f"unknown: {bit} is {level}" in r.stdout
@@ -124,8 +136,9 @@ def test_bench_sees_gain_doubled(tmp_path):
 
 def test_bench_sees_valid_kept_after_mode_change(tmp_path):
     # four frames follow a mode change in the scenario
-    r, count = run_bench(tmp_path, rtl=os.path.join("tests", "cases",
-                                                     "sequencer_valid_after_mode.sv"))
+    # the planted logic fault itself
+    rtl = patched(os.path.join("tests", "faults", "valid_after_mode.patch"), tmp_path)
+    r, count = run_bench(tmp_path / "out", rtl=rtl)
     assert count == 64
     fails = [ln for ln in r.stdout.splitlines() if "FAIL" in ln]
     assert len(fails) == 64 and all("valid 1, expected 0" in ln for ln in fails)
@@ -133,8 +146,8 @@ def test_bench_sees_valid_kept_after_mode_change(tmp_path):
 
 def test_bench_sees_missing_sample(tmp_path):
     # every read lacks sample_r; no valid read is judged in either mode
-    r, count = run_bench(tmp_path, rtl=os.path.join("tests", "cases",
-                                                     "sequencer_undriven_sample_r.sv"))
+    rtl = patched(os.path.join("tests", "cases", "sequencer_undriven_sample_r.patch"), tmp_path)
+    r, count = run_bench(tmp_path / "out", rtl=rtl)
     assert count == 270 + 2
     assert sum("read without sample_r" in ln for ln in r.stdout.splitlines()) == 270
 

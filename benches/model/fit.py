@@ -17,7 +17,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "post"))
-from measure import MeasureError, Q_E, fit_line, linearity, load_wrdata, sample  # noqa: E402,F401
+from measure import MeasureError, Q_E, fit_line, linearity, load_params, load_wrdata, sample  # noqa: E402,F401
 
 MODES = ("fast", "slow")
 # reads of each mode, after the warm-up frame (electrons)
@@ -286,25 +286,8 @@ def write_params(path, p, header):
 
 
 def read_params(path):
-    """`name value` lines with # comments, as the model reads them."""
-    if not os.path.exists(path):
-        raise MeasureError(f"{path}: missing")
-    out = {}
-    with open(path) as f:
-        for i, ln in enumerate(f, start=1):
-            parts = ln.split()
-            if not parts or parts[0].startswith("#"):
-                continue
-            if len(parts) != 2:
-                raise MeasureError(f"{path}:{i}: not a `name value` line")
-            try:
-                out[parts[0]] = float(parts[1])
-            except ValueError:
-                raise MeasureError(f"{path}:{i}: not a number: {parts[1]}")
-    missing = [n for n in param_names() if n not in out]
-    if missing:
-        raise MeasureError(f"{path}: missing {', '.join(missing)}")
-    return out
+    """The model's parameter file: `name value` lines with # comments, every parameter present."""
+    return load_params(path, need=param_names())
 
 
 # ---- figures ----

@@ -56,14 +56,14 @@ def load_wrdata(path, need=()):
 
 
 def load_params(path, need=()):
-    """`name value` lines (one a line) written by a deck's echo."""
+    """`name value` lines (one a line) written by a deck's echo; # starts a comment line."""
     if not os.path.exists(path):
         raise MeasureError(f"{path}: missing (did the simulation run?)")
     out = {}
     with open(path) as f:
         for i, ln in enumerate(f, start=1):
             parts = ln.split()
-            if not parts:
+            if not parts or parts[0].startswith("#"):
                 continue
             try:
                 if len(parts) != 2:

@@ -33,10 +33,13 @@ mode set at its pin. It runs from 3.3 V (3.0 to 3.6 V) with 1.8 V logic, at -20 
 Files: cells/ (one block a file; core.sp is the drawn four-pixel slice, periphery.sp the twelve
 other pixels, the output followers, the level shifters and the rstb driver, column.sp the top),
 layout/ (gdstk scripts that draw the core), benches/ (ngspice decks, lib/ for the sensor, bias DAC
-and digital drive, post/ for the measurements), rtl/ and tb/ (sequencer and its tests), scripts/
-(gm/ID tables, the sequencer's recorded edges for the decks, crossings, tables and plots),
-signoff/ (configurations, locked limits, open items), tests/, doc/ (datasheet, design review
-table, crossings, failure notes).
+and digital drive, post/ for the measurements, model/ for the model bench), rtl/ and tb/ (the
+sequencer, its cases, reset test and self-checking bench), model/ (the real-number model and its
+fitted parameters per corner), flow/ (the sequencer's stock OpenROAD flow), scripts/ (gm/ID
+tables, the sequencer's recorded edges for the decks, crossings, tables and plots), signoff/
+(configurations, locked limits, open items), tests/ (unit tests, tests/cases/ for inputs written
+here, tests/faults/ for the planted bugs), doc/ (datasheet, benches, model, sequencer bench, design
+review table, crossings, failure notes).
 
 ## Results
 
@@ -114,9 +117,8 @@ this configuration; the netlist column says what was simulated.
 | bias_vbp | at most 0.1 | 0.0007362 | 0.0010045 | ss_cold | % | schematic | met on the schematic |
 | bias_sink | at most 0.1 | 0.01036 | 0.019348 | ss_cold | % | schematic | met on the schematic |
 
-Rows not met, and parts not built yet (the real-number model, the sequencer's self-checking bench
-and reset test, the flow, and their faults), stand in signoff/pending with their reasons; CI
-prints that list. The column bench's reads at tt (the column bench at tt in the same CI run, extracted core; made by scripts/plot_column.py):
+The one row not met, reset_tau_cs, stands in signoff/pending with its reason, its best figure and
+its three recorded attempts; CI prints that list. The column bench's reads at tt (the column bench at tt in the same CI run, extracted core; made by scripts/plot_column.py):
 
 ![reads against charge](doc/column_reads.png)
 ![outputs over four reads](doc/column_outputs.png)
@@ -194,8 +196,8 @@ every row of the specification on ngspice runs of the project's benches at each 
 last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that
 failed stands in signoff/pending. The project writes no runner, parser or judge of its own for
 what signoff checks. Two configurations: signoff/core.toml (the drawn core alone; it ends SIGNOFF
-PASS) and signoff/column.toml (the whole column, with the core extracted; it ends SIGNOFF OPEN
-until the model, the sequencer's bench and reset test and the flow are built).
+PASS) and signoff/column.toml (the whole column with the core extracted, the model bench, the
+sequencer's bench and reset test and its flow; it ends SIGNOFF OPEN while reset_tau_cs is missed).
 
 signoff's kind "models" does not check that the corners are there, that the blocks are
 transistors, or that a script's figure comes from a simulation. The project makes each true and
@@ -219,6 +221,12 @@ CI (`.ci/run`) runs `make check` on a clean clone with an empty HOME. The run of
 - The sequencer's edges reach the plain decks through a recorded Icarus run of the RTL
   (scripts/timing.py, scripts/benchtiming.py), so the decks' timing is the RTL's own; the column
   bench runs the RTL itself in ngspice.
+- The real-number model (model/column_model.sv, doc/model.md) is fitted at each corner by the
+  model bench from block runs on the extracted core, and checked there against a transistor read
+  of the same pattern; `make records` runs its long records (doc/model_records.md). The
+  sequencer's self-checking bench drives the model with the sequencer (doc/sequencer_bench.md).
+- The sequencer meets 200 MHz at ss_n40C_1v60 and ff_n40C_1v95 after the stock ORFS sky130hd flow
+  (`make flow`, about 2 minutes; flow/).
 - References: Y. Degerli, "Monolithic active pixels with in-pixel amplification and reset noise
   suppression for charged particle detection in a 0.25 um digital CMOS process" (CEA Saclay
   report); N. T. Fourches, "Equivalent Noise Charge of Monolithic Active Pixel Sensors for use in
