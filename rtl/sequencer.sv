@@ -1,4 +1,4 @@
-// sequencer: read timing of the latent-column pixel column (architecture plan, section 2).
+// sequencer: read timing of the column
 //
 // Read timing in ns from the read's start (fast / slow), 200 MHz clock:
 //   rsel, csen, bias_en  rise 0 / 0,      fall 62.5 / 102.5

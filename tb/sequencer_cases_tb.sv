@@ -1,4 +1,4 @@
-// sequencer_cases_tb: self-checking Icarus bench of rtl/sequencer.sv.
+// sequencer_cases_tb: self-checking cases of the sequencer
 //
 // Records every edge of every output, then checks each scenario against the read timing of the
 // architecture plan, section 2 (table below, typed in from there, not taken from the RTL):

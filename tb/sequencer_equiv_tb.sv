@@ -1,4 +1,4 @@
-// sequencer_equiv_tb: the retimed sequencer against sequencer_ref on a random mode, run and rst_n.
+// sequencer_equiv_tb: retimed sequencer against its reference
 //
 //   vvp build/rtl/sequencer_equiv_tb.vvp [+cycles=N] [+seed=S]
 //

@@ -1,4 +1,4 @@
-// sequencer_ref: the sequencer before retiming, the reference of tb/sequencer_equiv_tb.sv.
+// sequencer_ref: the sequencer before retiming (reference)
 `timescale 1ns/1ps
 
 module sequencer_ref (

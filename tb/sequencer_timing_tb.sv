@@ -1,5 +1,5 @@
-// sequencer_timing_tb: runs rtl/sequencer.sv in one mode and prints every edge of every output,
-// for scripts/timing.py (which turns them into ngspice PWL sources).
+// sequencer_timing_tb: the sequencer's edges, one mode
+// prints every edge of every output for scripts/timing.py, which makes ngspice PWL sources of them
 //
 //   vvp build/rtl/sequencer_timing_tb.vvp +mode=0|1 +reads=N +stretch=S
 //
