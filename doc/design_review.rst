@@ -271,7 +271,7 @@ Review of the plan for the drawn core (D1 to D5)
        extracted core (benches/model/)
      - model_cvf at every corner (model bench)
      - cvf_error_pct 0.23 % at tt, 0.06 % at ss_cold, 0.19 % at ff_hot (at most 5 %; model bench,
-       each corner with signoff sim, 2026-12-23; the CI run's figures are in the README); fitted
+       the CI run of 2026-12-23); fitted
        alpha 0.536 and read tau 2.59 ns at tt, fast, against 0.549 and 2.69 ns from the dsstage
        bench (schematic)
    * - D3
@@ -284,7 +284,7 @@ Review of the plan for the drawn core (D1 to D5)
        fails = spec:model_cvf_fast_floor
      - caught at every corner: the model's fast CVF 28.1 / 27.2 / 29.1 uV/e- at tt / ss_cold /
        ff_hot while cvf_error_pct stayed at 0.46 / 0.47 / 0.19 % (signoff run --only faults,
-       2026-12-23, and the CI run)
+       2026-12-23); caught again in the CI run
    * - D4
      - the sequencer misses 200 MHz at the slow Liberty on a stand-in flow
      - high
@@ -296,7 +296,7 @@ Review of the plan for the drawn core (D1 to D5)
        slow fast (ss_n40C_1v60, ff_n40C_1v95) and a 5 % derate
      - flow_routed, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast (flow bench)
      - 0 route violations; setup / hold slack 0.118 / 0.490 ns at slow, 1.084 / 0.160 ns at fast
-       (flow bench, routed sequencer, each corner timed alone, run of 2026-12-23); the first
+       (flow bench, routed sequencer, each corner timed alone, the CI run of 2026-12-23); the first
        sequencer in the same flow: -0.114 ns setup at slow
    * - D5
      - the 40 x 40 um vbp MIM and the hold MIMs squeeze the met3 rails

@@ -26,6 +26,11 @@ def fail(msg):
     sys.exit(1)
 
 
+# command benches: what each simulates
+COMMAND_SOURCE = {"model": "model and extracted core", "sequencer": "RTL and model",
+                  "reset": "RTL", "flow": "routed sequencer"}
+
+
 def benches_with_core():
     """Benches whose deck includes the drawn core (signoff then simulates it extracted)."""
     with open(CONFIG, "rb") as f:
@@ -81,7 +86,7 @@ def main(argv):
             tt, worst = "-", "-"
             where = where.split(",")[0]
         bench = s["figure"].split(".")[0]
-        netlist = "extracted core" if bench in core else "schematic"
+        netlist = COMMAND_SOURCE.get(bench) or ("extracted core" if bench in core else "schematic")
         if "not measured" in status or "not built" in status:
             netlist = "-"
         print(f"| {s['name']} | {limit} | {tt or '-'} | {worst} | {where} | {sigma} | {unit} | "

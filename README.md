@@ -43,79 +43,101 @@ review table, crossings, failure notes).
 
 ## Results
 
-Figures from the CI run of 2026-12-23 on a clean clone (`.ci/run`, which ends in `signoff run` on signoff/column.toml: SIGNOFF OPEN, and on signoff/core.toml: SIGNOFF PASS), turned into this table from that run's spec/values.csv and table.md by scripts/results_table.py. "typical" is tt (3.3 V, 27 C); "worst" is signoff's worst over the locked corners tt, ss_cold (ss, 3.0 V, -20 C) and ff_hot (ff, 3.6 V, 60 C), and, for rows named _x, over -20 / 60 C with 3.0 / 3.6 V at each corner. Offset rows are the sigma of 30 fixed mismatch seeds. Noise is an estimate from .noise with a 16-read frame plus kT/C, not a periodic noise analysis. "netlist" says where the figure comes from: "extracted core" is the drawn core (four pixels, column bias, sampling stage; C-only extraction) with the rest of the column schematic; "schematic" is a block bench on the hand-written netlist. The rows after flow_hold_fast are the project's own (the design reviews' findings). The status is signoff's own wording, which says "on the schematic" for every row of
-this configuration; the netlist column says what was simulated.
+Figures from the CI run of 2026-12-23 on a clean clone of commit 7758f99 (`.ci/run` with an empty
+HOME, 2123 s on this machine's 8 cores). It ends in `signoff run` on signoff/column.toml (SIGNOFF
+OPEN: 66 of 67 spec items passed, the one open is reset_tau_cs, and the three planted faults were
+caught) and on signoff/core.toml (SIGNOFF PASS). scripts/results_table.py turned that run's
+spec/values.csv and table.md into this table.
 
-| row | limit | typical | worst | where | unit | netlist | status |
-|---|---|---|---|---|---|---|---|
-| function_fast_tt | at most 0 | 0 | 0 | tt | reads | extracted core | met on the schematic |
-| function_slow_tt | at most 0 | 0 | 0 | tt | reads | extracted core | met on the schematic |
-| function_fast | at most 0 | 0 | 0 | tt | reads | extracted core | met on the schematic |
-| function_slow | at most 0 | 0 | 0 | tt | reads | extracted core | met on the schematic |
-| cvf_fast | at least 20 | 37.13 | 36.137 | ss_cold | uV/e- | extracted core | met on the schematic |
-| cvf_slow | at least 20 | 37.91 | 36.71 | ss_cold | uV/e- | extracted core | met on the schematic |
-| inl_fast | at most 2 | 0.1765 | 0.26236 | ss_cold | % FS | extracted core | met on the schematic |
-| inl_slow | at most 2 | 0.2249 | 0.32392 | ff_hot | % FS | extracted core | met on the schematic |
-| offset_fast | at most 0.8 | 0.5172 | 0.5172 | tt, sigma of 30 samples | mV | extracted core | met on the schematic |
-| offset_slow | at most 0.8 | 0.5639 | 0.64298 | ss_cold, sigma of 30 samples | mV | extracted core | met on the schematic |
-| offset_fast_stretch | at most 0.5 | 0.5172 | 0.5172 | tt, sigma of 30 samples | mV | extracted core | missed on the schematic (stretch) |
-| offset_slow_stretch | at most 0.5 | 0.5639 | 0.64298 | ss_cold, sigma of 30 samples | mV | extracted core | missed on the schematic (stretch) |
-| settle_fast | at most 0.5 | 0.2235 | 0.27222 | ss_cold | mV | extracted core | met on the schematic |
-| settle_slow | at most 0.5 | 0.2117 | 0.36541 | ff_hot | mV | extracted core | met on the schematic |
-| noise_fast | at most 30 | 26.38 | 26.629 | ff_hot | e- rms | extracted core | met on the schematic |
-| noise_slow | at most 30 | 25.71 | 25.9 | ff_hot | e- rms | extracted core | met on the schematic |
-| noise_fast_stretch | at most 15 | 26.38 | 26.629 | ff_hot | e- rms | extracted core | missed on the schematic (stretch) |
-| noise_slow_stretch | at most 15 | 25.71 | 25.9 | ff_hot | e- rms | extracted core | missed on the schematic (stretch) |
-| power_fast | at most 1.2 | 1.161 | 1.1611 | tt | mW | extracted core | met on the schematic |
-| power_slow | at most 0.55 | 0.5294 | 0.52938 | tt | mW | extracted core | met on the schematic |
-| model_cvf | at most 5 | - |  |  | % | - | not measured |
-| sequencer_bench | at most 0 | - |  |  | failures | - | not measured |
-| sequencer_reset | at most 0 | - |  |  | outputs | - | not measured |
-| flow_routed | at most 0 | - |  |  | violations | - | not measured |
-| flow_setup_slow | at least 0 | - |  |  | ns | - | not measured |
-| flow_hold_slow | at least 0 | - |  |  | ns | - | not measured |
-| flow_setup_fast | at least 0 | - |  |  | ns | - | not measured |
-| flow_hold_fast | at least 0 | - |  |  | ns | - | not measured |
-| hold_alpha_fast | at most 0.67 | 0.5487 | 0.5756 | ff_hot |  | schematic | met on the schematic |
-| hold_alpha_slow | at most 0.67 | 0.5326 | 0.56038 | ff_hot |  | schematic | met on the schematic |
-| hold_pedestal_s_fast | at least -1, at most 1 | -0.1281 | -0.143 | ff_hot | mV | schematic | met on the schematic |
-| hold_pedestal_r_fast | at least -1, at most 1 | -0.114 | -0.128 | ff_hot | mV | schematic | met on the schematic |
-| hold_pedestal_s_slow | at least -1, at most 1 | -0.115 | -0.137 | ff_hot | mV | schematic | met on the schematic |
-| hold_pedestal_r_slow | at least -1, at most 1 | -0.094 | -0.104 | ff_hot | mV | schematic | met on the schematic |
-| hold_tau_fast | at most 3.33 | 2.688 | 2.9516 | ff_hot | ns | schematic | met on the schematic |
-| hold_tau_slow | at most 8.33 | 6.258 | 6.8819 | ff_hot | ns | schematic | met on the schematic |
-| track_lag_fast | at least -0.05, at most 0.05 | -0.0108 | -0.0122 | ss_cold | mV | schematic | met on the schematic |
-| track_lag_fast_hot_low | at least -0.05, at most 0.05 | - | -0.0271 | ss_cold temp=60 vdd=3.0 | mV | schematic | met on the schematic |
-| headroom_h6 | at least 0 | 539.6 | 407.47 | ss_cold | mV | schematic | met on the schematic |
-| shifter_skew | at most 1.5 | 0.4936 | 0.55279 | ss_cold | ns | schematic | met on the schematic |
-| shifter_skew_f9 | at most 1.5 | - | 0.47043 | ss_cold vdd=3.6 | ns | schematic | met on the schematic |
-| offset_mean_fast | at least -1, at most 1 | -0.3798 | -0.5468 | ss_cold, mean of 30 samples | mV | extracted core | met on the schematic |
-| offset_mean_slow | at least -1, at most 1 | 0.3262 | 0.32622 | tt, mean of 30 samples | mV | extracted core | met on the schematic |
-| noise_pin_fast | at most 5 | 0.1585 | 0.16559 | ss_cold | mV | extracted core | met on the schematic |
-| noise_pin_slow | at most 5 | 0.1758 | 0.17966 | ss_cold | mV | extracted core | met on the schematic |
-| headroom_h1 | at least 0 | 412.2 | 263.81 | ss_cold | mV | extracted core | met on the schematic |
-| headroom_h2 | at least 0 | 472.8 | 440.04 | ff_hot | mV | extracted core | met on the schematic |
-| headroom_h3 | at least 0 | 927.5 | 716.64 | ss_cold | mV | extracted core | met on the schematic |
-| headroom_h4 | at least 0 | 888.4 | 367 | ss_cold | mV | extracted core | met on the schematic |
-| headroom_h5 | at least 0 | 82.75 | 58.203 | ff_hot | mV | extracted core | met on the schematic |
-| headroom_h1_x | at least 0 | - | 263.81 | ss_cold temp=-20 vdd=3.0 | mV | extracted core | met on the schematic |
-| headroom_h2_x | at least 0 | - | 160.06 | ff_hot temp=-20 vdd=3.6 | mV | extracted core | met on the schematic |
-| headroom_h3_x | at least 0 | - | 500.51 | ss_cold temp=60 vdd=3.0 | mV | extracted core | met on the schematic |
-| headroom_h4_x | at least 0 | - | 367 | ss_cold temp=-20 vdd=3.0 | mV | extracted core | met on the schematic |
-| headroom_h5_x | at least 0 | - | 23.04 | ss_cold temp=60 vdd=3.0 | mV | extracted core | met on the schematic |
-| cvf_col | at least 31.6 | 37.34 | 36.209 | ss_cold | uV/e- | extracted core | met on the schematic |
-| cvf_col_x | at least 31.6 | - | 32.644 | ss_cold temp=60 vdd=3.0 | uV/e- | extracted core | met on the schematic |
-| cs_current | at least 15, at most 25 | 20.17 | 21.3 | ff_hot | uA | extracted core | met on the schematic |
-| cs_current_x | at least 15, at most 25 | - | 22.79 | ff_hot temp=-20 vdd=3.6 | uA | extracted core | met on the schematic |
-| reset_pedestal | at least 0, at most 70 | 11.34 | 11.34 | tt | mV | extracted core | met on the schematic |
-| reset_pedestal_x | at least 0, at most 70 | - | 7.592 | ss_cold temp=60 vdd=3.6 | mV | extracted core | met on the schematic |
-| reset_order | at least 0 | 0.469 | 0.325 | ff_hot | ns | extracted core | met on the schematic |
-| reset_order_x | at least 0 | - | 0.317 | ff_hot temp=-20 vdd=3.6 | ns | extracted core | met on the schematic |
-| over_range | at least -40, at most 40 | -13.08 | -15.075 | ss_cold | e- | extracted core | met on the schematic |
-| over_range_x | at least -40, at most 40 | - | -37.832 | ss_cold temp=60 vdd=3.0 | e- | extracted core | met on the schematic |
-| reset_tau_cs | at most 0.5 | 1.245 | 1.2449 | tt | ns | extracted core | missed on the schematic |
-| bias_vbp | at most 0.1 | 0.0007362 | 0.0010045 | ss_cold | % | schematic | met on the schematic |
-| bias_sink | at most 0.1 | 0.01036 | 0.019348 | ss_cold | % | schematic | met on the schematic |
+- typical is tt (3.3 V, 27 C); worst is signoff's worst over the locked corners tt, ss_cold (ss,
+  3.0 V, -20 C) and ff_hot (ff, 3.6 V, 60 C), and, for rows named _x, over -20 / 60 C with 3.0 /
+  3.6 V at each corner.
+- mismatch sigma is given for the rows judged on the sigma of 30 fixed mismatch seeds, at tt and
+  the worst over the corners.
+- Noise is an estimate from .noise with a 16-read frame plus kT/C, not a periodic noise analysis.
+- netlist says what was simulated: "extracted core" is the drawn core (four pixels, column bias,
+  sampling stage; C-only extraction) with the rest of the column schematic; "schematic" is a
+  block bench on the hand-written netlist; "model and extracted core" is the model bench, which
+  fits the real-number model to a transistor read of the extracted core at the same corner;
+  "RTL" and "routed sequencer" are the logic's benches, which run once (their where says tt).
+- The status is signoff's own wording, which says "on the schematic" for the transistor rows of
+  this configuration; the netlist column says what was simulated.
+- The rows after flow_hold_fast are the project's own (the design reviews' findings and the
+  model's own figures).
+
+| row | limit | typical | worst | where | mismatch sigma | unit | netlist | status |
+|---|---|---|---|---|---|---|---|---|
+| function_fast_tt | at most 0 | 0 | 0 | tt | - | reads | extracted core | met on the schematic |
+| function_slow_tt | at most 0 | 0 | 0 | tt | - | reads | extracted core | met on the schematic |
+| function_fast | at most 0 | 0 | 0 | tt | - | reads | extracted core | met on the schematic |
+| function_slow | at most 0 | 0 | 0 | tt | - | reads | extracted core | met on the schematic |
+| cvf_fast | at least 20 | 37.13 | 36.137 | ss_cold | - | uV/e- | extracted core | met on the schematic |
+| cvf_slow | at least 20 | 37.91 | 36.71 | ss_cold | - | uV/e- | extracted core | met on the schematic |
+| inl_fast | at most 2 | 0.1765 | 0.26236 | ss_cold | - | % FS | extracted core | met on the schematic |
+| inl_slow | at most 2 | 0.2249 | 0.32392 | ff_hot | - | % FS | extracted core | met on the schematic |
+| offset_fast | at most 0.8 | - | - | tt | 0.5132 at tt, 0.51315 worst | mV | extracted core | met on the schematic |
+| offset_slow | at most 0.8 | - | - | ss_cold | 0.5602 at tt, 0.64219 worst | mV | extracted core | met on the schematic |
+| offset_fast_stretch | at most 0.5 | - | - | tt | 0.5132 at tt, 0.51315 worst | mV | extracted core | missed on the schematic (stretch) |
+| offset_slow_stretch | at most 0.5 | - | - | ss_cold | 0.5602 at tt, 0.64219 worst | mV | extracted core | missed on the schematic (stretch) |
+| settle_fast | at most 0.5 | 0.2244 | 0.27286 | ss_cold | - | mV | extracted core | met on the schematic |
+| settle_slow | at most 0.5 | 0.2114 | 0.36339 | ff_hot | - | mV | extracted core | met on the schematic |
+| noise_fast | at most 30 | 26.38 | 26.629 | ff_hot | - | e- rms | extracted core | met on the schematic |
+| noise_slow | at most 30 | 25.71 | 25.9 | ff_hot | - | e- rms | extracted core | met on the schematic |
+| noise_fast_stretch | at most 15 | 26.38 | 26.629 | ff_hot | - | e- rms | extracted core | missed on the schematic (stretch) |
+| noise_slow_stretch | at most 15 | 25.71 | 25.9 | ff_hot | - | e- rms | extracted core | missed on the schematic (stretch) |
+| power_fast | at most 1.2 | 1.161 | 1.1611 | tt | - | mW | extracted core | met on the schematic |
+| power_slow | at most 0.55 | 0.5294 | 0.52938 | tt | - | mW | extracted core | met on the schematic |
+| model_cvf | at most 5 | 0.2302 | 0.23016 | tt | - | % | model and extracted core | met on the schematic |
+| sequencer_bench | at most 0 | 0 | 0 | tt | - | failures | RTL and model | met |
+| sequencer_reset | at most 0 | 0 | 0 | tt | - | outputs | RTL | met |
+| flow_routed | at most 0 | 0 | 0 | tt | - | violations | routed sequencer | met |
+| flow_setup_slow | at least 0 | 0.1179 | 0.1179 | tt | - | ns | routed sequencer | met |
+| flow_hold_slow | at least 0 | 0.4901 | 0.4901 | tt | - | ns | routed sequencer | met |
+| flow_setup_fast | at least 0 | 1.084 | 1.0841 | tt | - | ns | routed sequencer | met |
+| flow_hold_fast | at least 0 | 0.1597 | 0.1597 | tt | - | ns | routed sequencer | met |
+| hold_alpha_fast | at most 0.67 | 0.5487 | 0.5756 | ff_hot | - |  | schematic | met on the schematic |
+| hold_alpha_slow | at most 0.67 | 0.5326 | 0.56038 | ff_hot | - |  | schematic | met on the schematic |
+| hold_pedestal_s_fast | at least -1, at most 1 | -0.1281 | -0.143 | ff_hot | - | mV | schematic | met on the schematic |
+| hold_pedestal_r_fast | at least -1, at most 1 | -0.114 | -0.128 | ff_hot | - | mV | schematic | met on the schematic |
+| hold_pedestal_s_slow | at least -1, at most 1 | -0.115 | -0.137 | ff_hot | - | mV | schematic | met on the schematic |
+| hold_pedestal_r_slow | at least -1, at most 1 | -0.094 | -0.104 | ff_hot | - | mV | schematic | met on the schematic |
+| hold_tau_fast | at most 3.33 | 2.688 | 2.9516 | ff_hot | - | ns | schematic | met on the schematic |
+| hold_tau_slow | at most 8.33 | 6.258 | 6.8819 | ff_hot | - | ns | schematic | met on the schematic |
+| track_lag_fast | at least -0.05, at most 0.05 | -0.0108 | -0.0122 | ss_cold | - | mV | schematic | met on the schematic |
+| track_lag_fast_hot_low | at least -0.05, at most 0.05 | - | -0.0271 | ss_cold temp=60 vdd=3.0 | - | mV | schematic | met on the schematic |
+| headroom_h6 | at least 0 | 539.6 | 407.47 | ss_cold | - | mV | schematic | met on the schematic |
+| shifter_skew | at most 1.5 | 0.4936 | 0.55279 | ss_cold | - | ns | schematic | met on the schematic |
+| shifter_skew_f9 | at most 1.5 | - | 0.47043 | ss_cold vdd=3.6 | - | ns | schematic | met on the schematic |
+| offset_mean_fast | at least -1, at most 1 | -0.3722 | -0.55174 | ss_cold, mean of 30 samples | - | mV | extracted core | met on the schematic |
+| offset_mean_slow | at least -1, at most 1 | 0.3187 | 0.31872 | tt, mean of 30 samples | - | mV | extracted core | met on the schematic |
+| noise_pin_fast | at most 5 | 0.1585 | 0.16559 | ss_cold | - | mV | extracted core | met on the schematic |
+| noise_pin_slow | at most 5 | 0.1758 | 0.17966 | ss_cold | - | mV | extracted core | met on the schematic |
+| headroom_h1 | at least 0 | 412.2 | 263.81 | ss_cold | - | mV | extracted core | met on the schematic |
+| headroom_h2 | at least 0 | 472.8 | 440.04 | ff_hot | - | mV | extracted core | met on the schematic |
+| headroom_h3 | at least 0 | 927.5 | 716.64 | ss_cold | - | mV | extracted core | met on the schematic |
+| headroom_h4 | at least 0 | 888.4 | 367 | ss_cold | - | mV | extracted core | met on the schematic |
+| headroom_h5 | at least 0 | 82.75 | 58.203 | ff_hot | - | mV | extracted core | met on the schematic |
+| headroom_h1_x | at least 0 | - | 263.81 | ss_cold temp=-20 vdd=3.0 | - | mV | extracted core | met on the schematic |
+| headroom_h2_x | at least 0 | - | 160.06 | ff_hot temp=-20 vdd=3.6 | - | mV | extracted core | met on the schematic |
+| headroom_h3_x | at least 0 | - | 500.51 | ss_cold temp=60 vdd=3.0 | - | mV | extracted core | met on the schematic |
+| headroom_h4_x | at least 0 | - | 367 | ss_cold temp=-20 vdd=3.0 | - | mV | extracted core | met on the schematic |
+| headroom_h5_x | at least 0 | - | 23.04 | ss_cold temp=60 vdd=3.0 | - | mV | extracted core | met on the schematic |
+| cvf_col | at least 31.6 | 37.34 | 36.209 | ss_cold | - | uV/e- | extracted core | met on the schematic |
+| cvf_col_x | at least 31.6 | - | 32.644 | ss_cold temp=60 vdd=3.0 | - | uV/e- | extracted core | met on the schematic |
+| cs_current | at least 15, at most 25 | 20.17 | 21.3 | ff_hot | - | uA | extracted core | met on the schematic |
+| cs_current_x | at least 15, at most 25 | - | 22.79 | ff_hot temp=-20 vdd=3.6 | - | uA | extracted core | met on the schematic |
+| reset_pedestal | at least 0, at most 70 | 11.34 | 11.34 | tt | - | mV | extracted core | met on the schematic |
+| reset_pedestal_x | at least 0, at most 70 | - | 7.592 | ss_cold temp=60 vdd=3.6 | - | mV | extracted core | met on the schematic |
+| reset_order | at least 0 | 0.469 | 0.325 | ff_hot | - | ns | extracted core | met on the schematic |
+| reset_order_x | at least 0 | - | 0.317 | ff_hot temp=-20 vdd=3.6 | - | ns | extracted core | met on the schematic |
+| over_range | at least -40, at most 40 | -13.08 | -15.075 | ss_cold | - | e- | extracted core | met on the schematic |
+| over_range_x | at least -40, at most 40 | - | -37.832 | ss_cold temp=60 vdd=3.0 | - | e- | extracted core | met on the schematic |
+| reset_tau_cs | at most 0.5 | 1.245 | 1.2449 | tt | - | ns | extracted core | missed on the schematic |
+| bias_vbp | at most 0.1 | 0.0007362 | 0.0010045 | ss_cold | - | % | schematic | met on the schematic |
+| bias_sink | at most 0.1 | 0.01036 | 0.019348 | ss_cold | - | % | schematic | met on the schematic |
+| model_cvf_fast_floor | at least 30 | 37.05 | 35.955 | ss_cold | - | uV/e- | model and extracted core | met on the schematic |
+| model_cvf_slow_floor | at least 30 | 37.85 | 36.68 | ss_cold | - | uV/e- | model and extracted core | met on the schematic |
+| model_inl | at most 2 | 0.2132 | 0.27661 | ss_cold | - | % FS | model and extracted core | met on the schematic |
 
 The one row not met, reset_tau_cs, stands in signoff/pending with its reason, its best figure and
 its three recorded attempts; CI prints that list. The column bench's reads at tt (the column bench at tt in the same CI run, extracted core; made by scripts/plot_column.py):
@@ -152,8 +174,8 @@ OpenROAD-flow-scripts, the SKY130 kit under $PDK_ROOT) and `signoff` come with t
     make column     # the main job: the whole column at typical, both modes, prints every read
     make check      # the tests: build, unit and sequencer tests, then signoff run (what CI runs)
 
-`make column` takes about 7 minutes on this machine (the build about 2, the column bench about
-4.5 on one core). It builds the gm/ID tables, the sequencer, its recorded edges and the core's
+`make column` takes about 5 minutes on this machine (the build about 6 seconds, the column bench
+264 s on one core in the CI run). It builds the gm/ID tables, the sequencer, its recorded edges and the core's
 layout, then runs the column bench at tt: the sequencer itself in ngspice through d_cosim, the
 whole column as transistors with the core extracted, a charge pattern in both modes and a mode
 change in the middle of a frame. It prints one line per read, in time order:
@@ -165,9 +187,10 @@ change in the middle of a frame. It prints one line per read, in time order:
   sequencer's flag; charge is what the bench put on pd0 for that read; signal is out_s - out_r.
 - The first frame after reset (16 reads) and the first frame after a mode change are warm-up
   frames: the sequencer keeps valid low there, as the column's bias, the bias DAC's vclamp and
-  the hold capacitors start from the operating point or from the other mode's levels. The very
-  first read is far off (about -840 mV: the hold capacitors had no earlier sample) and the next
-  ones creep towards zero; you never use a read whose valid is low.
+  the hold capacitors start from the operating point with every line low, or from the other
+  mode's levels. The very first read is far off (-838 mV at tt: its samples are taken before the
+  bus and the hold nodes reach their running levels) and the next ones creep towards zero; you
+  never use a read whose valid is low.
 - error is printed for valid reads only: the read's distance, in electrons, from the straight
   line fitted through all valid reads of its mode. A **misread** is a valid read more than 40 e-
   (2 % of the 2000 e- full scale) off that line, a valid read of unknown timing, or a valid read
@@ -208,7 +231,12 @@ own; each figure is printed by ngspice or computed by benches/post/figures.py fr
 that the same run wrote in its run folder, and that script fails, with no figure, on a missing or
 garbled file.
 
-CI (`.ci/run`) runs `make check` on a clean clone with an empty HOME. The run of 2026-12-23 took 2639 s on this machine's 8 cores (the settling bench, two copies of the column with gear at reltol 1e-4, is the longest).
+CI (`.ci/run`) runs `make check` on a clean clone with an empty HOME. The run of 2026-12-23 on
+commit 7758f99 took 2123 s on this machine's 8 cores: 1766 s for the spec rows of
+signoff/column.toml, 236 s for its planted faults, and about 2 minutes for the build, the tests and
+signoff/core.toml together. The spec rows are bound by their simulation work (about 4 core-hours) and by
+the settling bench, whose one run a corner, two copies of the column at reltol 1e-4 with gear,
+takes 17 minutes on one core and starts once the 90 offset runs are under way.
 
 ## Design notes
 

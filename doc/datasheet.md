@@ -1,36 +1,99 @@
 # latent-column datasheet
 
-A 16-pixel readout column for a monolithic charged-particle tracking sensor in SKY130: all-NMOS
-pixels with in-pixel amplification and a clamped reset, a two-setting column bias, double
-sampling on MIM capacitor pairs, two matched PMOS output followers, eight level shifters and a
-SystemVerilog sequencer. Every figure here names its run and its netlist: "extracted" is the drawn
-core (four pixels, column bias, sampling stage; C-only extraction) with the rest of the column
-schematic, "schematic" is the hand-written netlist alone.
+latent-column is the readout column of a monolithic charged-particle tracking sensor in SKY130:
+16 all-NMOS pixels with in-pixel amplification and a clamped reset on one column bus, a column
+bias with two settings, double sampling on MIM capacitor pairs, two matched PMOS output
+followers, eight level shifters and a SystemVerilog sequencer, with a real-number model of the
+column for your system simulations. This guide tells you what to connect, how to run it, and
+what it does over the corners.
 
-## Pins (cells/column.sp, `column`)
+Every figure here names the run that made it and where it comes from: **extracted** is the drawn
+core (four pixels, column bias, sampling stage; C-only extraction) with the rest of the column
+schematic; **schematic** is the hand-written netlist alone; **model** is the real-number model
+(model/column_model.sv) with parameters fitted to the extracted core. "The CI run" is `.ci/run` on
+a clean clone (its date and commit are in the README).
+
+## What you get
+
+| part | file | what it is |
+|---|---|---|
+| column | cells/column.sp | the top: core + periphery, the pins below |
+| core | cells/core.sp, layout/ | the drawn slice: pixels 0..3, colbias, dsstage (34.40 x 302.07 um) |
+| pixel | cells/pixel.sp | reset with a dummy, CS stage, native Mcap coupling, native clamp, follower and select |
+| colbias | cells/colbias.sp | ibias mirror, cascoded column sink steered by bias_en (60 / 15 uA), vbp, vrst replica |
+| dsstage | cells/dsstage.sp | S and R switches with half-size dummies into Cs, Cr (1 pF MIM pairs) |
+| outbuf | cells/outbuf.sp | two matched PMOS followers W/L 1000/1, each in its own n-well, into 1 pF |
+| lvlshift | cells/lvlshift.sp | 1.8 V to 3.3 V, out and outb, one per control line |
+| rstbdrv | cells/rstbdrv.sp | the reset dummy's line, made from rst |
+| sequencer | rtl/sequencer.sv | the read timing at 200 MHz, both clock edges; synthesisable |
+| model | model/column_model.sv | one read of the column in real numbers, for your system benches |
+
+## Pins and supplies
+
+The column (`column`, cells/column.sp):
 
 | pin | dir | level | function |
 |---|---|---|---|
-| vdd | supply | 3.0..3.6 V | analog supply (pixels, bias, sampling, followers, shifter outputs) |
-| vdd18 | supply | 1.6..1.95 V | the shifters' 1.8 V input stage |
+| vdd | supply | 3.0..3.6 V | analog supply: pixels, bias, sampling, followers, shifter outputs |
+| vdd18 | supply | 1.6..1.95 V | the shifters' input stage (your logic supply) |
 | vss | supply | 0 | ground and substrate |
-| ibias | in | 10 uA into the pin | reference current from the chip's bias DAC |
-| vclamp | in | about 2/3 vdd | clamp level from the chip's bias DAC (the benches make it with a res_high_po divider, one setting for all corners) |
+| ibias | in | 10 uA into the pin | reference current from your bias DAC |
+| vclamp | in | about 2/3 vdd | clamp level from your bias DAC |
 | rst_i clamp_i csen_i rsel_i bias_en_i shs_i shr_i | in | 1.8 V logic | timing lines from the sequencer |
 | mode_i | in | 1.8 V logic | the sequencer's registered mode (mode_q): high selects slow mode |
-| out_s out_r | out | about 2.0..2.3 V | held signal and reference samples; the signal is out_s - out_r; load 1 pF each |
-| pd0..pd15 | analog | about 1 V | collection nodes: one n-well diode each (the sensor's) |
+| out_s out_r | out | about 1.9..2.3 V | held signal and reference samples; signal = out_s - out_r |
+| pd0..pd15 | analog | about 1 V | collection nodes: one n-well diode each (yours, about 5 fF) |
 
-Sequencer (rtl/sequencer.sv): clk (200 MHz), rst_n (asynchronous, low over two rising edges),
-mode (1 = slow), run; outputs rst, clamp, csen, rsel, bias_en, shs, shr, mode_q, row[3:0],
-sample_s, sample_r, valid. mode and run pass two-flop synchronisers and act at a frame start
-(16 reads); valid is low for the first frame after reset, a mode change or run rising; run low
-stops at the end of the frame with every line low.
+The sequencer (`sequencer`, rtl/sequencer.sv, on vdd18):
 
-## Read timing (ns from a read's start; fast / slow)
+| pin | dir | function |
+|---|---|---|
+| clk | in | 200 MHz; both edges are used |
+| rst_n | in | asynchronous reset, active low; hold it low over at least two rising clock edges |
+| mode | in | 1 = slow mode; taken at a frame start through a two-flop synchroniser |
+| run | in | 1 = read frames; low stops at the end of the current frame with every line low |
+| rst clamp csen rsel bias_en shs shr | out | the seven timing lines, to the column's *_i pins |
+| mode_q | out | the registered mode, to mode_i |
+| row[3:0] | out | the row being read, for your row decoder |
+| sample_s, sample_r | out | one-clock pulses at the end of the out_s and out_r read phases: sample your ADC there |
+| valid | out | low for the whole first frame after reset, after run rises and after a mode change |
 
-The sequencer's own edges (rtl/sequencer.sv at 200 MHz, as scripts/timing.py records and checks
-them):
+Supply currents at tt (power bench, tt, extracted, the CI run): 1.16 mW in fast mode and 0.529 mW
+in slow mode from vdd and vdd18 together, the bench's vclamp divider included.
+
+## What your chip must give it
+
+- **Supplies**: vdd 3.0..3.6 V and vdd18 1.6..1.95 V, any pairing (the shifters were run at vdd
+  3.6 V with vdd18 1.6 V, lvlshift bench, ss, schematic).
+- **ibias**: 10 uA flowing into the pin from a current output with up to 1 pF of line. The column
+  mirrors it into every current it uses, so the column's currents scale with it.
+- **vclamp**: about 2/3 vdd from a DAC output. The benches make it from vdd with three
+  res_high_po units of about 170 kOhm and 2 pF of MIM (2.19 V at tt, 1.99 V at ss, 3.0 V;
+  2.39 V at ff, 3.6 V), one setting for every corner; the clamp needs vdd - vclamp above the native
+  clamp's threshold plus 0.25 V (H1) and vclamp above the lowest col plus the follower's Vgs (H5).
+- **The clock and reset** of the sequencer, and its run and mode pins, from your logic.
+- **The row decoder**: row[3:0] names the row being read. The decoder lies outside the IP: in the
+  column as delivered, the row lines (rst, clamp, csen, rsel) drive pixel 0 at every read and
+  pixels 1..15 are held idle as loads. For an array, you route rst, clamp, csen and rsel to the
+  row that row[3:0] names and hold the others low.
+- **The readout**: out_s and out_r each drive 1 pF (your ADC's sampling capacitor and wire).
+  You sample out_s at sample_s and out_r at sample_r and take the difference.
+
+## Operation
+
+A read has five phases of T = 10 ns (fast) or 25 ns (slow) from the 200 MHz clock; in fast mode
+P0 + P1, where Cs tracks the bus, last 40 ns instead of 2T.
+
+| phase | lines | what happens |
+|---|---|---|
+| P0 select | rsel, csen, bias_en, shs rise | the CS stage and the pixel follower turn on; Cs tracks col |
+| P1 signal | shs high | shs falls at the end: S is held |
+| P2 reset | rst, then clamp | pd is reset to vrst and g_sf clamped; **out_s read phase** (sample_s at its end) |
+| P3 reference | shr high | Cr tracks col; shr falls at the end: R is held |
+| P4 read | rsel, csen, bias_en fall | **out_r read phase** (sample_r at its end, the next read's start) |
+
+Edges in ns from a read's start (fast / slow), as the sequencer makes them (scripts/timing.py
+records and checks them):
 
 | line | rise | fall |
 |---|---|---|
@@ -39,49 +102,130 @@ them):
 | rst | 42.5 / 52.5 | 45 / 60 |
 | clamp | 42.5 / 52.5 | 50 / 70 |
 | shr | 50 / 75 | 60 / 100 |
-| sample_s (end of out_s read phase) | 50 / 75 | one clock |
-| sample_r (end of out_r read phase) | 70 / 125 (the next read's start) | one clock |
+| sample_s | 50 / 75 | one clock later |
+| sample_r | 70 / 125 | one clock later |
 
-A read lasts 70 ns (fast) or 125 ns (slow); a frame is 16 reads. Charge collected between a
-read's R sample and the next read's S sample is read by the next read. Cs tracks col for the
-40 ns of P0 + P1 in fast mode; rst falls 5 ns before the clamp opens in fast mode, 10 ns in slow.
+A read lasts 70 ns (fast) or 125 ns (slow); a frame is 16 reads (1.12 us or 2.0 us). Charge
+collected between a read's R sample and the next read's S sample is read by the next read. The
+mode is registered at a frame start, so a frame never mixes modes: a mode change in the middle of
+a frame takes effect at the next frame, whose reads are marked invalid while the bias settles to
+the new mode. A pause (run low) ends at a frame's end; when run rises again the first frame is
+invalid. A reset (rst_n low) at any time stops the reads at once, and the first frame after it is
+invalid.
 
-## Blocks
+**Signal.** signal = out_s - out_r rises with the charge: about 37 uV per electron, 74 mV for the
+2000 e- full scale. The reset level, the reset pedestal, the CS stage's offset and the pixel
+follower's offset cancel in the difference; the clamp's kT/C enters twice.
 
-| cell | devices | job |
-|---|---|---|
-| pixel | 6 nfet_g5v0d10v5, 3 nfet_05v0_nvt | reset Mrst 0.42/1.5 with a dummy 0.42/0.5 on rstb, CS stage (Mcs 2/0.5, native load 0.42/3 with its gate on csen, enable 6/0.5, 20 uA), native Mcap 8/1 and Mclamp 1.5/0.9, follower and select 6/0.5 |
-| colbias | mirrors, steered sink (60 uA fast, 15 uA slow) under a cascode whose gate is biased from a reference resistor through an RC filter, vbp branch into W/L 8/4 PMOS units with four MIM units of decoupling, vrst replica of Mcs + Men with its pedestal offset and decoupling | bias for the bus, the followers and the reset level |
-| dsstage | 2 switches W/L 4/0.5, 4 half-size dummies, Cs = Cr = 2 x 8.5 x 28.5 um cap_mim_m3_1 (common centroid) | double sampling |
-| outbuf | 2 PMOS followers W/L 1000/1 (body at source, n-well junction as pd2nw), 9 + 9 source units W/L 8/4 | output drive into 1 pF |
-| lvlshift | 1.8 V inverter, thick-oxide cross-coupled pair, output inverters | 1.8 V to 3.3 V, out and outb |
-| rstbdrv | thick-oxide inverter on rst | rstb rises only after rst has turned Mrst off |
+**Over range.** A charge past full scale saturates the CS stage; the next read is back within
+40 e- of zero (over_range rows).
 
 ## Results
 
-The README's table (the release run) holds every row of the specification with its typical and
-worst figure. Block figures at typical:
+The README's table holds every row of the specification with its typical, worst and mismatch
+figure from the CI run. The figures a designer asks for first:
 
-| figure | value | run |
-|---|---|---|
-| CVF at col | 37.3 uV/e- | pixel bench, tt, extracted core |
-| CS current / pd - vrst after reset | 20.2 uA / 11.3 mV | pixel bench, tt, extracted core |
-| cs tail before the clamp (tau) | 1.25 ns | pixel bench, tt, extracted core |
-| hold alpha / hold tau fast / slow | 0.549 / 2.69 ns / 6.26 ns | dsstage bench, tt, schematic |
-| CVF at the outputs fast / slow | 37.1 / 37.9 uV/e- | linearity bench, tt, extracted core |
-| input noise, fast / slow (estimate, 16-read frame) | 26.4 / 25.7 e- rms | noise bench, tt, extracted core |
-| power fast / slow | 1.16 / 0.529 mW | power bench, tt, extracted core |
-| shifter skew | 0.494 ns | lvlshift bench, tt, schematic |
+| figure | typical (tt) | worst over corners | limit | run | source |
+|---|---|---|---|---|---|
+| conversion factor at the outputs, fast / slow | 37.1 / 37.9 uV/e- | 36.1 / 36.7 (ss_cold) | >= 20 | linearity bench | extracted |
+| nonlinearity 0..2000 e-, fast / slow | 0.18 / 0.22 % FS | 0.26 / 0.32 % | <= 2 % | linearity bench | extracted |
+| residual offset sigma, fast / slow (30 seeds) | 0.51 / 0.56 mV | 0.51 / 0.64 mV | <= 0.8 mV | offset bench | extracted |
+| settling error, fast / slow | 0.22 / 0.21 mV | 0.27 / 0.36 mV | <= 0.5 mV | settling bench | extracted |
+| input noise, fast / slow (estimate) | 26.4 / 25.7 e- rms | 26.6 / 25.9 | <= 30 | noise bench | extracted |
+| power, fast / slow | 1.16 / 0.529 mW | (tt only) | <= 1.2 / 0.55 | power bench | extracted |
+| conversion factor at col | 37.3 uV/e- | 36.2 (ss_cold) | >= 31.6 | pixel bench | extracted |
+| zero read after 5000 e- | -13.1 e- | -15.1 e- (ss_cold) | within 40 e- | pixel bench | extracted |
+| cs tail before the clamp (tau) | 1.25 ns | 1.25 ns | <= 0.5 ns (missed) | pixel bench | extracted |
+| hold alpha / read tau fast / slow | 0.549 / 2.69 / 6.26 ns | 0.576 / 2.95 / 6.88 | 0.67 / 3.33 / 8.33 | dsstage bench | schematic |
+| shifter skew | 0.49 ns | 0.55 ns (ss_cold) | <= 1.5 ns | lvlshift bench | schematic |
+| sink current error at the samples | 0.010 % | 0.019 % | <= 0.1 % | colbias bench | schematic |
+| model's CVF against a transistor read | 0.23 % | 0.23 % (tt; 0.06 at ss_cold, 0.19 at ff_hot) | <= 5 % | model bench | model and extracted |
+| the model's own CVF, fast / slow | 37.05 / 37.85 uV/e- | 35.95 / 36.68 (ss_cold) | >= 30 | model bench | model |
+| sequencer bench failures / unknown outputs after reset | 0 / 0 | (no corner) | 0 / 0 | sequencer, reset benches | RTL and model |
+| flow: route violations; setup / hold slack at slow; at fast | 0; 0.118 / 0.490 ns; 1.084 / 0.160 ns | (its own corners) | 0; >= 0 | flow bench | routed sequencer |
 
-All from the CI run of 2026-12-23 (the README's table).
+All from the CI run of 2026-12-23 on commit 7758f99 (the README's table).
 
-Crossings (`make crossings`, the same design; each block's shortest bench at ss, 60 C, 3.0 V;
-ff, 60 C, 3.0 V; ff, -20 C, 3.6 V; ss with vdd 3.6 V and vdd18 1.6 V; and the kit's resistors and
-capacitors opposite to its transistors): every row is met but reset_tau_cs. The thinnest
-margins are there: the zero read after over-range -38.8 e- against 40 e-, CVF at col 32.4 uV/e-
-against 31.6, and the column sink 22.5 mV beyond its 50 mV saturation margin, all at ss with
-60 C and 3.0 V (with low resistors; pixel bench, extracted core). doc/crossings.rst holds every figure; doc/design_review.rst
-sums them up.
+## Over the ranges: the crossings
+
+`make crossings` runs each block's shortest bench at each crossing of the specification's
+ranges: ss, 60 C, 3.0 V; ff, 60 C, 3.0 V; ff, -20 C, 3.6 V; ss with vdd 3.6 V and vdd18 1.6 V; and
+the kit's resistors and capacitors opposite to its transistors. Every row is met there but the cs
+tail. The thinnest margins (crossings run of 2026-12-23, pixel bench, extracted): the zero read
+after over-range -38.8 e- against 40 e-, CVF at col 32.4 uV/e- against 31.6, and the column sink
+22.5 mV beyond its 50 mV saturation margin, all at ss with low resistors, 60 C and 3.0 V.
+doc/crossings.rst holds every figure.
+
+## Plots
+
+Transfer curve and nonlinearity, both modes, 0 to 3000 e- (past the 2000 e- full scale) in 20 e-
+steps (model, tt parameters fitted to the extracted core; `make records`, doc/model_records.md):
+CVF 37.05 / 37.85 uV/e- and INL 0.176 / 0.221 % FS, fast / slow.
+
+![transfer curve and INL](model_transfer.png)
+
+Offset: 1000 draws of the model at the offset bench's sigmas (model; `make records`): sigma
+0.505 / 0.583 mV, fast / slow, against the 0.517 / 0.564 mV of the 30 seeds they were drawn from:
+
+![offset histogram](model_offset.png)
+
+Noise shares at tt, each share alone (noise bench, tt, extracted, the CI run; an estimate, see below):
+
+![noise shares](noise_shares.png)
+
+Settling of both outputs through a 2000 e- read against the same read stretched 10x (settling
+bench, tt, extracted, the CI run). In fast mode the stretched copy sits about 4 mV higher at
+every read: the bias DAC's vclamp droops less at the lower rate, and both outputs move together
+(the bench prints it apart as rate_shift_fast_mv; it cancels in the signal):
+
+![settling](settling.png)
+
+The drawn core (`make layout`; layout/core.py):
+
+![the drawn core](core_layout.png)
+
+## The model
+
+model/column_model.sv reads like the column's gain chain: the charge on pd, q/Cpd, times the CS
+gain, times the share of the cs step settled when the clamp opens, (1 - exp(-t_clamp/tau_cs)),
+times the Mcap coupling, the pixel follower's gain and the output follower's gain; the hold
+sharing alpha enters only the read time constant and the hold pedestal. It adds the offsets and
+pedestals of S and R, first-order tracking of Cs and Cr and first-order settling of out_s and
+out_r, and clips at over-range. Its parameters come from a file per corner
+(model/params/CORNER.params) that the model bench writes from block runs on the extracted core
+with the sequencer's recorded edges. You instantiate it with the sequencer as tb/ does:
+
+    column_model #(.PARAMS("model/params/tt.params")) u_col (
+        .rst(rst), .clamp(clamp), .csen(csen), .rsel(rsel), .bias_en(bias_en),
+        .shs(shs), .shr(shr), .mode_q(mode_q), .q_e(charge_e), .out_s(out_s), .out_r(out_r));
+
+doc/model.md gives its interface, its equations and parameters, and how its bench fits them;
+doc/model_records.md holds the long records. At each corner the model bench compares the model's
+conversion factor with a transistor read of the same pattern: within 0.23 % at tt, 0.06 % at
+ss_cold and 0.19 % at ff_hot (model bench, the CI run).
+
+## The sequencer's checks
+
+- **Cases** (`make rtl-test`, tb/sequencer_cases_tb.sv): every edge of every line in both modes
+  against the timing table above, mode changes and run pauses in the middle of a frame.
+- **Self-checking bench** (`make seq-bench`, command bench `sequencer`; doc/sequencer_bench.md):
+  the sequencer drives the model through 18 frames of charges from a fixed seed, with mode changes
+  both ways, a mode pulse inside a frame, run pauses and resets in both modes. It holds its own
+  record of which reads must be valid, and counts each valid read more than 40 e- off its charge,
+  each valid flag that differs from that record and each missing or extra read.
+- **Reset test** (`make reset-test`, command bench `reset`): mode and run are X until reset is
+  released; every output bit is checked at both clock edges for 700 cycles and counted if it is
+  ever X or Z.
+- **Flow** (`make flow`, command bench `flow`; flow/): the stock OpenROAD flow for sky130hd at
+  200 MHz with both clock edges, CORNERS = slow fast (ss_n40C_1v60, ff_n40C_1v95) and a 5 % derate;
+  the routed design is then timed at each corner alone. The input and output delays assume the
+  chip's registers drive rst_n, mode and run through a buf_2 (0.2 to 1.0 ns after the rising edge)
+  and that each output drives 20 fF with 0.5 ns left for the column's buffer within its own half
+  cycle (flow/sequencer.sdc).
+- **Equivalence** (`make rtl-equiv`): the retimed sequencer against the first one over 400000
+  random cycles of mode, run and rst_n, every output compared at every half cycle.
+
+## How the noise figure is made
 
 Noise is an estimate: ngspice has no periodic noise analysis. The noise bench pins pd and the
 follower gate at their transient levels through 1 GOhm paths that make no noise and runs .noise
@@ -90,15 +234,14 @@ are held on Mcap when each clamp opens, so their noise is weighted at four insta
 openings, a frame of 16 reads apart, and the S and R samples); the rest is weighted by the double
 sampling's transfer between S and R. It adds the clamp's kT/C twice and the kT/C of Cs and Cr,
 adds the enable Men's thermal noise as 4kT/Ron (the kit's fully-on nfet_g5v0d10v5 gives nan in
-.noise), and refers the sum to the input by the bench's own conversion factor. The frame time is
-a parameter of the post (`--frame-reads 16`); the figure holds for that frame.
+.noise), and refers the sum to the input by the bench's own conversion factor. The figure holds
+for a frame of 16 reads (`--frame-reads 16` in the post).
 
 ## Open points
 
-- reset_tau_cs: the cs tail before the clamp opens is over the 0.5 ns that F3 budgets (pixel
-  bench, extracted core); the over-range and settling rows, which see what it leaves, are met.
-  Three attempts are in the failure notes.
+- reset_tau_cs: the cs tail before the clamp opens is 1.18..1.25 ns at the corners (pixel bench,
+  extracted) against the 0.5 ns that the design review budgets; the over-range and settling rows,
+  which see what it leaves, are met. Three attempts are in the failure notes.
 - The stretch rows (offset 0.5 mV, noise 15 e- rms) are missed; they are goals beyond the limits.
 
-signoff/pending lists every row not met and every part not built (the real-number model, the
-sequencer's self-checking bench and reset test, the flow, and their faults), each with its reason.
+signoff/pending lists every row not met, each with its reason and best figure.
