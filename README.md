@@ -234,7 +234,7 @@ garbled file.
 CI (`.ci/run`) runs `make check` on a clean clone with an empty HOME. The run of 2026-12-23 on
 commit 7758f99 took 2123 s on this machine's 8 cores: 1766 s for the spec rows of
 signoff/column.toml, 236 s for its planted faults, and about 2 minutes for the build, the tests and
-signoff/core.toml together. The spec rows are bound by their simulation work (about 4 core-hours) and by
+signoff/core.toml together. The spec rows are bound by their simulation work (about 3.6 core-hours) and by
 the settling bench, whose one run a corner, two copies of the column at reltol 1e-4 with gear,
 takes 17 minutes on one core and starts once the 90 offset runs are under way.
 
