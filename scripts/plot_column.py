@@ -35,7 +35,7 @@ def main(argv):
     os.makedirs(out, exist_ok=True)
     fig, ax = plt.subplots(figsize=(5, 3.4), dpi=110)
     for mode, mark in (("fast", "o"), ("slow", "s")):
-        rs = [r for r in reads if r["valid"] and r["mode"] == mode]
+        rs = m.valid_reads(reads, mode)
         if len(rs) < 2:
             continue
         q = [r["charge_e"] for r in rs]
@@ -52,7 +52,7 @@ def main(argv):
     fig.savefig(os.path.join(out, "column_reads.png"))
     plt.close(fig)
 
-    fast = [r for r in reads if r["valid"] and r["mode"] == "fast"]
+    fast = m.valid_reads(reads, "fast")
     if len(fast) >= 5:
         t0, t1 = fast[0]["t_s"] - 40e-9, fast[4]["t_s"] + 30e-9
         t = cols["time"]

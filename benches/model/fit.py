@@ -17,7 +17,8 @@ import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "post"))
-from measure import MeasureError, Q_E, fit_line, linearity, load_params, load_wrdata, sample  # noqa: E402,F401
+from measure import (MeasureError, Q_E, fit_line, integrate, linearity, load_params,  # noqa: E402,F401
+                     load_wrdata, sample)
 
 MODES = ("fast", "slow")
 # reads of each mode, after the warm-up frame (electrons)
@@ -135,15 +136,9 @@ def read_values(cols, tm, mode, k):
 
 def charge_of_read(cols, tm, mode, k):
     """Electrons that the charge source delivered between read k-1's S sample and read k's."""
-    t, iq = cols["time"], cols["i_q"]
     a = instants(tm, mode, k - 1)["s"] if k > 0 else instants(tm, mode, 0)["start"] - 20e-9
     b = instants(tm, mode, k)["s"]
-    q = 0.0
-    for j in range(1, len(t)):
-        lo, hi = max(t[j - 1], a), min(t[j], b)
-        if hi > lo:
-            q += 0.5 * (iq[j - 1] + iq[j]) * (hi - lo)
-    return q / Q_E
+    return integrate(cols["time"], cols["i_q"], a, b) / Q_E
 
 
 # ---- the fit ----

@@ -56,8 +56,7 @@ def column(a):
     # a misread is a valid read more than 40 e- off, or a valid read missing
     err_of = {}
     for mode in MODES:
-        mine = [r for r in reads if r["valid"] and r["mode"] == mode]
-        for r, (_, e) in zip(mine, fits[mode][2]):
+        for r, (_, e) in zip(m.valid_reads(reads, mode), fits[mode][2]):
             err_of[id(r)] = e
     print("#  time (ns)  mode  valid  charge (e-)  signal (mV)  error (e-)")
     for r in reads:
@@ -68,7 +67,7 @@ def column(a):
     for mode in MODES:
         bad, slope, errs = fits[mode]
         emit(f"misreads_{mode}", bad, "%d")
-        emit(f"reads_{mode}", sum(1 for r in reads if r["valid"] and r["mode"] == mode), "%d")
+        emit(f"reads_{mode}", len(m.valid_reads(reads, mode)), "%d")
         if errs:
             emit(f"slope_{mode}_uv_per_e", slope * 1e6)
             emit(f"worst_{mode}_e", max(abs(e) for _, e in errs))

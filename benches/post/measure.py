@@ -192,11 +192,17 @@ def find_reads(cols, level=0.9, stretch=1):
     return reads
 
 
+def valid_reads(reads, mode):
+    """The reads of one mode marked valid, in time order."""
+    return [r for r in reads if r["valid"] and r["mode"] == mode]
+
+
 def misreads(reads, mode, expect, tol_e=40.0):
     """Misreads of one mode: valid reads off the fitted line by more than tol_e electrons,
     reads of unknown phase length, and reads missing against the expected count.
-    Returns (count, slope V/e-, list of (charge, error in e-))."""
-    mine = [r for r in reads if r["valid"] and r["mode"] == mode]
+    Returns (count, slope V/e-, list of (charge, error in e-)), the errors in the order of
+    valid_reads(reads, mode)."""
+    mine = valid_reads(reads, mode)
     odd = [r for r in reads if r["valid"] and r["mode"] is None]
     missing = max(0, expect - len(mine))
     if len(mine) < 2 or len({round(r["charge_e"]) for r in mine}) < 2:
