@@ -11,7 +11,7 @@ noise bench: input noise estimate, both modes
 .include build/timing/short.sp
 
 * ---- options and parameters
-.param vpd_pin=1.0 vg_pin=2.0 vh_pin=1.0 mode_b=0
+.param vpd_pin=1.0 vg_pin=2.0 vh_pin=1.0 mode_b=0 clamp_b=0 shs_b=1
 .csparam t_fast={tb_fast0+2*tb_rf} t_slow={tb_slow0+2*tb_rs} rf={tb_rf} rs={tb_rs}
 
 * ---- supplies and drive
@@ -33,13 +33,16 @@ Xperi_a vdd vdd18 0 a_vclamp rst_i clamp_i csen_i rsel_i bias_en_i shs_i shr_i m
 Xenv_a vdd 0 a_vclamp a_ibias a_out_s a_out_r a_pd0 a_pd1 a_pd2 a_pd3 a_pd4 a_pd5 a_pd6 a_pd7
 + a_pd8 a_pd9 a_pd10 a_pd11 a_pd12 a_pd13 a_pd14 a_pd15 colenv
 
-* B: the column held at the S instant (rsel, csen, bias_en, shs high), pd0 and g_sf pinned
+* B: the column held at the S instant (rsel, csen, bias_en, shs high), pd0 and g_sf pinned;
+* held at the clamp's release instead (clamp high, shs low) for the clamp's own transfer
 Vb_on b_on 0 {vdd18}
 Vb_off b_off 0 0
-Vb_mode b_mode 0 {mode_b*vdd18}
+Vb_mode b_mode_i 0 {mode_b*vdd18}
+Vb_clamp b_clamp_i 0 {clamp_b*vdd18}
+Vb_shs b_shs_i 0 {shs_b*vdd18}
 Xcore_b b_pd0 b_pd1 b_pd2 b_pd3 b_col b_rst b_rstb b_clamp b_csen b_rsel b_ibias b_bias_en b_bias_enb
 + b_mode b_modeb b_shs b_shsb b_shr b_shrb b_hs b_hr b_vbp b_vrst b_vclamp vdd 0 core
-Xperi_b vdd vdd18 0 b_vclamp b_off b_off b_on b_on b_on b_on b_off b_mode b_out_s b_out_r
+Xperi_b vdd vdd18 0 b_vclamp b_off b_clamp_i b_on b_on b_on b_shs_i b_off b_mode_i b_out_s b_out_r
 + b_pd4 b_pd5 b_pd6 b_pd7 b_pd8 b_pd9 b_pd10 b_pd11 b_pd12 b_pd13 b_pd14 b_pd15
 + b_col b_rst b_rstb b_clamp b_csen b_rsel b_bias_en b_bias_enb b_mode b_modeb b_shs b_shsb b_shr b_shrb
 + b_hs b_hr b_vbp b_vrst periphery
@@ -100,6 +103,10 @@ foreach mb 0 1
   meas tran l_col find v(a_col) at=$&t_at
   meas tran l_hs find v(a_hs) at=$&t_at
   meas tran l_out find v(a_out_s) at=$&t_at
+  let t_at_c = t_c - 1e-9
+  meas tran cl_pd find v(a_pd0) at=$&t_at_c
+  meas tran cl_g find v(xcore_a.xpix0.g_sf) at=$&t_at_c
+  meas tran cl_cs find v(xcore_a.xpix0.cs) at=$&t_at_c
   let i_s = t_s - t_rd
   let i_c = t_c - t_rd
   let i_r = t_r - t_rd
@@ -110,6 +117,9 @@ foreach mb 0 1
   set lv_col = $&l_col
   set lv_hs = $&l_hs
   set lv_out = $&l_out
+  set lc_pd = $&cl_pd
+  set lc_g = $&cl_g
+  set lc_cs = $&cl_cs
   set par = noise_{$mode}_par.txt
   echo "t_s $&i_s" > $par
   echo "t_c $&i_c" >> $par
@@ -120,6 +130,8 @@ foreach mb 0 1
   alterparam vg_pin = $lv_g
   alterparam vh_pin = $lv_col
   alterparam mode_b = $mb
+  alterparam clamp_b = 0
+  alterparam shs_b = 1
   reset
   save all
   op
@@ -140,8 +152,8 @@ foreach mb 0 1
   let e5 = abs(v(b_hs) - $lv_hs)
   let e6 = abs(v(b_out_s) - $lv_out)
   let pin_err = 1e3 * max(max(max(e1, e2), max(e3, e4)), max(e5, e6))
-  echo "# pin errors, {$mode} (V): pd $&e1 g_sf $&e2 cs $&e3 col $&e4 hs $&e5 out_s $&e6"
-  echo "pin_err_{$mode}_mv = $&pin_err"
+  set pe_s = $&pin_err
+  echo "# pin errors at S, {$mode} (V): pd $&e1 g_sf $&e2 cs $&e3 col $&e4 hs $&e5 out_s $&e6"
   echo "# levels at S, {$mode}: pd $lv_pd g_sf $lv_g cs $lv_cs col $lv_col hs $lv_hs out_s $lv_out"
 
   * conversion factor: AC current into pd0 at 1 MHz, where pd0 is capacitive
@@ -171,21 +183,29 @@ foreach mb 0 1
   echo "g_hold $&g_hold" >> $par
   alter @Ih[acmag] = 0
 
-  * Men: Ron from the impedance at sen at 1 MHz, then its transfer to out_s
+  * Men: Ron from the impedance at sen at 1 MHz, then what its current makes at cs
   alter @Imen[acmag] = 1
   ac lin 1 1e6 1e6
   let r_men = abs(v(xcore_b.xpix0.sen))
   echo "r_men $&r_men" >> $par
   ac dec 20 1e3 1e10
-  let z_men = abs(v(b_out_s))
+  let z_men = abs(v(xcore_b.xpix0.cs))
   wrdata noise_{$mode}_men.txt z_men
   alter @Imen[acmag] = 0
 
-  * cs: its transfer to out_s (through Mcap, the follower, the bus and the hold network)
+  * cs: coupling onto g_sf at 1 MHz, above the pins' corners
   alter @Ics[acmag] = 1
+  ac lin 1 1e6 1e6
+  let k_cap = abs(v(xcore_b.xpix0.g_sf)) / abs(v(xcore_b.xpix0.cs))
+  set kc = $&k_cap
+
+  * cs: impedance and transfer to out_s (Mcap, the follower, the bus and the hold network)
   ac dec 20 1e3 1e10
-  let acs = abs(v(b_out_s)) / abs(v(xcore_b.xpix0.cs))
-  wrdata noise_{$mode}_acs.txt acs
+  let zb_re = real(v(xcore_b.xpix0.cs))
+  let zb_im = imag(v(xcore_b.xpix0.cs))
+  let tb_re = real(v(b_out_s))
+  let tb_im = imag(v(b_out_s))
+  wrdata noise_{$mode}_tb.txt zb_re zb_im tb_re tb_im
   alter @Ics[acmag] = 0
 
   * output noise, and the noise at cs (the devices ahead of the clamp)
@@ -197,6 +217,41 @@ foreach mb 0 1
   setplot previous
   let cs_spectrum = onoise_spectrum
   wrdata noise_{$mode}_cs.txt cs_spectrum
+
+  * C: the column at the clamp's release, pd pinned at its level there
+  alterparam clamp_b = 1
+  alterparam shs_b = 0
+  alterparam vpd_pin = $lc_pd
+  alterparam vg_pin = $lc_g
+  reset
+  save all
+  op
+  let c_pd = 2 * $lc_pd - v(b_pd0)
+  set pc_pd = $&c_pd
+  alterparam vpd_pin = $pc_pd
+  reset
+  save all
+  op
+  let e1 = abs(v(b_pd0) - $lc_pd)
+  let e2 = abs(v(xcore_b.xpix0.g_sf) - $lc_g)
+  let e3 = abs(v(xcore_b.xpix0.cs) - $lc_cs)
+  * cs is not pinned: in the transient it still settles from the reset when the clamp opens
+  let pin_err_c = 1e3 * max(e1, e2)
+  echo "# pin errors at the clamp, {$mode} (V): pd $&e1 g_sf $&e2; cs, still settling, $&e3"
+  echo "# levels at the clamp, {$mode}: pd $lc_pd g_sf $lc_g cs $lc_cs"
+  let pin_err = max($pe_s, pin_err_c)
+  echo "pin_err_{$mode}_mv = $&pin_err"
+
+  * C: what the clamp holds when it opens, from a current into cs: Mcap's charge from g_sf's
+  * side, as the cs level that gives it with g_sf floating (cs less g_sf over the coupling)
+  alter @Iinj[acmag] = 0
+  alter @Ics[acmag] = 1
+  ac dec 20 1e3 1e10
+  let held = v(xcore_b.xpix0.cs) - v(xcore_b.xpix0.g_sf) / $kc
+  let tc_re = real(held)
+  let tc_im = imag(held)
+  wrdata noise_{$mode}_tc.txt tc_re tc_im
+  alter @Ics[acmag] = 0
   setplot tran1
 end
 .endc

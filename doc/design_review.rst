@@ -97,8 +97,7 @@ Review of the architecture (F1 to F10)
      - pd and g_sf pinned at their transient levels through 1 GOhm paths that make no noise; the
        bench fails on a node more than 5 mV off
      - rows noise_pin_fast, noise_pin_slow; noise_fast, noise_slow
-     - pin error at most 0.180 mV; noise estimate 24.7 to 26.6 e- rms with a 16-read frame (an estimate from
-       .noise, kT/C added)
+     - pin error at most 1.83 mV, at S and at the clamp's release; the noise estimate is in E1
    * - F9
      - level shifter at vdd 3.6 V with vdd18 1.6 V at ss, -20 C: skew beyond the 2.5 ns gap
      - high
@@ -204,7 +203,7 @@ Review of the first column (C1 to C9)
      - the pre-clamp noise is weighted at its four instants with a 16-read frame (a parameter of
        the post, --frame-reads); hold and clamp gains read at 1 MHz
      - rows noise_fast, noise_slow; tests/test_measure.py (instant weights, integration)
-     - 24.7 to 26.6 e- rms (limit 30), an estimate with a 16-read frame
+     - each clamp opening now through the clamp's own transfer: see E1
    * - C6
      - ss, 60 C, 3.0 V: the zero read after over-range read +70 e- off
      - high
@@ -305,6 +304,26 @@ Review of the plan for the drawn core (D1 to D5)
        plate; the core 34.4 um wide
      - DRC of the core, Magic and KLayout (signoff/core.toml)
      - no violation; LVS 82 devices and 26 ports match (signoff run signoff/core.toml, CI run)
+
+Review of the noise estimate (E1)
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 6 24 22 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - result
+   * - E1
+     - clamp openings weighted through cs's transfer to out_s, not the clamp's own
+     - medium
+     - the bench's clamp state; circuit unchanged (three attempts)
+     - noise rows; tests/test_measure.py
+     - fast 28.2..29.9, slow 29.4..30.9 e-; ss, 60 C, 3.0 V: 31.7, 33.0, pending
 
 Crossings
 ---------

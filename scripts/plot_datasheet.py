@@ -20,8 +20,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "post"))
 import measure as m  # noqa: E402
 
-SHARES = [("pre", "CS stage and pd\n(held at the clamp)"), ("clamp", "clamp kT/C\n(twice)"),
-          ("post", "follower, bus,\noutbuf"), ("hold", "Cs, Cr kT/C"), ("men", "enable Men")]
+SHARES = [("cs_clamped", "CS stage, held\nat the clamp"), ("cs_sampled", "CS stage\nat S and R"),
+          ("clamp", "clamp kT/C\n(twice)"), ("post", "follower, bus,\noutbuf"),
+          ("hold", "Cs, Cr kT/C"), ("men", "enable Men")]
 FULL_SCALE_READ = 3  # reads 3..6 of each mode carry 2000, 0, 2000, 0 e-
 
 

@@ -330,13 +330,87 @@ def test_enc_known_parts():
         m.enc(1e-9, 0.0, 40e-6, 27.0, 0.0, 1.0, 1e-12, 1e-12, 0.9)
 
 
-def write_noise_case(d, f, out_nv, cs_nv, acs, z_men=0.0, t_read=50e-9):
+def test_integrate_transfers_flat_transfers_match_instant_weights():
+    p0 = 1e-24
+    f = [1e3 * 10 ** (k / 20) for k in range(0, 121)]
+    four = [(20e-9, 1), (-770e-9, -1), (40e-9, -1), (30e-9, 1)]
+    want = m.integrate_weighted(f, [p0 * 9.0] * len(f), four)
+    terms = [(t, s, [3.0 + 0j] * len(f)) for t, s in four]
+    assert m.integrate_transfers(f, [p0] * len(f), terms) == pytest.approx(want, rel=1e-9)
+
+
+def test_integrate_transfers_single_pole_two_instants():
+    # white current through one pole at fc, sampled a frame apart: 2 p0 fc atan(fmax / fc)
+    p0, fc = 1e-24, 189e6
+    f = [1e3 * 10 ** (k / 20) for k in range(0, 141)]  # 1 kHz .. 10 GHz
+    pole = [1 / complex(1, x / fc) for x in f]
+    two = [(-1.09e-6, -1, pole), (30e-9, 1, pole)]
+    got = m.integrate_transfers(f, [p0] * len(f), two)
+    assert got == pytest.approx(2 * p0 * fc * math.atan(1e10 / fc), rel=0.01)
+    # twice the transfer, four times the power; one instant alone, half of it
+    double = [(t, s, [2 * h for h in hs]) for t, s, hs in two]
+    assert m.integrate_transfers(f, [p0] * len(f), double) == pytest.approx(4 * got, rel=1e-9)
+    assert m.integrate_transfers(f, [p0] * len(f), two[:1]) == pytest.approx(got / 2, rel=0.01)
+
+
+def test_integrate_transfers_delay_and_its_sign():
+    # a copy delayed by tau and sampled tau later is the same sample: the difference is zero;
+    # the delay with the wrong sign of phase does not cancel
+    p0, tau = 1e-24, 10e-9
+    f = [k * 0.1e6 for k in range(0, 1001)]  # 0 .. 100 MHz, fine enough for the phase
+    direct = [1 + 0j] * len(f)
+    late = [complex(math.cos(2 * math.pi * x * tau), -math.sin(2 * math.pi * x * tau)) for x in f]
+    early = [h.conjugate() for h in late]
+    one = m.integrate_transfers(f, [p0] * len(f), [(0.0, 1, direct)])
+    assert one == pytest.approx(p0 * 100e6, rel=1e-9)
+    same = m.integrate_transfers(f, [p0] * len(f), [(0.0, 1, direct), (tau, -1, late)])
+    assert abs(same) < 1e-4 * one
+    wrong = m.integrate_transfers(f, [p0] * len(f), [(0.0, 1, direct), (tau, -1, early)])
+    assert wrong > 1.5 * one
+
+
+def test_integrate_transfers_bad_input_fails():
+    f, h = [1.0, 2.0], [1 + 0j, 1 + 0j]
+    with pytest.raises(m.MeasureError):
+        m.integrate_transfers([1.0], [1.0], [(0.0, 1, [1 + 0j])])
+    with pytest.raises(m.MeasureError):
+        m.integrate_transfers([2.0, 1.0], [1.0, 1.0], [(0.0, 1, h)])
+    with pytest.raises(m.MeasureError):
+        m.integrate_transfers(f, [1.0, -1.0], [(0.0, 1, h)])
+    with pytest.raises(m.MeasureError):
+        m.integrate_transfers(f, [1.0, 1.0], [])
+    with pytest.raises(m.MeasureError):
+        m.integrate_transfers(f, [1.0, 1.0], [(0.0, 1, h[:1])])
+
+
+def test_band_edge_and_at_frequency():
+    f = [1e3 * 10 ** (k / 20) for k in range(0, 141)]
+    for fc in (50e6, 189e6):
+        assert m.band_edge(f, [1 / complex(1, x / fc) for x in f]) == pytest.approx(fc, rel=0.01)
+    with pytest.raises(m.MeasureError):
+        m.band_edge(f, [1.0] * len(f))
+    with pytest.raises(m.MeasureError):
+        m.band_edge(f, [0.0] * len(f))
+    assert m.at_frequency([1.0, 3.0], [2.0, 4.0], 2.0) == pytest.approx(3.0)
+    with pytest.raises(m.MeasureError):
+        m.at_frequency([1.0, 3.0], [2.0, 4.0], 4.0)
+
+
+def write_noise_case(d, f, out_nv, cs_nv, acs, f_clamp=300e6, z_men=0.0, t_read=50e-9, z_cs=1e4):
+    """Flat spectra: out_s and cs noise, cs's impedance z_cs, its gain acs to out_s, the held
+    transfer at the clamp with one pole at f_clamp, Men's current to cs as z_men."""
+    held = [complex(z_cs) / complex(1, x / f_clamp) for x in f]
     for mode in ("fast", "slow"):
         write_wrdata(d / f"noise_{mode}.txt",
                      {"frequency": f, "onoise_spectrum": [out_nv * 1e-9] * len(f)})
         write_wrdata(d / f"noise_{mode}_cs.txt",
                      {"frequency": f, "cs_spectrum": [cs_nv * 1e-9] * len(f)})
-        write_wrdata(d / f"noise_{mode}_acs.txt", {"frequency": f, "acs": [acs] * len(f)})
+        write_wrdata(d / f"noise_{mode}_tb.txt",
+                     {"frequency": f, "zb_re": [z_cs] * len(f), "zb_im": [0.0] * len(f),
+                      "tb_re": [acs * z_cs] * len(f), "tb_im": [0.0] * len(f)})
+        write_wrdata(d / f"noise_{mode}_tc.txt",
+                     {"frequency": f, "tc_re": [h.real for h in held],
+                      "tc_im": [h.imag for h in held]})
         write_wrdata(d / f"noise_{mode}_men.txt", {"frequency": f, "z_men": [z_men] * len(f)})
         (d / f"noise_{mode}_par.txt").write_text(
             f"t_s 2e-08\nt_c 3e-08\nt_r 4e-08\nt_read {t_read}\npd 1.0\ncvf 4e-05\n"
@@ -359,17 +433,28 @@ def test_cli_noise_known_answer_and_bad_input(tmp_path, monkeypatch):
     assert out["enc_fast_clamp_e"] == pytest.approx(22.74, rel=0.01)
     assert out["enc_fast_e"] == pytest.approx((22.36**2 + 22.74**2 + 2.05**2) ** 0.5, rel=0.02)
     assert out["frame_fast_ns"] == pytest.approx(800.0)
-    # all of it through cs (10 nV/rtHz with a gain of 2): four instants, twice the power: 31.6 e-
-    write_noise_case(tmp_path, f, 20.0, 10.0, 2.0)
+    # all of it through cs (10 nV/rtHz with a gain of 2) and the clamp held through one pole at
+    # 100 MHz: S and R give 22.36 e-; each clamp opening 2^2 (10 nV)^2 fc atan(10) at the
+    # output, 8.58 e- for the two; 23.95 e- in all (the output's transfer at all four instants,
+    # 31.6 e-, is the old weighting and must not come out)
+    write_noise_case(tmp_path, f, 20.0, 10.0, 2.0, f_clamp=100e6)
     out = figures_of(run_figures(["noise"], tmp_path).stdout)
-    assert out["enc_fast_pre_e"] == pytest.approx(31.62, rel=0.02)
+    clamped = math.sqrt(2 * 4 * 1e-16 * 100e6 * math.atan(10.0)) / 40e-6
+    assert out["enc_fast_cs_sampled_e"] == pytest.approx(22.36, rel=0.02)
+    assert out["enc_fast_cs_clamped_e"] == pytest.approx(clamped, rel=0.02)
+    assert clamped == pytest.approx(8.58, rel=0.01)
+    assert out["enc_fast_pre_e"] == pytest.approx(math.hypot(22.36, clamped), rel=0.02)
     assert out["enc_fast_post_e"] == pytest.approx(0.0, abs=0.05)
-    # Men's 4kT/Ron at 300 Ohm (5.52e-23 A^2/Hz) through 1 kOhm: 7.43 nV/rtHz white to 1 GHz at
-    # four instants: 0.470 mV rms, 11.75 e- at 40 uV/e-
-    write_noise_case(tmp_path, f, 20.0, 0.0, 1.0, z_men=1e3)
+    assert out["clamp_band_fast_mhz"] == pytest.approx(100.0, rel=0.01)
+    # Men's 4kT/Ron at 300 Ohm (5.52e-23 A^2/Hz), a tenth of it into cs: through the same
+    # S and R and clamp transfers
+    write_noise_case(tmp_path, f, 20.0, 10.0, 2.0, f_clamp=100e6, z_men=1e3)
     out = figures_of(run_figures(["noise"], tmp_path).stdout)
-    assert out["enc_fast_men_e"] == pytest.approx(11.75, rel=0.03)
-    # a grid that differs, a cs part over the output, a garbled or missing parameter: all fail
+    i2 = 4 * m.K_B * 300.15 / 300 * 0.01
+    v2 = i2 * (2e4) ** 2 * (2 * 1e9 + 2 * 100e6 * math.atan(10.0))
+    assert out["enc_fast_men_e"] == pytest.approx(math.sqrt(v2) / 40e-6, rel=0.02)
+    # a grid that differs, a cs part over the output, a garbled or missing parameter, an
+    # inverting gain from cs: all fail
     write_wrdata(tmp_path / "noise_fast_men.txt", {"frequency": f[:-1],
                                                          "z_men": [1e3] * (len(f) - 1)})
     assert run_figures(["noise"], tmp_path).returncode == 1
@@ -377,6 +462,11 @@ def test_cli_noise_known_answer_and_bad_input(tmp_path, monkeypatch):
     assert run_figures(["noise"], tmp_path).returncode == 1
     write_noise_case(tmp_path, f, 20.0, 0.0, 1.0)
     (tmp_path / "noise_slow_par.txt").write_text("cvf 4e-05\nc_clamp\n")
+    assert run_figures(["noise"], tmp_path).returncode == 1
+    write_noise_case(tmp_path, f, 20.0, 0.0, -1.0)
+    assert run_figures(["noise"], tmp_path).returncode == 1
+    write_noise_case(tmp_path, f, 20.0, 0.0, 1.0)
+    (tmp_path / "noise_fast_tc.txt").unlink()
     assert run_figures(["noise"], tmp_path).returncode == 1
     write_noise_case(tmp_path, f, 20.0, 0.0, 1.0)
     assert run_figures(["noise", "--frame-reads", "0"], tmp_path).returncode == 1

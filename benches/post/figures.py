@@ -122,10 +122,12 @@ def settling(a):
 
 
 def noise(a):
-    """The output noise split at the clamp: the devices ahead of it are held on Mcap at both clamp
-    openings of a pixel, a frame apart, and sampled at S and R (four instants); the rest is
-    sampled at S and R alone. Referred to the input by the bench's own CVF, with the clamp's and
-    the hold capacitors' kT/C added: an estimate, for a frame of --frame-reads reads."""
+    """The output noise split at cs. The devices ahead of the clamp are taken as one current into
+    cs (cs's noise over its impedance, with Men's 4kT/Ron); that current reaches the read at four
+    instants: at S and R through cs's transfer to out_s, and at both clamp openings of the pixel,
+    a frame apart, through what the clamp holds on Mcap there. The rest is sampled at S and R
+    alone. Referred to the input by the bench's own CVF, with the clamp's and the hold
+    capacitors' kT/C added: an estimate, for a frame of --frame-reads reads."""
     temp = os.environ.get("SIGNOFF_TEMP")
     try:
         temp = float(temp)
@@ -140,30 +142,61 @@ def noise(a):
         if not p["t_s"] < p["t_c"] < p["t_r"]:
             raise m.MeasureError(f"noise: {mode} instants out of order: S {p['t_s']:.3g}, clamp "
                                  f"{p['t_c']:.3g}, R {p['t_r']:.3g} s")
+        if not p["r_men"] > 0:
+            raise m.MeasureError(f"noise: Ron must be positive, got {p['r_men']}")
         out = m.load_wrdata(os.path.join(a.dir, f"noise_{mode}.txt"),
                             need=("frequency", "onoise_spectrum"))
+        f = out["frequency"]
         cs = m.load_wrdata(os.path.join(a.dir, f"noise_{mode}_cs.txt"),
                            need=("frequency", "cs_spectrum"))
-        acs = m.load_wrdata(os.path.join(a.dir, f"noise_{mode}_acs.txt"),
-                            need=("frequency", "acs"))
+        tb = m.load_wrdata(os.path.join(a.dir, f"noise_{mode}_tb.txt"),
+                           need=("frequency", "zb_re", "zb_im", "tb_re", "tb_im"))
+        tc = m.load_wrdata(os.path.join(a.dir, f"noise_{mode}_tc.txt"),
+                           need=("frequency", "tc_re", "tc_im"))
         men = m.load_wrdata(os.path.join(a.dir, f"noise_{mode}_men.txt"),
                             need=("frequency", "z_men"))
-        f = out["frequency"]
+        for name, cols in (("cs transfer", tb), ("clamp transfer", tc), ("Men transfer", men)):
+            g = cols["frequency"]
+            if len(g) != len(f) or any(abs(x - y) > 1e-6 * max(x, 1.0) for x, y in zip(f, g)):
+                raise m.MeasureError(f"noise: the {name}'s frequencies differ from the output's")
+        z_b = m.complex_column(tb, "zb_re", "zb_im")
+        t_b = m.complex_column(tb, "tb_re", "tb_im")
+        t_c = m.complex_column(tc, "tc_re", "tc_im")
+        if any(abs(z) == 0 for z in z_b):
+            raise m.MeasureError(f"noise: {mode}: zero impedance at cs")
+        acs = [abs(x) / abs(z) for x, z in zip(t_b, z_b)]
         pre, post = m.split_at_clamp(f, out["onoise_spectrum"], cs["frequency"],
-                                     cs["cs_spectrum"], acs["frequency"], acs["acs"])
-        p_men = m.add_thermal(f, pre, men["frequency"], men["z_men"], p["r_men"], temp)
+                                     cs["cs_spectrum"], f, acs)
+
+        # the devices ahead of the clamp as one current into cs; Men's from its 4kT/Ron
+        i2_men = 4 * m.K_B * (temp + 273.15) / p["r_men"]
+        i2_cs = [c * c / abs(z) ** 2 for c, z in zip(cs["cs_spectrum"], z_b)]
+        i2_men = [i2_men * (zm / abs(z)) ** 2 for zm, z in zip(men["z_men"], z_b)]
+
+        # a step held on Mcap reaches out_s as a step of cs does, with cs's gain at 1 MHz
+        a0 = m.at_frequency(f, [x / z for x, z in zip(t_b, z_b)], 1e6)
+        if not (a0.real > 0 and abs(a0.imag) < 0.2 * a0.real):
+            raise m.MeasureError(f"noise: {mode}: cs's gain to out_s at 1 MHz is {a0:.3g}")
+        held = [a0.real * x for x in t_c]
         frame = a.frame_reads * p["t_read"]
-        held = [(p["t_s"], 1), (p["t_c"] - frame, -1), (p["t_r"], -1), (p["t_c"], 1)]
-        sampled = [(p["t_s"], 1), (p["t_r"], -1)]
-        v2_men = m.integrate_weighted(f, p_men, held)
-        v2_pre = m.integrate_weighted(f, pre, held) + v2_men
-        v2_post = m.integrate_weighted(f, post, sampled)
+        sampled = [(p["t_s"], 1, t_b), (p["t_r"], -1, t_b)]
+        clamped = [(p["t_c"] - frame, -1, held), (p["t_c"], 1, held)]
+        v2_pre = m.integrate_transfers(f, [x + y for x, y in zip(i2_cs, i2_men)],
+                                       sampled + clamped)
+        v2_clamped = m.integrate_transfers(f, i2_cs, clamped)
+        v2_sampled = m.integrate_transfers(f, i2_cs, sampled)
+        v2_men = m.integrate_transfers(f, i2_men, sampled + clamped)
+        v2_post = m.integrate_weighted(f, post, [(p["t_s"], 1), (p["t_r"], -1)])
         total, parts = m.enc(v2_pre, v2_post, p["cvf"], temp, p["c_clamp"], p["g_clamp"],
                              p["c_hs"], p["c_hr"], p["g_hold"])
         emit(f"enc_{mode}_e", total)
         for k, v in parts.items():
             emit(f"enc_{mode}_{k}_e", v)
         emit(f"enc_{mode}_men_e", math.sqrt(v2_men) / p["cvf"])
+        emit(f"enc_{mode}_cs_clamped_e", math.sqrt(v2_clamped) / p["cvf"])
+        emit(f"enc_{mode}_cs_sampled_e", math.sqrt(v2_sampled) / p["cvf"])
+        emit(f"clamp_band_{mode}_mhz",
+             m.band_edge(f, [x / z for x, z in zip(t_c, z_b)]) / 1e6)
         emit(f"frame_{mode}_ns", frame * 1e9)
         emit(f"c_clamp_{mode}_ff", p["c_clamp"] * 1e15)
         emit(f"c_hold_{mode}_ff", p["c_hs"] * 1e15)

@@ -272,15 +272,77 @@ def integrate_weighted(f, power, instants):
     return total
 
 
-def add_thermal(f, power, f_z, z, r_on, temp_c):
-    """Power density (V^2/Hz) of a resistor's thermal current 4kT/r_on through the transfer
-    impedance z (V/A, on the frequency grid f_z, which must equal f)."""
-    if len(f) != len(f_z) or any(abs(a - b) > 1e-6 * max(a, 1.0) for a, b in zip(f, f_z)):
-        raise MeasureError("noise: the transfer's frequencies differ from the spectrum's")
-    if not r_on > 0:
-        raise MeasureError(f"noise: Ron must be positive, got {r_on}")
-    i2 = 4 * K_B * (temp_c + 273.15) / r_on
-    return [i2 * zz * zz for zz in z]
+def _sin_moments(a, b, w):
+    """Integrals of sin(w f) and f sin(w f) over f from a to b."""
+    if w == 0:
+        return 0.0, 0.0
+    m0 = (math.cos(w * a) - math.cos(w * b)) / w
+    m1 = (a * math.cos(w * a) - b * math.cos(w * b)) / w + \
+        (math.sin(w * b) - math.sin(w * a)) / (w * w)
+    return m0, m1
+
+
+def integrate_transfers(f, density, terms):
+    """Integral over f of a source's power density (A^2/Hz) times |sum sign H(f) exp(j 2 pi f t)|^2,
+    where each term (t, sign, H) is a sample at instant t through its own complex transfer H (on
+    the grid f, phasors as ngspice's .ac gives them). The products density H_k conj(H_l) are
+    taken linear between grid points; the phase terms are integrated exactly."""
+    if len(f) < 2 or len(f) != len(density):
+        raise MeasureError("noise: spectrum needs two or more points of frequency and density")
+    if any(b <= a for a, b in zip(f, f[1:])):
+        raise MeasureError("noise: frequencies are not increasing")
+    if any(p < 0 for p in density):
+        raise MeasureError("noise: negative power density")
+    if not terms:
+        raise MeasureError("noise: no sampling instant")
+    for _, _, h in terms:
+        if len(h) != len(f):
+            raise MeasureError("noise: a transfer's grid differs from the spectrum's")
+    total = 0.0
+    for tk, sk, hk in terms:
+        for tl, sl, hl in terms:
+            w = 2 * math.pi * (tk - tl)
+            prod = [sk * sl * p * a * b.conjugate() for p, a, b in zip(density, hk, hl)]
+            for i in range(1, len(f)):
+                a, b = f[i - 1], f[i]
+                dr = (prod[i].real - prod[i - 1].real) / (b - a)
+                di = (prod[i].imag - prod[i - 1].imag) / (b - a)
+                r0, i0 = prod[i - 1].real - dr * a, prod[i - 1].imag - di * a
+                c0, c1 = _cos_moments(a, b, w)
+                s0, s1 = _sin_moments(a, b, w)
+                total += r0 * c0 + dr * c1 - (i0 * s0 + di * s1)
+    return total
+
+
+def complex_column(cols, re, im):
+    """One complex vector from a wrdata file's real and imaginary columns."""
+    return [complex(x, y) for x, y in zip(cols[re], cols[im])]
+
+
+def at_frequency(f, values, f0):
+    """values (real or complex) at f0, linear between the two grid points around it."""
+    if not f[0] <= f0 <= f[-1]:
+        raise MeasureError(f"noise: {f0:.3g} Hz is outside the grid")
+    for i in range(1, len(f)):
+        if f[i] >= f0:
+            x = (f0 - f[i - 1]) / (f[i] - f[i - 1])
+            return values[i - 1] + x * (values[i] - values[i - 1])
+    return values[-1]
+
+
+def band_edge(f, gain):
+    """First frequency where |gain| falls to 1/sqrt(2) of its value at the grid's start,
+    interpolated on log scales."""
+    ref = abs(gain[0])
+    if not ref > 0:
+        raise MeasureError("noise: zero transfer at the grid's start")
+    level = ref / math.sqrt(2)
+    for i in range(1, len(f)):
+        if abs(gain[i]) <= level:
+            a, b = abs(gain[i - 1]), abs(gain[i])
+            x = math.log(a / level) / math.log(a / b) if a != b else 0.0
+            return math.exp(math.log(f[i - 1]) + x * (math.log(f[i]) - math.log(f[i - 1])))
+    raise MeasureError(f"noise: the transfer does not fall to -3 dB below {f[-1]:.3g} Hz")
 
 
 def split_at_clamp(f, out, f_cs, cs, f_a, a_cs, tol=0.05):

@@ -119,12 +119,24 @@ Figures (ns from the shifter input at vdd18/2 to the line at vdd/2):
 noise: input noise of the column, an estimate from .noise plus kT/C, both modes.
 
 Copy A runs the column with the sequencer's recorded edges; copy B is held at A's S instant
-with pd0 and g_sf pinned at A's levels through 1 GOhm; copy H is the sampling stage and the
-output followers alone. The post (benches/post/figures.py noise) weights the noise of the
-devices ahead of the clamp at the four instants that hold it (both clamp openings, the S and R
-samples) and the rest at the S and R samples; the frame time is a parameter of the post.
-The kit's fully-on nfet_g5v0d10v5 gives nan thermal noise in .noise: Men's share is added as
-4kT/Ron through its transfer to out_s.
+with pd0 and g_sf pinned at A's levels through 1 GOhm, and then at A's clamp release (clamp on,
+shs off, pd0 and g_sf pinned at A's levels there); copy H is the sampling stage and the output
+followers alone. In the S state the deck writes the output noise, the noise at cs, cs's
+impedance and its transfer to out_s, and Men's transfer to cs; in the clamp state, the level that
+the clamp holds on Mcap per unit current into cs (cs less g_sf over Mcap's coupling, measured at
+1 MHz). The post (benches/post/figures.py noise) takes the devices ahead of the clamp as one
+current into cs and weights it at the four instants that hold it: the S and R samples through
+cs's transfer to out_s, both clamp openings, a frame apart, through the clamp state's transfer
+times cs's gain to out_s at 1 MHz, all added as phasors before the integral. The rest is
+weighted at the S and R samples; the frame time is a parameter of the post. The kit's fully-on
+nfet_g5v0d10v5 gives nan thermal noise in .noise: Men's share is added as 4kT/Ron through its
+transfer to cs.
+
+  enc_MODE_e              the estimate, e- rms
+  enc_MODE_cs_clamped_e   the CS stage's noise held at the two clamp openings, alone
+  enc_MODE_cs_sampled_e   the same noise at the S and R samples, alone
+  clamp_band_MODE_mhz     where the held level per volt at cs falls by 3 dB
+  pin_err_MODE_mv         worst pin error at S and, for pd and g_sf, at the clamp's release
 
 ## offset
 

@@ -131,7 +131,7 @@ figure from the CI run. The figures a designer asks for first:
 | nonlinearity 0..2000 e-, fast / slow | 0.18 / 0.22 % FS | 0.26 / 0.32 % | <= 2 % | linearity bench | extracted |
 | residual offset sigma, fast / slow (30 seeds) | 0.51 / 0.56 mV | 0.51 / 0.64 mV | <= 0.8 mV | offset bench | extracted |
 | settling error, fast / slow | 0.22 / 0.21 mV | 0.27 / 0.36 mV | <= 0.5 mV | settling bench | extracted |
-| input noise, fast / slow (estimate) | 26.4 / 25.7 e- rms | 26.6 / 25.9 | <= 30 | noise bench | extracted |
+| input noise, fast / slow (estimate) | 29.6 / 30.7 e- rms | 29.9 / 30.9 (ff_hot); 31.7 / 33.0 at ss, 60 C, 3.0 V | <= 30 (slow missed; both at ss, 60 C, 3.0 V) | noise bench | extracted |
 | power, fast / slow | 1.16 / 0.529 mW | (tt only) | <= 1.2 / 0.55 | power bench | extracted |
 | conversion factor at col | 37.3 uV/e- | 36.2 (ss_cold) | >= 31.6 | pixel bench | extracted |
 | zero read after 5000 e- | -13.1 e- | -15.1 e- (ss_cold) | within 40 e- | pixel bench | extracted |
@@ -227,21 +227,38 @@ ss_cold and 0.19 % at ff_hot (model bench, the CI run).
 
 ## How the noise figure is made
 
-Noise is an estimate: ngspice has no periodic noise analysis. The noise bench pins pd and the
-follower gate at their transient levels through 1 GOhm paths that make no noise and runs .noise
-at out_s from a current into pd. It splits the output noise at cs: the devices ahead of the clamp
-are held on Mcap when each clamp opens, so their noise is weighted at four instants (both clamp
-openings, a frame of 16 reads apart, and the S and R samples); the rest is weighted by the double
-sampling's transfer between S and R. It adds the clamp's kT/C twice and the kT/C of Cs and Cr,
-adds the enable Men's thermal noise as 4kT/Ron (the kit's fully-on nfet_g5v0d10v5 gives nan in
-.noise), and refers the sum to the input by the bench's own conversion factor. The figure holds
-for a frame of 16 reads (`--frame-reads 16` in the post).
+Noise is an estimate: ngspice has no periodic noise analysis. The noise bench holds the column
+in two states taken from its own transient, each pinned through 1 GOhm paths that make no noise:
+at the S sample (pd and the follower gate at their levels there) and at the clamp's release
+(clamp on, shs off, pd and the follower gate at their levels just before the clamp opens). It
+runs .noise at out_s from a current into pd in the S state and splits the output noise at cs.
+
+- The devices ahead of the clamp (Mcs, its load, and the enable Men as 4kT/Ron, since the kit's
+  fully-on nfet_g5v0d10v5 gives nan in .noise) act as one noise current into cs. That current
+  reaches a read at four instants: at the S and R samples through cs's transfer to out_s (a band
+  of a few tens of MHz), and at the pixel's two clamp openings, a frame of 16 reads apart,
+  through what the clamp holds on Mcap. The held level is taken from the clamp state (cs less
+  what the follower gate keeps, over a band of about 150 to 180 MHz, printed as
+  clamp_band_fast_mhz and clamp_band_slow_mhz) and reaches out_s in full, as a slow step of cs
+  does. The four transfers are added as phasors, with their instants and signs, before the
+  spectrum is integrated.
+- The rest of the output noise (the pixel follower, the bus and the output followers) is
+  weighted by the double sampling's transfer between S and R.
+- The clamp's kT/C is added twice and the kT/C of Cs and Cr once; the sum is referred to the
+  input by the bench's own conversion factor.
+
+The figure holds for a frame of 16 reads (`--frame-reads 16` in the post). At tt in fast mode the
+CS stage's noise held at the clamp openings is 25.1 e- of the 29.6 e- (plot above).
 
 ## Open points
 
 - reset_tau_cs: the cs tail before the clamp opens is 1.18..1.25 ns at the corners (pixel bench,
   extracted) against the 0.5 ns that the design review budgets; the over-range and settling rows,
   which see what it leaves, are met. Three attempts are in the failure notes.
+- Input noise: the estimate is 30.7 e- rms at tt and 30.9 e- at ff_hot in slow mode, and 31.7 /
+  33.0 e- (fast / slow) at ss, 60 C, 3.0 V, against 30 (noise bench, extracted). Most of it is
+  the CS stage's noise that the clamp holds on Mcap at its openings; three attempts on the
+  pixel are in the failure notes.
 - The stretch rows (offset 0.5 mV, noise 15 e- rms) are missed; they are goals beyond the limits.
 
 signoff/pending lists every row not met, each with its reason and best figure.

@@ -927,3 +927,77 @@ run's deck with the extracted netlist edited where said (ss, 60 C, 3.0 V).
   the extracted core. With its fitted model/params/tt.params (tau_cs 0.85 ns), the bench counts
   `failures = 0`, and the worst valid read is 12.2 e- off in fast mode and 3.6 e- off in slow
   mode (same command, merge of the model's commit 9a426af).
+
+## noise estimate: the clamp's own transfer at its openings (2026-12-24)
+
+Runs are `signoff sim signoff/column.toml noise` at the corner named (whole column, extracted
+core, schematic periphery), or the same bench on a scratch configuration without the core's
+layout (schematic), or a scratch copy of a bench deck; every noise figure is an estimate.
+
+### noise bench: each clamp opening weighted through cs's transfer to out_s
+- What failed: the post multiplied cs's .noise spectrum by the transfer from cs to out_s (Mcap,
+  the pixel follower, the bus, the hold network and the output follower, a band of a few tens
+  of MHz) and weighted that one product at all four instants. At each clamp opening, though,
+  cs's noise is held on Mcap through the clamp's own network, about 180 MHz wide, and the held
+  step reaches the output in full at the next S or R sample: the band between the two was
+  dropped from both clamp samples. The estimate read 26.4 / 25.7 e- rms at tt (fast / slow).
+- Fix: the bench also holds the column at the clamp's release (clamp on, shs off, pd pinned at
+  its level there) and takes, from a current into cs, the level that the clamp leaves on Mcap
+  (cs less g_sf over Mcap's coupling, which is the charge that g_sf keeps). The post takes the
+  devices ahead of the clamp as one current into cs (cs's noise over its impedance, with Men's
+  4kT/Ron) and weights it by the complex sum of the four instants, S and R through cs's
+  transfer to out_s, each clamp opening through the held transfer times cs's gain to out_s at
+  1 MHz (tests/test_measure.py: a single pole, a delay and its sign, the old weighting's
+  answer). The same circuit then reads 29.57 / 30.66 e- at tt and 31.67 / 32.96 e- at ss, 60 C,
+  3.0 V; the held band reads 176 / 178 MHz at tt and 148 MHz there (noise bench, tt and ss_cold
+  at 60 C and 3.0 V, extracted core). Rows noise_fast_hot_low and noise_slow_hot_low now run at
+  that crossing.
+
+### noise bench: 1.8 V sources on the shifted clamp, shs and mode lines
+- What failed: the first run with the clamp state read a conversion factor of 10.8 uV/e- and a
+  gain of 0.24 from g_sf to out_s, against 36.6 uV/e- and 0.82 (noise bench, tt, extracted core).
+- Cause: the new 1.8 V sources of copy B's clamp and shs lines were named b_clamp and b_shs, the
+  names of the shifters' 3.3 V outputs, so they held those lines at 1.8 V and the S switch
+  conducted weakly. The mode source had always been named so: in slow mode it held the shifted
+  mode line at 1.8 V (its operating point still matched the transient within 0.18 mV).
+- Fix: the sources drive the shifters' inputs (b_clamp_i, b_shs_i, b_mode_i).
+
+### noise bench: the clamp state's pin levels were the S state's corrected pins
+- What failed: pin errors of 80 mV on g_sf and 31 mV on cs at the clamp (noise bench, tt).
+- Cause: the clamp-state levels were kept in variables named lv_pd_c and lv_g_c, the names that
+  the S state already used for its leakage-corrected pins, which overwrote them. A scratch copy
+  of the deck read g_sf 2.1988 V 1 ns before the clamp opens, where the variable held 2.1196 V.
+- Fix: names of their own. pd and g_sf then match the transient within 0.02 and 0.9 mV; cs is
+  not pinned and is still settling from the reset when the clamp opens (9 mV from its level in
+  the operating point at tt), so it is printed, not counted.
+
+### Input noise over 30 e- rms with the clamp counted right, open (three attempts)
+- What failed: 29.57 / 30.66 e- rms at tt and 31.67 / 32.96 e- at ss, 60 C, 3.0 V, fast / slow
+  (noise bench, extracted core), against 30. At tt in fast mode cs's noise held at the two clamp
+  openings is 25.1 e- of it, the same noise sampled at S and R 13.2 e-, the clamp's kT/C 11.6 e-,
+  the column path 4.2 e-, Men 3.5 e- and the hold capacitors 2.2 e- (each share alone).
+- Cause: what the clamp holds on Mcap is the CS stage's noise current into cs (Mcs, its load and
+  Men) over the clamp's own band, about 150 to 180 MHz, set by Mcap with cs's output resistance
+  and Mclamp's on-resistance. Referred to pd it falls with the CS gain and with the capacitance
+  on cs, and it grows with pd's capacitance. Every lever moves a row that holds now or the cs
+  tail (reset_tau_cs, 1.245 ns at tt, a listed miss that may not grow by more than a tenth): a
+  narrower band (larger Mcap, narrower Mclamp) lengthens the tail; a wider or longer Mcs loads
+  pd and takes CVF at col; more CS current is bounded by cs_current (15..25 uA) and power.
+- Attempt 1, a cascoded CS stage: a native cascode (W/L 6/0.9) between Mcs and cs on a new bias
+  line from the column bias (its own replica and an RC filter there), with Mcs W 3, Mcap W 4.5,
+  Mclamp W 0.7, Mrst L 1.2 (for H2 at ff, -20 C, 3.6 V) and Rped l=2.0; the core drawn and
+  extracted again (pixel 20 x 9.26 um, core sign-off clean). 29.94 / 31.06 e- at ss, 60 C,
+  3.0 V, but the cs tail 1.42 ns at tt (+14 %) and the zero read after over range -48.0 e- at tt
+  and -68.8 e- at ss, 60 C, 3.0 V against 40 (noise and pixel benches, extracted core). Left
+  out.
+- Attempt 2, a narrower clamp band: Mcap W 8 -> 9 and Mclamp W 1.5 -> 1.0: 30.13 / 31.42 e- at
+  ss, 60 C, 3.0 V; cs tail 1.46 ns at tt (+17 %). With Rped l=0.5 for 0.65 uA more CS current:
+  30.23 / 31.50 e-, tail 1.45 ns. Left out (scratch copies of the noise and pixel benches' decks,
+  the extracted netlist edited where said).
+- Attempt 3, more gm and area in Mcs: Mcs W 2 -> 3 (its replica in the column bias W 1 -> 1.5):
+  31.15 / 32.22 e- at ss, 60 C, 3.0 V, cs tail 1.12 ns at tt, but CVF at col 31.63 uV/e- at that
+  crossing against 31.6. Mclamp W 1.0 alone: 31.10 / 32.37 e-, tail 1.32 ns at tt (+5.8 %), every
+  pixel row met. Neither brings a row under 30 e-; both spend the margin of a row that holds now
+  (CVF at col, or the tail) for about 0.6 e-, so neither is taken (same scratch decks).
+- Where it stands: the circuit is unchanged. The noise rows that miss stay in signoff/pending
+  with their figures from the CI run.
