@@ -305,8 +305,8 @@ Review of the plan for the drawn core (D1 to D5)
      - DRC of the core, Magic and KLayout (signoff/core.toml)
      - no violation; LVS 82 devices and 26 ports match (signoff run signoff/core.toml, CI run)
 
-Review of the noise estimate (E1)
----------------------------------
+Review of the noise estimate and the datasheet (E1, E2)
+-------------------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -324,6 +324,12 @@ Review of the noise estimate (E1)
      - the bench's clamp state; circuit unchanged (three attempts)
      - noise rows; tests/test_measure.py
      - fast 28.2..29.9, slow 29.4..30.9 e-; ss, 60 C, 3.0 V: 31.7, 33.0, pending
+   * - E2
+     - rst_n released 0.2 us after power-up: first valid frame 34..144 e- off
+     - medium
+     - datasheet: wait 3 us; over range, output range and rows narrowed
+     - start-up runs (failure notes)
+     - within 3.4 e- after 2 and 3 us
 
 Crossings
 ---------

@@ -41,20 +41,25 @@ The column (`column`, cells/column.sp):
 | vclamp | in | about 2/3 vdd | clamp level from your bias DAC |
 | rst_i clamp_i csen_i rsel_i bias_en_i shs_i shr_i | in | 1.8 V logic | timing lines from the sequencer |
 | mode_i | in | 1.8 V logic | the sequencer's registered mode (mode_q): high selects slow mode |
-| out_s out_r | out | about 1.9..2.3 V | held signal and reference samples; signal = out_s - out_r |
+| out_s out_r | out | about 1.9..2.3 V at tt; wider over the corners (below) | held signal and reference samples; signal = out_s - out_r |
 | pd0..pd15 | analog | about 1 V | collection nodes: one n-well diode each (yours, about 5 fF) |
+
+The output range in the table is at tt. Over the corners and the crossings of the supply and
+temperature ranges, out_s and out_r reach from 1.72 V (ss, 60 C, 3.0 V) to 2.47 V (ff, -20 C,
+3.6 V), reading a 0..5000 e- pattern into 1 pF each (runs of the whole column outside the
+project's benches, not repeated here): give your ADC that input range.
 
 The sequencer (`sequencer`, rtl/sequencer.sv, on vdd18):
 
 | pin | dir | function |
 |---|---|---|
 | clk | in | 200 MHz; both edges are used |
-| rst_n | in | asynchronous reset, active low; hold it low over at least two rising clock edges |
+| rst_n | in | asynchronous reset, active low; hold it low over at least two rising clock edges, and after power-up for the wait below |
 | mode | in | 1 = slow mode; taken at a frame start through a two-flop synchroniser |
 | run | in | 1 = read frames; low stops at the end of the current frame with every line low |
 | rst clamp csen rsel bias_en shs shr | out | the seven timing lines, to the column's *_i pins |
 | mode_q | out | the registered mode, to mode_i |
-| row[3:0] | out | the row being read, for your row decoder |
+| row[3:0] | out | the read's place in the frame, 0..15 (the column reads pixel 0 at every read) |
 | sample_s, sample_r | out | one-clock pulses at the end of the out_s and out_r read phases: sample your ADC there |
 | valid | out | low for the whole first frame after reset, after run rises and after a mode change |
 
@@ -71,11 +76,17 @@ in slow mode from vdd and vdd18 together, the bench's vclamp divider included.
   res_high_po units of about 170 kOhm and 2 pF of MIM (2.19 V at tt, 1.99 V at ss, 3.0 V;
   2.39 V at ff, 3.6 V), one setting for every corner; the clamp needs vdd - vclamp above the native
   clamp's threshold plus 0.25 V (H1) and vclamp above the lowest col plus the follower's Vgs (H5).
-- **The clock and reset** of the sequencer, and its run and mode pins, from your logic.
-- **The row decoder**: row[3:0] names the row being read. The decoder lies outside the IP: in the
-  column as delivered, the row lines (rst, clamp, csen, rsel) drive pixel 0 at every read and
-  pixels 1..15 are held idle as loads. For an array, you route rst, clamp, csen and rsel to the
-  row that row[3:0] names and hold the others low.
+- **The clock and reset** of the sequencer, and its run and mode pins, from your logic. After
+  power-up, hold rst_n low for at least 3 us once vdd and vdd18 are in their range. A shorter wait
+  makes the first frame that valid marks read wrong: vbp starts at vdd, since its decoupling
+  returns to vdd, and comes down only once nbias is up, and vclamp charges through its divider.
+  With vdd and vdd18 ramped together from 0 in 100 ns, no initial condition, rst_n released 0.2 us
+  after the ramp gave valid reads 34 to 144 e- off in fast mode, 1 us gave up to 11 e-, and 2 or
+  3 us within 3.4 e- of a settled column (start-up runs at tt, ss_cold and ff_hot: the column
+  bench's pattern with the sequencer, extracted core, the vclamp divider above; failure notes).
+  A vclamp source slower than that divider adds its own settling.
+- **Rows**: the column reads pixel 0 alone. Its row lines (rst, clamp, csen, rsel) drive pixel 0
+  at every read; pixels 1..15 have theirs tied low inside the column, as loads on the bus.
 - **The readout**: out_s and out_r each drive 1 pF (your ADC's sampling capacitor and wire).
   You sample out_s at sample_s and out_r at sample_r and take the difference.
 
@@ -117,8 +128,10 @@ invalid.
 2000 e- full scale. The reset level, the reset pedestal, the CS stage's offset and the pixel
 follower's offset cancel in the difference; the clamp's kT/C enters twice.
 
-**Over range.** A charge past full scale saturates the CS stage; the next read is back within
-40 e- of zero (over_range rows).
+**Over range.** A charge of 5000 e-, past the 2000 e- full scale, saturates the CS stage; the
+next read is back within 40 e- of zero (over_range rows, pixel bench). After larger hits the next
+read fails: in slow mode from 10000 e-, in fast mode at 30000 e- (tt; runs of the whole column
+outside the project's benches, not repeated here).
 
 ## Results
 

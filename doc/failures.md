@@ -1001,3 +1001,36 @@ layout (schematic), or a scratch copy of a bench deck; every noise figure is an 
   (CVF at col, or the tail) for about 0.6 e-, so neither is taken (same scratch decks).
 - Where it stands: the circuit is unchanged. The noise rows that miss stay in signoff/pending
   with their figures from the CI run.
+
+## datasheet: the wait after power-up, large hits, the output range and rows (2026-12-24)
+
+### No wait after power-up before rst_n is released
+- What failed: the datasheet gave no time between power-up and the release of rst_n. Start-up
+  runs (scratch copies of the column bench's decks at tt, ss_cold and ff_hot: vdd and vdd18
+  ramped together from 0 in 100 ns, no initial condition, rst_n released a wait after the ramp,
+  the pattern shifted with it, the extracted core and the sequencer in the run; each read compared
+  with the same read of the column bench's own run at that corner, fast mode): the worst valid read
+  of the first valid frame was 86 / 144 / 34.5 e- off (tt / ss_cold / ff_hot) with a wait of
+  0.2 us, 124 / 196 / 55 e- with 0.1 us, 4.9 / 11.1 / 2.2 e- with 1 us, and 0.2 / 3.2 / 1.7 e-
+  with 2 us (0.1 / 3.4 / 1.7 e- with 3 us, the comparison's own floor). In slow mode from the
+  start, at tt: 9.4 e- with 0.2 us, 0.6 e- with 1 us, 0.2 e- with 3 us.
+- Cause: vbp's decoupling returns to vdd, so vbp starts at vdd and comes down only once nbias is
+  up; at tt vbp is within 1 mV of its level 1.6 us after the ramp and within 0.1 mV after 2.0 us.
+  The bench's vclamp divider (three res_high_po, 2 pF) is within 1 mV after 2.1 us and 0.1 mV
+  after 2.6 us. One warm-up frame (1.12 us fast) does not cover that.
+- Fix: the datasheet asks for rst_n low at least 3 us after vdd and vdd18 are in range, says
+  that a shorter wait makes the first valid frame read wrong, and that a slower vclamp source
+  adds its own settling.
+
+### Over range, output range and rows stated wider than the column is
+- What failed: the datasheet said that the read after any charge past full scale is back within
+  40 e- of zero, that out_s and out_r span about 1.9..2.3 V, and that you route the row lines of
+  an array from row[3:0]. Runs of the whole column outside the project's benches (not repeated
+  here) read the read after a 10000 e- hit wrong in slow mode and after 30000 e- in both modes at
+  tt, and the outputs from 1.72 V (ss, 60 C, 3.0 V) to 2.47 V (ff, -20 C, 3.6 V) with a
+  0..5000 e- pattern; the column ties the row lines of pixels 1..15 low inside.
+- Cause: the over-range sentence generalised the over_range rows, which use 5000 e-; the range
+  was read off a tt run; the row sentence described an array that the column is not.
+- Fix: the over-range sentence is narrowed to 5000 e- and says that larger hits fail; the output
+  range is given at tt with the corners' reach beside it; the row sentence is withdrawn: the
+  column reads pixel 0 alone.
