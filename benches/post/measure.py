@@ -244,17 +244,22 @@ def _cos_moments(a, b, w):
     return m0, m1
 
 
-def integrate_weighted(f, power, instants):
-    """Integral over f of a power density (V^2/Hz, linear between its points) times the weight of
-    the sampling instants, exact within each interval however fast the weight swings."""
-    if len(f) < 2 or len(f) != len(power):
+def _check_spectrum(f, density, instants):
+    """A density on an increasing grid of two or more points, and at least one instant."""
+    if len(f) < 2 or len(f) != len(density):
         raise MeasureError("noise: spectrum needs two or more points of frequency and density")
     if any(b <= a for a, b in zip(f, f[1:])):
         raise MeasureError("noise: frequencies are not increasing")
-    if any(p < 0 for p in power):
+    if any(p < 0 for p in density):
         raise MeasureError("noise: negative power density")
     if not instants:
         raise MeasureError("noise: no sampling instant")
+
+
+def integrate_weighted(f, power, instants):
+    """Integral over f of a power density (V^2/Hz, linear between its points) times the weight of
+    the sampling instants, exact within each interval however fast the weight swings."""
+    _check_spectrum(f, power, instants)
     # the weight is a sum of cosines of the instants' differences
     terms = {}
     for t1, s1 in instants:
@@ -287,14 +292,7 @@ def integrate_transfers(f, density, terms):
     where each term (t, sign, H) is a sample at instant t through its own complex transfer H (on
     the grid f, phasors as ngspice's .ac gives them). The products density H_k conj(H_l) are
     taken linear between grid points; the phase terms are integrated exactly."""
-    if len(f) < 2 or len(f) != len(density):
-        raise MeasureError("noise: spectrum needs two or more points of frequency and density")
-    if any(b <= a for a, b in zip(f, f[1:])):
-        raise MeasureError("noise: frequencies are not increasing")
-    if any(p < 0 for p in density):
-        raise MeasureError("noise: negative power density")
-    if not terms:
-        raise MeasureError("noise: no sampling instant")
+    _check_spectrum(f, density, terms)
     for _, _, h in terms:
         if len(h) != len(f):
             raise MeasureError("noise: a transfer's grid differs from the spectrum's")
