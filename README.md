@@ -43,10 +43,13 @@ review table, crossings, failure notes).
 
 ## Results
 
-Figures from the CI run of 2026-12-23 on a clean clone of commit 7758f99 (`.ci/run` with an empty
-HOME, 2123 s on this machine's 8 cores). It ends in `signoff run` on signoff/column.toml (SIGNOFF
-OPEN: 66 of 67 spec items passed, the one open is reset_tau_cs, and the three planted faults were
-caught) and on signoff/core.toml (SIGNOFF PASS). scripts/results_table.py turned that run's
+Figures from the CI run of 2026-12-24 on a clean clone of commit ea652bb (`.ci/run` with an empty
+HOME, 2464 s on this machine's 8 cores: over the CI's 1800 s budget, and each corner's settling
+run takes 18 to 20 minutes, over the 8-minute bound for one run; see the failure notes, "settling
+bench: a looser reltol to shorten CI"). It ends in `signoff run` on signoff/column.toml (SIGNOFF
+OPEN: 65 of 69 spec items passed; the four open are reset_tau_cs, noise_slow, noise_fast_hot_low
+and noise_slow_hot_low, all in signoff/pending; the three planted faults were caught) and on
+signoff/core.toml (SIGNOFF PASS). scripts/results_table.py turned that run's
 spec/values.csv and table.md into this table.
 
 - typical is tt (3.3 V, 27 C); worst is signoff's worst over the locked corners tt, ss_cold (ss,
@@ -81,10 +84,10 @@ spec/values.csv and table.md into this table.
 | offset_slow_stretch | at most 0.5 | - | - | ss_cold | 0.5602 at tt, 0.64219 worst | mV | extracted core | missed on the schematic (stretch) |
 | settle_fast | at most 0.5 | 0.2244 | 0.27286 | ss_cold | - | mV | extracted core | met on the schematic |
 | settle_slow | at most 0.5 | 0.2114 | 0.36339 | ff_hot | - | mV | extracted core | met on the schematic |
-| noise_fast | at most 30 | 26.38 | 26.629 | ff_hot | - | e- rms | extracted core | met on the schematic |
-| noise_slow | at most 30 | 25.71 | 25.9 | ff_hot | - | e- rms | extracted core | met on the schematic |
-| noise_fast_stretch | at most 15 | 26.38 | 26.629 | ff_hot | - | e- rms | extracted core | missed on the schematic (stretch) |
-| noise_slow_stretch | at most 15 | 25.71 | 25.9 | ff_hot | - | e- rms | extracted core | missed on the schematic (stretch) |
+| noise_fast | at most 30 | 29.57 | 29.882 | ff_hot | - | e- rms | extracted core | met on the schematic |
+| noise_slow | at most 30 | 30.66 | 30.911 | ff_hot | - | e- rms | extracted core | missed on the schematic |
+| noise_fast_stretch | at most 15 | 29.57 | 29.882 | ff_hot | - | e- rms | extracted core | missed on the schematic (stretch) |
+| noise_slow_stretch | at most 15 | 30.66 | 30.911 | ff_hot | - | e- rms | extracted core | missed on the schematic (stretch) |
 | power_fast | at most 1.2 | 1.161 | 1.1611 | tt | - | mW | extracted core | met on the schematic |
 | power_slow | at most 0.55 | 0.5294 | 0.52938 | tt | - | mW | extracted core | met on the schematic |
 | model_cvf | at most 5 | 0.2302 | 0.23016 | tt | - | % | model and extracted core | met on the schematic |
@@ -110,8 +113,10 @@ spec/values.csv and table.md into this table.
 | shifter_skew_f9 | at most 1.5 | - | 0.47043 | ss_cold vdd=3.6 | - | ns | schematic | met on the schematic |
 | offset_mean_fast | at least -1, at most 1 | -0.3722 | -0.55174 | ss_cold, mean of 30 samples | - | mV | extracted core | met on the schematic |
 | offset_mean_slow | at least -1, at most 1 | 0.3187 | 0.31872 | tt, mean of 30 samples | - | mV | extracted core | met on the schematic |
-| noise_pin_fast | at most 5 | 0.1585 | 0.16559 | ss_cold | - | mV | extracted core | met on the schematic |
-| noise_pin_slow | at most 5 | 0.1758 | 0.17966 | ss_cold | - | mV | extracted core | met on the schematic |
+| noise_fast_hot_low | at most 30 | - | 31.674 | ss_cold temp=60 vdd=3.0 | - | e- rms | extracted core | missed on the schematic |
+| noise_slow_hot_low | at most 30 | - | 32.96 | ss_cold temp=60 vdd=3.0 | - | e- rms | extracted core | missed on the schematic |
+| noise_pin_fast | at most 5 | 1.164 | 1.8344 | ss_cold | - | mV | extracted core | met on the schematic |
+| noise_pin_slow | at most 5 | 1.036 | 1.3356 | ff_hot | - | mV | extracted core | met on the schematic |
 | headroom_h1 | at least 0 | 412.2 | 263.81 | ss_cold | - | mV | extracted core | met on the schematic |
 | headroom_h2 | at least 0 | 472.8 | 440.04 | ff_hot | - | mV | extracted core | met on the schematic |
 | headroom_h3 | at least 0 | 927.5 | 716.64 | ss_cold | - | mV | extracted core | met on the schematic |
@@ -220,7 +225,8 @@ last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` 
 failed stands in signoff/pending. The project writes no runner, parser or judge of its own for
 what signoff checks. Two configurations: signoff/core.toml (the drawn core alone; it ends SIGNOFF
 PASS) and signoff/column.toml (the whole column with the core extracted, the model bench, the
-sequencer's bench and reset test and its flow; it ends SIGNOFF OPEN while reset_tau_cs is missed).
+sequencer's bench and reset test and its flow; it ends SIGNOFF OPEN while reset_tau_cs and the
+noise rows named in signoff/pending are missed).
 
 signoff's kind "models" does not check that the corners are there, that the blocks are
 transistors, or that a script's figure comes from a simulation. The project makes each true and
@@ -231,19 +237,21 @@ own; each figure is printed by ngspice or computed by benches/post/figures.py fr
 that the same run wrote in its run folder, and that script fails, with no figure, on a missing or
 garbled file.
 
-CI (`.ci/run`) runs `make check` on a clean clone with an empty HOME. The run of 2026-12-23 on
-commit 7758f99 took 2123 s on this machine's 8 cores: 1766 s for the spec rows of
-signoff/column.toml, 236 s for its planted faults, and about 2 minutes for the build, the tests and
-signoff/core.toml together. The spec rows are bound by their simulation work (about 3.6 core-hours) and by
-the settling bench, whose one run a corner, two copies of the column at reltol 1e-4 with gear,
-takes 17 minutes on one core and starts once the 90 offset runs are under way.
+CI (`.ci/run`) runs `make check` on a clean clone with an empty HOME. The run of 2026-12-24 on
+commit ea652bb took 2464 s on this machine's 8 cores: 2032 s for the spec rows of
+signoff/column.toml, 292 s for its planted faults, and about 2 minutes for the build, the tests and
+signoff/core.toml together. That is over the CI's budget on three counts, which stand open: the
+spec rows' ngspice runs add up to about 4.1 core-hours (the budget is 3), the settling bench's
+one run a corner, two copies of the column at reltol 1e-4 with gear, takes 18 to 20 minutes on one
+core (the bound is 8 minutes a run) and, as it starts once the 90 offset runs are under way, holds
+the whole run past 1800 s. The failure notes keep what was tried on the settling bench.
 
 ## Design notes
 
 - The technique that sets the IP apart, the all-NMOS pixel with in-pixel amplification and the
   clamped reset, is in cells/pixel.sp; each size carries its reason beside it.
 - doc/design_review.rst names, for each finding of the design reviews (F1..F10, the second
-  review's cases, C1..C9, D1..D5), the failing case, its severity, the fix, the test or run that
+  review's cases, C1..C9, D1..D5, E1, E2), the failing case, its severity, the fix, the test or run that
   covers it and its result. doc/failures.md keeps each design failure met on the
   way: what failed, its cause, its fix, the run that showed it.
 - The sequencer's edges reach the plain decks through a recorded Icarus run of the RTL

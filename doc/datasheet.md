@@ -157,7 +157,7 @@ figure from the CI run. The figures a designer asks for first:
 | sequencer bench failures / unknown outputs after reset | 0 / 0 | (no corner) | 0 / 0 | sequencer, reset benches | RTL and model |
 | flow: route violations; setup / hold slack at slow; at fast | 0; 0.118 / 0.490 ns; 1.084 / 0.160 ns | (its own corners) | 0; >= 0 | flow bench | routed sequencer |
 
-All from the CI run of 2026-12-23 on commit 7758f99 (the README's table).
+All from the CI run of 2026-12-24 on commit ea652bb (the README's table).
 
 ## Over the ranges: the crossings
 
