@@ -156,15 +156,15 @@ def noise(a):
         men = m.load_wrdata(os.path.join(a.dir, f"noise_{mode}_men.txt"),
                             need=("frequency", "z_men"))
         for name, cols in (("cs transfer", tb), ("clamp transfer", tc), ("Men transfer", men)):
-            g = cols["frequency"]
-            if len(g) != len(f) or any(abs(x - y) > 1e-6 * max(x, 1.0) for x, y in zip(f, g)):
-                raise m.MeasureError(f"noise: the {name}'s frequencies differ from the output's")
+            m.same_grid(f, cols["frequency"], name)
         z_b = m.complex_column(tb, "zb_re", "zb_im")
         t_b = m.complex_column(tb, "tb_re", "tb_im")
         t_c = m.complex_column(tc, "tc_re", "tc_im")
         if any(abs(z) == 0 for z in z_b):
             raise m.MeasureError(f"noise: {mode}: zero impedance at cs")
-        acs = [abs(x) / abs(z) for x, z in zip(t_b, z_b)]
+        # cs's gain to out_s
+        gain_b = [x / z for x, z in zip(t_b, z_b)]
+        acs = [abs(g) for g in gain_b]
         pre, post = m.split_at_clamp(f, out["onoise_spectrum"], cs["frequency"],
                                      cs["cs_spectrum"], f, acs)
 
@@ -174,7 +174,7 @@ def noise(a):
         i2_men = [i2_men * (zm / abs(z)) ** 2 for zm, z in zip(men["z_men"], z_b)]
 
         # a step held on Mcap reaches out_s as a step of cs does, with cs's gain at 1 MHz
-        a0 = m.at_frequency(f, [x / z for x, z in zip(t_b, z_b)], 1e6)
+        a0 = m.at_frequency(f, gain_b, 1e6)
         if not (a0.real > 0 and abs(a0.imag) < 0.2 * a0.real):
             raise m.MeasureError(f"noise: {mode}: cs's gain to out_s at 1 MHz is {a0:.3g}")
         held = [a0.real * x for x in t_c]

@@ -343,13 +343,18 @@ def band_edge(f, gain):
     raise MeasureError(f"noise: the transfer does not fall to -3 dB below {f[-1]:.3g} Hz")
 
 
+def same_grid(f, g, name):
+    """Fails unless the grid g is the output's grid f (within 1 ppm)."""
+    if len(g) != len(f) or any(abs(x - y) > 1e-6 * max(x, 1.0) for x, y in zip(f, g)):
+        raise MeasureError(f"noise: the {name}'s frequencies differ from the output's")
+
+
 def split_at_clamp(f, out, f_cs, cs, f_a, a_cs, tol=0.05):
     """The output power density (V^2/Hz) split into the part that comes through the cs node (the
     devices ahead of the clamp: cs's own noise times its transfer to the output) and the rest.
     A rest below -tol of the output at any frequency means the split is not of one circuit."""
     for g, name in ((f_cs, "cs spectrum"), (f_a, "cs transfer")):
-        if len(g) != len(f) or any(abs(x - y) > 1e-6 * max(x, 1.0) for x, y in zip(f, g)):
-            raise MeasureError(f"noise: the {name}'s frequencies differ from the output's")
+        same_grid(f, g, name)
     pre, rest = [], []
     for fi, o, c, a in zip(f, out, cs, a_cs):
         p = c * c * a * a
